@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= python3
+ROOT := $(CURDIR)
+
+CELLS := ladder bias sampler preamp latch phases
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists encoder test demo signoff block clean
+all: netlists encoder
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile cells/xschemrc -o $(ROOT)/build/xschem -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+encoder: build/encoder/encoder.spice
+
+build/encoder/encoder.spice: rtl/encoder.sv synth/encoder.ys synth/write_spice.py
+	@mkdir -p build/encoder
+	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/encoder/stdcell.lib
+	yosys -q -l build/encoder/yosys.log -s synth/encoder.ys
+	$(PYTHON) synth/write_spice.py build/encoder/encoder.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# block benches: make block BENCH=phases_timing CORNER=typ
+CORNER ?= typ
+block:
+	@test -n "$(BENCH)" || { echo "BENCH is not set"; exit 1; }
+	@rm -rf build/blocks/$(BENCH)-$(CORNER) && mkdir -p build/blocks/$(BENCH)-$(CORNER)
+	@cat benches/blocks/corners/$(CORNER).spice > build/blocks/$(BENCH)-$(CORNER)/corner.spice
+	@{ grep '^osdi' $(KIT)/libs.tech/ngspice/.spiceinit | sed 's|$$PDK_ROOT/$$PDK|$(KIT)|'; \
+	   echo "set num_threads=1"; \
+	   echo "setcs sourcepath = ( \$$sourcepath $(ROOT) $(KIT)/libs.tech/ngspice/models $(KIT)/libs.ref/sg13g2_stdcell/spice )"; \
+	 } > build/blocks/$(BENCH)-$(CORNER)/.spiceinit
+	cd build/blocks/$(BENCH)-$(CORNER) && ngspice -b $(ROOT)/benches/blocks/$(BENCH).sp 2>&1 | tee run.log
+
+# the converter on a staircase through every code centre, typical corner
+demo: all
+	signoff sim signoff/flash4.toml function --corner typ
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/flash4.toml
+
+clean:
+	rm -rf build

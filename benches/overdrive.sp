@@ -1,0 +1,30 @@
+flash4 overdrive recovery, full scale and mid-code on alternate cycles
+.include spice/slice.spice
+.include spice/core.spice
+.include build/encoder/encoder.spice
+.include spice/flash4.spice
+.include benches/fixture/pins.spice
+.include benches/fixture/outputs.spice
+
+.param lsb={(vrefp-vrefn)/8} tp={1/fclk}
+.csparam tstop={65/fclk+1.4n}
+
+* +0.3 V (code 15), then -0.5 LSB (code 7), so each mid-code sample recovers against the full-scale one
+.param full={vrefp-vrefn} mid={-lsb/2}
+vinp_src vinp_drive 0 pulse({vcm+full/2} {vcm+mid/2} {tp+0.35n} 100p 100p {tp-100p} {2*tp})
+vinn_src vinn_drive 0 pulse({vcm-full/2} {vcm-mid/2} {tp+0.35n} 100p 100p {tp-100p} {2*tp})
+rinp vinp_drive vinp 50
+rinn vinn_drive vinn 50
+vpd pd 0 0
+
+xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
+
+.control
+set num_threads=1
+save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+tran 20p $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end

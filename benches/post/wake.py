@@ -1,0 +1,49 @@
+"""Wake time of each power-down release; the figure is the slowest of the four phases."""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from measure import converter
+from measure.codes import sample_codes
+from measure.wake import wake_time
+from measure.waves import read_table
+
+BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
+PHASES = 4
+
+
+def releases(log_path):
+    found = {}
+    for line in open(log_path).read().splitlines():
+        match = re.fullmatch(r"release (\d+) (\S+)", line.strip())
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(range(PHASES)):
+        raise ValueError(f"releases logged: {sorted(found)}, expected {PHASES}")
+    return [found[phase] for phase in range(PHASES)]
+
+
+def main():
+    fclk, vdd, lsb = converter.settings()
+    folder = os.environ["SIGNOFF_DIR"]
+    times = []
+    for phase, release in enumerate(releases(os.path.join(folder, "run.log"))):
+        table = read_table(os.path.join(folder, f"wake{phase}"))
+        time = table[next(iter(table))]
+        edges = [edge for edge in converter.conversion_edges(fclk, time[-1], first=0) if edge > release]
+        reads = [edge + converter.OUTPUT_DELAY for edge in edges]
+        target = converter.input_codes(table, [time[-1]], lsb)[0]
+        codes = sample_codes(table, reads, vdd, bits=BITS)
+        wake = wake_time(codes, [target] * len(codes), reads, release) * 1e9
+        print(f"phase {phase}: release at {release * 1e9:.2f} ns, code {target}, read", " ".join("x" if code is None else str(code) for code in codes))
+        times.append(wake)
+    for phase, wake in enumerate(times):
+        print(f"wake_phase{phase}_ns = {wake:.3f}")
+    print(f"wake_ns = {max(times):.3f}")
+
+
+if __name__ == "__main__":
+    main()

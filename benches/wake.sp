@@ -1,0 +1,42 @@
+flash4 wake from the DC power-down state at four phases of the clock
+.include spice/slice.spice
+.include spice/core.spice
+.include build/encoder/encoder.spice
+.include spice/flash4.spice
+.include benches/fixture/pins.spice
+.include benches/fixture/outputs.spice
+
+.param lsb={(vrefp-vrefn)/8} release=5.2n
+.csparam tper={1/fclk}
+.csparam first_release={1/fclk+0.2n}
+.csparam record={25n+9.5/fclk}
+
+* code 10, neither end of the range nor the cleared code
+vinp_src vinp_drive 0 {vcm+2.5*lsb/2}
+vinn_src vinn_drive 0 {vcm-2.5*lsb/2}
+rinp vinp_drive vinp 50
+rinn vinn_drive vinn 50
+vpd_src pd_drive 0 pwl(0 {vdd} {release-50p} {vdd} {release+50p} 0)
+rpd pd_drive pd 50
+
+xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let phase = 0
+while phase < 4
+  let release_at = first_release + phase*1.25n
+  let stop = release_at + record
+  alterparam release = $&release_at
+  reset
+  save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+  tran 20p $&stop
+  wrdata wake$&phase v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+  echo "release $&phase $&release_at"
+  destroy all
+  let phase = phase + 1
+end
+.endc
+.end

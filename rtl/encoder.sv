@@ -1,0 +1,49 @@
+module encoder #(
+  parameter int BITS = 4
+) (
+  input  logic [2**BITS-1:1] t,
+  input  logic               rclk,
+  input  logic               rst_n,
+  output logic [BITS-1:0]    d
+);
+  localparam int LEVELS = 2**BITS;
+
+  logic [LEVELS:0]     padded;
+  logic [2*LEVELS-1:1] level;
+  logic [BITS-1:0]     gray;
+  logic [BITS-1:0]     gray_q;
+
+  // bubble correction
+  // t[0] reads as 1 and t[LEVELS] as 0, so the end bits vote with a fixed neighbour.
+  assign padded = {1'b0, t, 1'b1};
+  assign level[2*LEVELS-1:LEVELS] = '0;
+
+  for (genvar k = 1; k < LEVELS; k++) begin : vote
+    assign level[k] = (padded[k-1] & padded[k]) | (padded[k] & padded[k+1])
+                    | (padded[k-1] & padded[k+1]);
+  end
+
+  // thermometer to gray
+  // bit i is set on the runs from (4m+1)*2^i up to (4m+3)*2^i; levels above the top read 0.
+  always_comb begin
+    for (int i = 0; i < BITS; i++) begin
+      gray[i] = 1'b0;
+      for (int j = 1 << i; j < LEVELS; j = j + (4 << i))
+        gray[i] = gray[i] | (level[j] & ~level[j + (2 << i)]);
+    end
+  end
+
+  // gray register
+  always_ff @(posedge rclk or negedge rst_n)
+    if (!rst_n)
+      gray_q <= '0;
+    else
+      gray_q <= gray;
+
+  // gray to binary
+  assign d[BITS-1] = gray_q[BITS-1];
+
+  for (genvar i = BITS - 2; i >= 0; i--) begin : unfold
+    assign d[i] = d[i+1] ^ gray_q[i];
+  end
+endmodule
