@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it by reading and arithmetic and reported the faults that they could show. Each fault was fixed in the plan before design work, and each is covered by a bench or a run of the project. A second reading of the plan later added case S1. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - Comparator 8 at +18.75 mV with the latch outputs crossed: the sampler gives -15.9 mV at the preamp inputs, the preamp inverts it to +64 mV, and a crossed latch then reads T8 = 0, so every code is wrong.
+     - high
+     - The sign chain is fixed: the sampler inverts, the preamp inverts, the latch is wired straight.
+     - ``function`` at every code centre (function_typ and function); ``benches/blocks/slice_sign.sp`` at +/-1 LSB around one transition
+   * - R2
+     - ff, 1.32 V, 70 C, PD high: the bench's NMOS sink stays biased and draws 25 uA from VDD through a bias line that is pulled up.
+     - high
+     - A switch between IBIAS and the gate line opens in power-down; only the line is pulled up and the pin is pulled to VSS, so the sink starves.
+     - ``pd_current`` with the sink biased throughout (it prints ``sink_ua`` beside ``idd_ua``)
+   * - R3
+     - ff, PD high, CLK at 200 MHz: a latch clock gate takes 18.3 fJ a cycle, 2.8 uA from VDD before leakage.
+     - high
+     - CLK first meets a static NAND2 with PD inverted, CLK on the transistor next to VSS, and the release latch sits behind it.
+     - ``pd_current`` with CLK running at 200 MHz
+   * - R4
+     - ss, 1.08 V, 0 C, release after a long sleep: a 0.4 pF bias line slewed by 25 uA and 80 fF tail gates charged by 10 uA put the first valid code at 22 to 27 ns.
+     - high
+     - IBIAS of 50 uA, a gate line under 90 fF, minimum-length tails with the diode drain at the tail's VDS, tail-gate nodes under 25 fF and local diode nodes clamped in power-down.
+     - ``wake`` from the DC power-down state at four release phases 1.25 ns apart, at every corner
+   * - R5
+     - The Gray register had no reset, so D kept its code through power-down and a wake bench with an unchanged input read about 0 ns whatever the analog did.
+     - high
+     - PD clears the Gray register asynchronously, so D reads 0 in power-down.
+     - ``wake`` with the input at code 10, which is neither end of the range nor the cleared code, and D correct for eight cycles; encoder_reset in Icarus is still open
+   * - R6
+     - ss, 1.08 V, 0 C, rppd wcs: a 0.8 V output common mode at 50 uA a side needs 8.76 kOhm and leaves 1.16 V of stack in a 1.08 V supply, so the tail falls into triode.
+     - high
+     - Load drop at most 0.30 V at the slow corner, pair at L = 0.13 um near gm/Id = 15, tail VDS of 0.10 V.
+     - ``az_loop`` and ``function`` at the slow corner; ``offset`` prints ``az_level_v`` and ``tail_vds_v``
+   * - R7
+     - ff, 70 C: an attenuation of 0.78 and a gain of 3.3 give 3.65 mV of offset sigma, inside the standard error of a 30-sample sigma from the 4 mV limit.
+     - high
+     - The budget is set at the fast corner with a latch offset sigma under 5 mV, 2.7 mV in all.
+     - ``offset`` (offset_az) at every corner, 30 samples each
+   * - R8
+     - CI time: linearity at 8 passes of 15 cycles and the fault reruns came to about 345 CPU minutes, beyond two cores in 120 minutes.
+     - high
+     - Six passes from +/-0.64 LSB, faults aimed at short benches, and a CPU budget for each bench.
+     - CPU seconds per run of each bench, recorded in the README
+   * - R9
+     - A swap of taps t5 and t6 costs about 0.31 bit, so the planted ladder fault might leave ENOB near 3.6 and go uncaught.
+     - medium
+     - The planted ladder fault swaps t4 and t6, about 0.8 bit.
+     - enob through the model's taps, once the model is built (open in ``signoff/pending``)
+   * - R10
+     - 300 MS/s at the slow corner: a strobe at 1.4 ns after CLK rose came after CLK fell.
+     - low
+     - Strobe at 1.1 ns typical and at least 0.2 ns before CLK falls at 300 MS/s at the slow corner.
+     - dnl_300 and overdrive_300
+   * - S1
+     - The linearity search starts at +/-0.64 LSB and stops at its range limit. A layout asymmetry that moves every level by +0.4 LSB, with comparator 8 a further 0.55 LSB high, leaves a true DNL and INL of 0.55 LSB, but the search stops at +0.64 LSB and reports 0.24 LSB. With every latch stuck at 0, every search ends at the limit and DNL reads 0.
+     - high
+     - A search end counts only once a trial has landed on that side of the transition. A search that never saw one side is widened by 1.28 LSB on that side and searched again, up to 3.2 LSB from the ideal level; a transition still not bracketed ends the run with an error, so no figure is printed. The offset search follows the same rule.
+     - ``linearity`` and ``offset``; ``tests/test_linearity_search.py`` runs the linearity search in ngspice against ideal comparators with levels moved by +0.3, +0.8, +2.1 and -1.3 LSB (found within 0.03 LSB), by +5.3 LSB and with every latch stuck at 0 (the run fails and prints no level)
