@@ -20,7 +20,7 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 
 encoder: build/encoder/encoder.spice
 
-build/encoder/encoder.spice: rtl/encoder.sv synth/encoder.ys synth/write_spice.py
+build/encoder/encoder.spice: rtl/encoder.sv synth/encoder.ys synth/encoder_drive.sv synth/write_spice.py
 	@mkdir -p build/encoder
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/encoder/stdcell.lib
 	yosys -q -l build/encoder/yosys.log -s synth/encoder.ys

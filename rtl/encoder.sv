@@ -25,12 +25,15 @@ module encoder #(
 
   // thermometer to gray
   // bit i is set on the runs from (4m+1)*2^i up to (4m+3)*2^i; levels above the top read 0.
-  always_comb begin
-    for (int i = 0; i < BITS; i++) begin
-      gray[i] = 1'b0;
-      for (int j = 1 << i; j < LEVELS; j = j + (4 << i))
-        gray[i] = gray[i] | (level[j] & ~level[j + (2 << i)]);
+  for (genvar i = 0; i < BITS; i++) begin : encode
+    localparam int RUNS = (2**(BITS - i) - 2) / 4 + 1;
+    logic [RUNS-1:0] run;
+
+    for (genvar m = 0; m < RUNS; m++) begin : span
+      assign run[m] = level[(4*m + 1) << i] & ~level[(4*m + 3) << i];
     end
+
+    assign gray[i] = |run;
   end
 
   // gray register

@@ -18,6 +18,7 @@ def kit_pins(path):
 
 def port_names(module):
     names = {}
+    outputs = set()
     for port, data in module["ports"].items():
         base = {"rst_n": "RSTB"}.get(port, port.upper())
         offset = module["netnames"][port].get("offset", 0)
@@ -28,7 +29,9 @@ def port_names(module):
             if bit in names:
                 sys.exit(f"ports {names[bit]} and {name} share one net")
             names[bit] = name
-    return names
+            if data["direction"] == "output":
+                outputs.add(bit)
+    return names, outputs
 
 
 def main():
@@ -42,7 +45,7 @@ def main():
     with open(args.netlist) as handle:
         module = json.load(handle)["modules"][args.top]
     cells = kit_pins(args.cells)
-    names = port_names(module)
+    names, outputs = port_names(module)
 
     # nets and instances
     lines = [f".subckt {args.top} {' '.join(names.values())} VDD VSS"]
@@ -51,6 +54,9 @@ def main():
         kind = cell["type"]
         if kind not in cells:
             sys.exit(f"cell {kind} is not in the kit's SPICE")
+        unknown = set(cell["connections"]) - set(cells[kind])
+        if unknown:
+            sys.exit(f"{kind} has no pin {' '.join(sorted(unknown))} in the kit's SPICE")
         nodes = []
         for pin in cells[kind]:
             if pin in ("VDD", "VSS"):
@@ -68,7 +74,7 @@ def main():
                 driven.add(bit)
         lines.append(f"x{number} {' '.join(nodes)} {kind}")
 
-    undriven = [names[bit] for bit in names if names[bit].startswith("D") and bit not in driven]
+    undriven = [names[bit] for bit in outputs if bit not in driven]
     if undriven:
         sys.exit(f"no cell drives {' '.join(undriven)}")
     lines.append(f".ends {args.top}")

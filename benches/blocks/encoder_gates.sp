@@ -13,7 +13,7 @@ vrstb rstb_source 0 pwl(0 0 3.5n 0 3.6n {vdd} 43.5n {vdd} 43.6n 0 46n 0 46.1n {v
 rrstb rstb_source rstb 50
 
 * thermometer codes 5 5 0 15 8 11 9 7 13 2, one a cycle
-* the 9 has t5 low and the 7 has t9 high, each a single bubble
+* the 9 has t5 low and the 7 has t11 high, each a single bubble
 vt1 t1_source 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd})
 rt1 t1_source t1 50
 vt2 t2_source 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd})
@@ -30,11 +30,11 @@ vt7 t7_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt7 t7_source t7 50
 vt8 t8_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 35.5n {vdd} 35.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt8 t8_source t8 50
-vt9 t9_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0 25.6n {vdd} 45.5n {vdd} 45.6n 0)
+vt9 t9_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt9 t9_source t9 50
 vt10 t10_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt10 t10_source t10 50
-vt11 t11_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0)
+vt11 t11_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt11 t11_source t11 50
 vt12 t12_source 0 pwl(0 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0)
 rt12 t12_source t12 50
@@ -66,16 +66,17 @@ compose times values 4.5n 9.5n 14.5n 19.5n 24.5n 29.5n 34.5n 39.5n 43.3n 45n 49.
 compose expected values 0 5 0 15 8 11 9 7 13 0 2
 let errors = 0
 let k = 0
-while k < length(times)
+while k lt length(times)
   let at = times[k]
   meas tran supply find v(vdd) at=$&at
   meas tran bit0 find v(d0) at=$&at
   meas tran bit1 find v(d1) at=$&at
   meas tran bit2 find v(d2) at=$&at
   meas tran bit3 find v(d3) at=$&at
-  let code = 8*(bit3 > supply/2) + 4*(bit2 > supply/2) + 2*(bit1 > supply/2) + (bit0 > supply/2)
-  let errors = errors + (code ne expected[k])
-  echo code_read at $&at s: $&code, expected $&expected[k]
+  let read = 8*(bit3 gt supply/2) + 4*(bit2 gt supply/2) + 2*(bit1 gt supply/2) + (bit0 gt supply/2)
+  let want = expected[k]
+  let errors = errors + (read ne want)
+  echo code at $&at s: $&read, expected $&want
   let k = k + 1
 end
 echo code_errors = $&errors
