@@ -17,25 +17,25 @@ C {lab_pin.sym} 180 0 0 0 {name=l1 lab=GP}
 C {lab_pin.sym} 220 0 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=DP}
 C {lab_pin.sym} 220 30 0 1 {name=l4 lab=tail}
-T {gm/id near 15 at 50 ua} 140 50 0 0 0.2 0.2 {}
+T {gm/id near 15 at 50 ua, gain held down by gds} 140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l5 lab=GN}
 C {lab_pin.sym} 520 0 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 lab=DN}
 C {lab_pin.sym} 520 30 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=DP}
-T {5.5 kohm, 0.3 v drop at slow} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R2 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 6 kohm, 0.28 v drop at slow} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R2 w=1e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1100 30 0 1 {name=l12 lab=DN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.13u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l13 lab=IB}
 C {lab_pin.sym} 1420 0 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1420 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1420 30 0 1 {name=l16 lab=VSS}
-T {100 ua, ten diode fingers} 1340 50 0 0 0.2 0.2 {}
+T {seven diode fingers, 100 ua at the tail's own vds} 1340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l17 lab=IB}
 C {lab_pin.sym} 1720 0 0 1 {name=l18 lab=VSS}
