@@ -95,7 +95,7 @@ while round < 3
     end
     reset
     save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
-    tran 20p $&tstop
+    tran 100p $&tstop
     let k = 0
     while k < 15
       let name = k + 1

@@ -1,21 +1,11 @@
 input-referred offset of comparator 8 by bisection
-* REFP and REFN both sit on tap 8 through the tap impedance, so the ideal transition is at 0 V
+* comparator 8 takes tap 8 on both sides, so its ideal transition is at 0 V
 .include spice/slice.spice
-
-vdd vdd 0 {vdd}
+.include benches/fixture/pins.spice
+.option reltol=1e-4
+.csparam per={1/fclk}
+.csparam vmid={vdd/2}
 vpd pd 0 0
-vperiod period 0 {1/fclk}
-
-* phases through the driver resistance, 50% points after clk rises at t = 0, k x period
-.param tr=80p
-vphi1 phi1_src 0 pulse({vdd} 0 {0.25n-tr/2} {tr} {tr} {0.5/fclk+0.27n-0.25n-tr} {1/fclk})
-vphi1eb phi1eb_src 0 pulse(0 {vdd} {0.15n-tr/2} {tr} {tr} {0.5/fclk+0.27n-0.15n-tr} {1/fclk})
-vphi2 phi2_src 0 pulse(0 {vdd} {0.40n-tr/2} {tr} {tr} {0.5/fclk+0.15n-0.40n-tr} {1/fclk})
-vstb stb_src 0 pulse(0 {vdd} {1.10n-tr/2} {tr} {tr} {0.5/fclk+0.15n-1.10n-tr} {1/fclk})
-rphi1 phi1_src phi1 100
-rphi1eb phi1eb_src phi1eb 100
-rphi2 phi2_src phi2 100
-rstb stb_src stb 100
 
 * differential input about vcm, half on each side
 vcommon common 0 {vcm}
@@ -23,32 +13,30 @@ vhalfp inp_src common dc 0
 vhalfn common inn_src dc 0
 rinp inp_src vinp 50
 rinn inn_src vinn 50
-vtap tap_src 0 {(vrefp+vrefn)/2}
-rtap tap_src tap 300
 
-* 10 ua from a pmos mirror
-ibref nbias 0 10u
-xmbd nbias nbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmbo ib nbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-
-xslice vdd 0 vinp vinn tap tap phi1 phi2 phi1eb stb ib pd t slice
+* the slice with its own ladder, bias and phases
+xladder vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
+xbias vdd 0 ibias pd pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
+xslice vdd 0 vinp vinn tap8 tap8 phi1 phi2 phi1eb stb ib8 pd t slice
 xload t 0 cparasitic C=10f
 
-.save v(period) v(vdd) v(t) v(xslice.gp) v(xslice.gn) v(xslice.xpreamp.tail)
+* the other fourteen slices on the phase lines, and the encoder's clock and clear
+cphi1 phi1 0 420f
+cphi2 phi2 0 140f
+cphi1eb phi1eb 0 140f
+cstb stb 0 170f
+crclk rclk 0 15f
+crstb rstb 0 15f
+
+.save v(t) v(stb) v(xslice.gp) v(xslice.gn) v(xslice.xpreamp.tail)
 .control
 * search state lives in the const plot, results of each run come back as variables
-op
-let period_op = v(period)
-let vdd_op = v(vdd)
-set period_s = "$&period_op"
-set vdd_s = "$&vdd_op"
 setplot const
-let per = $period_s
 let tstop = 2*per
 let t_read = 2*per - 0.1n
-let t_stored = per + 0.1n
-let t_strobe = per + 1.06n
-let vmid = $vdd_s/2
+let t_stored = per
+let t_strobe = per + 1n
 
 let range = 20m
 let steps = 8
@@ -64,10 +52,12 @@ while pass <= 2
     let half = vd/2
     alter vhalfp dc = half
     alter vhalfn dc = half
-    tran 10p $&tstop
+    tran 50p $&tstop
     meas tran t_out find v(t) at=$&const.t_read
-    meas tran gp_strobe find v(xslice.gp) at=$&const.t_strobe
-    meas tran gn_strobe find v(xslice.gn) at=$&const.t_strobe
+    meas tran strobe_at when v(stb)=$&const.vmid rise=1
+    let before_strobe = strobe_at - 20p
+    meas tran gp_strobe find v(xslice.gp) at=$&before_strobe
+    meas tran gn_strobe find v(xslice.gn) at=$&before_strobe
     let gate_strobe = gp_strobe - gn_strobe
     set t_out_s = "$&t_out"
     set gate_s = "$&gate_strobe"
@@ -95,7 +85,7 @@ while pass <= 2
     let half = -range/2
     alter vhalfp dc = half
     alter vhalfn dc = half
-    tran 10p $&tstop
+    tran 50p $&tstop
     meas tran t_out find v(t) at=$&const.t_read
     set t_out_s = "$&t_out"
     setplot const
@@ -107,7 +97,7 @@ while pass <= 2
     let half = range/2
     alter vhalfp dc = half
     alter vhalfn dc = half
-    tran 10p $&tstop
+    tran 50p $&tstop
     meas tran t_out find v(t) at=$&const.t_read
     set t_out_s = "$&t_out"
     setplot const
@@ -130,7 +120,7 @@ if bracketed = 1
   let half = transition/2
   alter vhalfp dc = half
   alter vhalfn dc = half
-  tran 10p $&tstop
+  tran 50p $&tstop
   meas tran gp_stored find v(xslice.gp) at=$&const.t_stored
   meas tran gn_stored find v(xslice.gn) at=$&const.t_stored
   let stored = gp_stored - gn_stored
@@ -158,6 +148,7 @@ if bracketed = 1
 else
   let range_mv = range*1000/4
   echo "error: transition not bracketed within +/- $&range_mv mV"
+  quit 1
 end
 .endc
 .end

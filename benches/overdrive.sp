@@ -22,7 +22,7 @@ xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 .control
 set num_threads=1
 save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
-tran 20p $&tstop
+tran 100p $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)

@@ -21,7 +21,7 @@ xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 .control
 set num_threads=1
 save i(vdd) i(vrefp_src) i(vrefn_src) i(vsense_ibias)
-tran 20p $&tstop
+tran 100p $&tstop
 meas tran i_vdd avg i(vdd) from=$&tstart to=$&tstop
 meas tran i_refp avg i(vrefp_src) from=$&tstart to=$&tstop
 meas tran i_refn avg i(vrefn_src) from=$&tstart to=$&tstop

@@ -21,7 +21,7 @@ xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 .control
 set num_threads=1
 save v(vdd) v(vrefp) v(vrefn) v(ibias) i(vdd) i(vrefp_src) i(vrefn_src) i(vsense_ibias)
-tran 20p $&tstop
+tran 100p $&tstop
 let p_vdd = -v(vdd)*i(vdd)
 let p_refp = -v(vrefp)*i(vrefp_src)
 let p_refn = -v(vrefn)*i(vrefn_src)

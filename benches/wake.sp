@@ -32,7 +32,7 @@ while phase < 4
   alterparam release = $&release_at
   reset
   save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
-  tran 20p $&stop
+  tran 100p $&stop
   wrdata wake$&phase v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
   echo "release $&phase $&release_at"
   destroy all
