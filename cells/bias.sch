@@ -133,3 +133,4 @@ C {sg13g2_pr/cap_cpara.sym} 1240 520 0 0 {name=C1 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1240 490 0 1 {name=l81 lab=gate}
 C {lab_pin.sym} 1240 550 0 1 {name=l82 lab=VSS}
 T {gate line wire} 1180 560 0 0 0.2 0.2 {}
+T {drawn by cells/draw/bias.py, edit the script and not this file} -200 -480 0 0 0.3 0.3 {}

@@ -85,3 +85,4 @@ T {1.35 pf} 400 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 490 0 1 {name=l39 lab=bottom}
 C {lab_pin.sym} 720 550 0 1 {name=l40 lab=VSS}
+T {drawn by cells/draw/ladder.py, edit the script and not this file} -200 -480 0 0 0.3 0.3 {}

@@ -436,3 +436,4 @@ C {lab_pin.sym} 720 1830 0 1 {name=l326 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 980 1800 0 0 {name=Cstb model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 980 1770 0 1 {name=l327 lab=STB}
 C {lab_pin.sym} 980 1830 0 1 {name=l328 lab=VSS}
+T {drawn by cells/draw/phases.py, edit the script and not this file} -200 -480 0 0 0.3 0.3 {}
