@@ -8,10 +8,14 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists encoder test demo signoff block clean
+.PHONY: all netlists schematics encoder test demo signoff block clean
 all: netlists encoder
 
 netlists: $(NETLISTS)
+
+# the schematics are drawn by the scripts in cells/draw and committed
+schematics:
+	cd cells/draw && for script in ladder bias phases comparator; do $(PYTHON) $$script.py || exit 1; done
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
