@@ -1,0 +1,46 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept. Figures are from the schematic with estimated wire loads.
+
+Comparator
+----------
+
+Preamp tail at 148 uA instead of 100 uA
+   The tail fingers were 1 um wide against a 0.5 um diode, and the minimum-length tail sits at 0.27 to 0.55 V of VDS while its copy sits at 0.12 V. The fingers now match the diode and the ratio is 1:7, which gives 100 uA at the typical corner's own tail VDS. The mirror copies at equal VDS only near the slow corner, so the tail current moves from 86 uA (slow) to 119 uA (fast).
+
+Preamp gain of 3.0 instead of 4
+   The pair's output resistance (about 17 kOhm) sits in parallel with the rppd load. The loads were lengthened to use the 0.30 V drop allowed at the slow corner, which gives 3.3 at the typical corner. A longer pair was tried and dropped: at L = 0.18 um the gate capacitance rises to 35 fF, and the attenuation costs more than the gain brings. A gain of 4 is not reached at L = 0.13 um within the slow corner's headroom.
+
+Systematic comparator offset of -10.9 mV
+   A NAND SR latch loaded the two StrongARM outputs by an amount that depended on its stored state, which acted as hysteresis. An inverter on each output keeps both loads equal, and a NOR SR latch follows them. The offset with no mismatch is now 0.08 mV.
+
+Latch offset of 7.6 mV with a 2 um2 input pair
+   The pair is now 4 um2 and the cross-coupled devices are 2 um / 0.26 um, which gives 5.2 mV over ten samples at the typical corner. Regeneration is slower as a result (0.56 ns for 0.1 mV at typical).
+
+Tracking time constant of 155 ps at the slow corner
+   The input switch was widened from 4 um to 6 um, which gives 140 ps.
+
+Phases, bias and ladder
+-----------------------
+
+First phase generator about twice too slow
+   Deep chains of small gates sat behind a heavily loaded NOR, so PHI1EB rose 0.45 ns after CLK. Stages were removed (PHI2 and STB now end directly on the clock NAND's output) and the NAND and drivers were enlarged.
+
+Strobe after the 300 MS/s deadline at the slow corner
+   STB rose 1.53 ns after CLK at the slow corner, later than 0.2 ns before CLK falls at 300 MS/s. The delay line slows by 1.39 times from typical to slow, more than planned. Its channel length was cut from 0.40 um to 0.36 um, which gives 1.40 ns at slow and 1.00 ns at typical.
+
+Encoder
+-------
+
+D0 valid 1.07 ns after RCLK at the typical corner
+   The code outputs were taken from inside the Gray-to-binary XOR chain, each with 25 fF of load. A buffer on each output, placed by a wrapper module before mapping, brings it to 0.69 ns at typical and 1.11 ns at slow.
+
+Cell pins in the wrong order in the gate netlist
+   Yosys's SPICE writer orders a cell's pins by its own view of the library, which differs from the kit's subcircuits (a221oi, dfrbpq). The netlist is now written from Yosys's JSON by pin name, against the kit's own subcircuit lines.
+
+Benches
+-------
+
+Benches ran at twice their CPU budget
+   The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step. With a 100 ps output step and the default relative tolerance on the code-counting benches it takes 1.2 s/ns. The linearity and offset searches keep reltol = 1e-4, because they resolve 0.75 mV and 0.16 mV at the comparator input.

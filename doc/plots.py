@@ -1,0 +1,97 @@
+"""Draws the datasheet's plots from a finished sign-off run; the PNG files in doc/ are its output."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import converter
+from measure.codes import sample_codes
+from measure.linearity import figures
+from measure.waves import read_table
+
+BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
+FCLK = 2e8
+LSB = 0.0375
+VDD = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
+
+
+def transfer(spec, out):
+    table = read_table(spec / "function" / "typ" / "codes.txt")
+    time = table["time"]
+    edges = converter.conversion_edges(FCLK, time[-1])
+    vdiff = np.interp(np.array(edges) - converter.INPUT_LEAD, time, table["v(vinp_drive)"] - table["v(vinn_drive)"])
+    codes = sample_codes(table, [edge + 1 / FCLK + converter.OUTPUT_DELAY for edge in edges], VDD["typ"], bits=BITS)
+    sweep = np.linspace(-0.32, 0.32, 641)
+    plt.figure(figsize=(5, 3.4))
+    plt.step(sweep * 1e3, [converter.ideal_code(v, LSB) for v in sweep], where="post", color="0.7", label="ideal")
+    plt.plot(vdiff * 1e3, codes, "o", color="C0", label="flash4, typ")
+    plt.xlabel("VINP - VINN (mV)")
+    plt.ylabel("D")
+    plt.legend(loc="upper left")
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out / "transfer.png", dpi=100)
+    plt.close()
+
+
+def linearity(spec, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    for corner, colour in (("typ", "C0"), ("slow", "C1"), ("fast", "C2")):
+        for sample in sorted((spec / "linearity").glob(f"{corner}_sample_*")):
+            levels = np.array(converter.read_levels(sample / "run.log"))
+            width = (levels[-1] - levels[0]) / 14
+            dnl = np.diff(levels) / width - 1
+            inl = (levels - (levels[0] + width * np.arange(15))) / width
+            label = corner if sample.name.endswith("_1") else None
+            top.plot(range(1, 15), dnl, ".-", color=colour, alpha=0.7, label=label)
+            bottom.plot(range(1, 16), inl, ".-", color=colour, alpha=0.7)
+            figures(levels, LSB)
+    for axis, name in ((top, "DNL (LSB)"), (bottom, "INL (LSB)")):
+        axis.axhline(0.5, color="0.5", lw=0.8, ls="--")
+        axis.axhline(-0.5, color="0.5", lw=0.8, ls="--")
+        axis.set_ylabel(name)
+        axis.grid(alpha=0.3)
+    top.legend(loc="lower right", fontsize=8, ncol=3)
+    bottom.set_xlabel("code (DNL) or transition (INL)")
+    fig.tight_layout()
+    fig.savefig(out / "linearity.png", dpi=100)
+    plt.close(fig)
+
+
+def wake(spec, out):
+    run = spec / "wake" / "typ"
+    plt.figure(figsize=(5, 3.2))
+    releases = [float(line.split()[2]) for line in (run / "run.log").read_text().splitlines() if line.startswith("release ")]
+    for phase, release in enumerate(releases):
+        table = read_table(run / f"wake{phase}")
+        time = table["time"]
+        code = sum(np.where(table[bit] > VDD["typ"] / 2, 1 << (3 - index), 0) for index, bit in enumerate(BITS))
+        plt.step((time - release) * 1e9, code + 0.06 * phase, where="post", label=f"release {phase * 1.25:.2f} ns after an edge + 0.2 ns")
+    plt.axvline(20, color="0.5", ls="--", lw=0.8)
+    plt.xlim(-2, 30)
+    plt.xlabel("time after PD falls (ns)")
+    plt.ylabel("D")
+    plt.legend(fontsize=7, loc="lower right")
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out / "wake.png", dpi=100)
+    plt.close()
+
+
+def main():
+    spec = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/flash4/spec")
+    out = Path(__file__).resolve().parent
+    transfer(spec, out)
+    linearity(spec, out)
+    wake(spec, out)
+
+
+if __name__ == "__main__":
+    main()

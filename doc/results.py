@@ -1,0 +1,74 @@
+"""Writes the README's results table from a sign-off run's spec/values.csv; the table in README.md is its output."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- results: written by doc/results.py -->"
+END = "<!-- end of results -->"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "max" in row and "min" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "max" in row:
+        return f"at most {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    return "reported"
+
+
+def status(row, value):
+    if row.get("stretch"):
+        held = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+        return "stretch, met" if held else "stretch, missed"
+    held = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+    return "met" if held else "missed"
+
+
+def table(values_path, run_label):
+    rows = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())["spec"]
+    pending = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    worst = {}
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            value = float(record["value"])
+            spec = next(row for row in rows if row["name"] == record["row"])
+            previous = worst.get(record["row"])
+            higher_is_worse = "max" in spec or "min" not in spec
+            if previous is None or (value > previous[0] if higher_is_worse else value < previous[0]):
+                worst[record["row"]] = (value, record["where"], record["netlist"])
+    lines = ["| Row | Limit | Figure | Where | View | Status | Run |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        if name in worst:
+            value, where, view = worst[name]
+            unit = f" {row['unit']}" if "unit" in row else ""
+            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {view} | {status(row, value)} | {run_label} |")
+        else:
+            reason = pending.get(f"flash4:spec:{name}", "no figure in this run")
+            lines.append(f"| {name} | {limit_text(row)} | none | | | not built: {reason} | |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: results.py VALUES_CSV RUN_LABEL")
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    head, _, rest = text.partition(BEGIN)
+    _, _, tail = rest.partition(END)
+    if not rest:
+        raise SystemExit("README.md has no results markers")
+    readme.write_text(head + BEGIN + "\n" + table(sys.argv[1], sys.argv[2]) + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main()

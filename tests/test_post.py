@@ -1,0 +1,117 @@
+"""The benches' post-processing on records written here, with known answers."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+FCLK = 2e8
+PERIOD = 1 / FCLK
+LSB = 0.0375
+ENV = {"SIGNOFF_FCLK": "2e8", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": "0.4", "SIGNOFF_VREFN": "0.1"}
+
+
+def write_record(path, codes_in, codes_out, out_delay=1.0e-9, swap=False):
+    """Input held at each code's centre from 0.5 ns after the edge before its sample; D follows one period later."""
+    time = np.arange(0, (len(codes_in) + 1) * PERIOD + 2e-9, 20e-12)
+    vdiff = np.empty_like(time)
+    d = np.zeros((4, time.size))
+    for index, t in enumerate(time):
+        n = int(np.clip(np.floor((t - 0.5e-9) / PERIOD), 0, len(codes_in) - 1))
+        vdiff[index] = (codes_in[n] - 7.5) * LSB
+        m = int(np.floor((t - out_delay) / PERIOD)) - 1
+        code = codes_out[m - 1] if 1 <= m <= len(codes_out) else 0
+        bits = [(code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1]
+        if swap:
+            bits.reverse()
+        d[:, index] = np.array(bits) * 1.2
+    columns = [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *d]
+    names = ["time", "v(vinp_drive)", "v(vinn_drive)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def run_post(script, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), **ENV)
+    return subprocess.run([sys.executable, f"benches/post/{script}"], env=env, capture_output=True, text=True)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"no {name} in {output!r}")
+
+
+CODES = [8, 8] + list(range(16))
+
+
+def test_code_errors_zero_for_a_right_converter(tmp_path):
+    write_record(tmp_path / "codes.txt", CODES, CODES)
+    done = run_post("code_errors.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "code_errors") == 0
+
+
+def test_code_errors_counts_one_wrong_code_and_swapped_bits(tmp_path):
+    wrong = list(CODES)
+    wrong[7] = 6
+    write_record(tmp_path / "codes.txt", CODES, wrong)
+    assert figure(run_post("code_errors.py", tmp_path).stdout, "code_errors") == 1
+    write_record(tmp_path / "codes.txt", CODES, CODES, swap=True)
+    swapped = sum(code != int(f"{code:04b}"[::-1], 2) for code in CODES[: len(CODES) - 1])
+    assert figure(run_post("code_errors.py", tmp_path).stdout, "code_errors") == swapped
+
+
+def test_code_errors_catches_a_code_a_cycle_late(tmp_path):
+    write_record(tmp_path / "codes.txt", CODES, CODES, out_delay=1.0e-9 + PERIOD)
+    assert figure(run_post("code_errors.py", tmp_path).stdout, "code_errors") >= 10
+
+
+def test_code_errors_fails_without_a_record(tmp_path):
+    done = run_post("code_errors.py", tmp_path)
+    assert done.returncode != 0
+    assert "code_errors" not in done.stdout
+
+
+def write_wake(folder, releases, wakes):
+    """Static code 10 from reads 'wake' after each release; D reads 0 before."""
+    lines = ["Circuit: wake"]
+    for phase, (release, wake) in enumerate(zip(releases, wakes)):
+        time = np.arange(0, release + 25e-9 + 9.5 * PERIOD, 20e-12)
+        code = np.where(time >= release + wake - 0.3e-9, 10, 0)
+        bits = [((code >> shift) & 1) * 1.2 for shift in (3, 2, 1, 0)]
+        vdiff = np.full(time.size, 2.5 * LSB)
+        columns = [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *bits]
+        names = ["time", "v(vinp_drive)", "v(vinn_drive)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+        with open(folder / f"wake{phase}", "w") as handle:
+            handle.write(" " + " ".join(names) + "\n")
+            for row in zip(*columns):
+                handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+        lines.append(f"release {phase} {release:.6g}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_takes_the_slowest_phase(tmp_path):
+    releases = [5.2e-9 + phase * 1.25e-9 for phase in range(4)]
+    # reads fall 1.2 ns after each edge; a code valid just before a read counts from that read
+    write_wake(tmp_path, releases, [8e-9, 17e-9, 6e-9, 9e-9])
+    done = run_post("wake.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    wake = figure(done.stdout, "wake_ns")
+    assert figure(done.stdout, "wake_phase1_ns") == pytest.approx(wake)
+    assert 17 <= wake < 17 + PERIOD * 1e9
+
+
+def test_wake_fails_when_a_release_is_missing(tmp_path):
+    releases = [5.2e-9 + phase * 1.25e-9 for phase in range(4)]
+    write_wake(tmp_path, releases, [8e-9] * 4)
+    log = (tmp_path / "run.log").read_text().replace("release 2", "relaxed 2")
+    (tmp_path / "run.log").write_text(log)
+    done = run_post("wake.py", tmp_path)
+    assert done.returncode != 0
+    assert "wake_ns" not in done.stdout

@@ -1,0 +1,104 @@
+# tracer-flash
+
+tracer-flash is a 4-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the read-channel front end of a disk-drive controller. It carries the auto-zero comparator of a published 6-bit, 500 MS/s read-channel flash (I. Mehr and D. Dalton, "A 500-MSample/s, 6-Bit Nyquist-Rate ADC for Disk-Drive Read-Channel Applications", IEEE JSSC, July 1999) to this process, cut to 4 bits and a 1.2 V supply, and adds a power-down mode with a fast wake for burst operation.
+
+Fifteen comparators sample the differential input on their own 50 fF input capacitors. In the auto-zero phase each preamp is closed in unity feedback while the far plate of its input capacitor tracks the input. In the compare phase that plate switches to a tap of one rsil ladder, so the capacitor holds both the preamp's offset and the difference between input and reference. A resistively loaded preamp drives a StrongARM latch, and an SR latch holds the decision for the encoder. The encoder removes single bubbles by a three-input majority, turns the thermometer code into Gray code, registers it with an asynchronous clear and converts it to binary, so a code leaves the macro one clock after its sample. With PD high every static current stops, the clock is blocked at a static NAND2 and D reads 0. The first valid code follows the release of PD within 20 ns.
+
+```
+            VREFP                                   IBIAS      CLK    PD
+              |                                       |         |      |
+           +--+--+ t15 ... t1  +-------------------+  +--+--+  +-+------+-+
+           |ladder|----------->| slice 1 .. 15     |<-|bias |  | phases   |
+           | rsil |  taps      |  sampler (Cin,    |  |mirror|  | gate,    |
+           | 16 R |            |   3 switch pairs) |  +-----+  | release  |
+           +--+--+    VINP --->|  preamp (rppd)    |<----------| latch,   |
+              |       VINN --->|  latch + SR latch |  PHI1     | strobe,  |
+            VREFN              +---------+---------+  PHI1EB   | drivers  |
+                                         | T1..T15    PHI2 STB +----+-----+
+                                  +------+-------+             RCLK |
+                                  | encoder (SV) |<-----------------+
+                                  | bubble, Gray,|
+                                  | register, bin|
+                                  +------+-------+
+                                         | D[3:0]
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, in the run named in the last column; no block is laid out yet. A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+
+<!-- results: written by doc/results.py -->
+<!-- end of results -->
+
+## Getting started
+
+On a machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools listed below:
+
+```
+make demo    # converts a staircase through every code centre at the typical corner and prints the codes
+make test    # builds every netlist from source and runs the project's tests
+```
+
+`signoff` is the project's sign-off tool and must be installed. It runs the benches at every corner with fixed-seed mismatch and judges each figure against the specification (`signoff run signoff/flash4.toml`, which `.ci/run` calls after `make test`). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints.
+
+Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, Python 3.11 with numpy and pytest, and signoff. `doc/plots.py` also needs matplotlib.
+
+## Views
+
+| View | File |
+|---|---|
+| leaf cells (xschem), drawn by the scripts in `cells/draw` | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
+| comparator slice | `spice/slice.spice` |
+| core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
+| converter | `spice/flash4.spice` |
+| encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
+| sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/` |
+| block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`) |
+| sign-off configuration | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/pending` |
+| datasheet, design notes, design review | `doc/datasheet.rst`, `doc/design_notes.rst`, `doc/design_review.rst` |
+
+## Signal interface
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.2 V supply (1.08 to 1.32 V) and ground |
+| VINP, VINN | input | analog | differential input, 0.10 to 0.40 V each about 0.25 V, 0.6 V peak-to-peak differential |
+| VREFP, VREFN | input | analog | ladder ends, 0.40 V and 0.10 V |
+| IBIAS | input | analog | 50 uA drawn out of the pin by an external sink, through the macro's PMOS diode; pulled to VSS in power-down |
+| CLK | input | VDD | 200 MHz, 50% duty; the rising edge samples |
+| PD | input | VDD | power-down, high active, asynchronous; D reads 0 while it is high |
+| D[3:0] | output | VDD | offset-binary code, valid 1.2 ns after the rising edge that follows its sample |
+
+## Key parameters
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| resolution | | 4 | | bit |
+| sample rate | | 200 | | MS/s |
+| LSB (differential) | | 37.5 | | mV |
+| supply | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 70 | C |
+| latency | | 1 | | clock |
+
+## Bench cost
+
+CPU seconds of one run at the typical corner, measured with `signoff sim signoff/flash4.toml BENCH --corner typ` while the other benches ran beside it on the same eight cores, against the plan's budget for all of a bench's runs.
+
+<!-- cost: measured by hand -->
+| Bench | Circuit | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |
+|---|---|---|---|---|---|
+| function | flash4, 20 cycles | 3 | 116 | 6 | 8 |
+| overdrive | flash4, 66 cycles | 3 + 1 | 455 | 30 | 32 |
+| wake | flash4, 4 releases of about 75 ns | 3 | 435 | 22 | 18 |
+| power | flash4, 20 cycles | 1 | 165 | 3 | 3 |
+| pd_current | flash4, 30 ns | 1 | 21 | 0.4 | 1 |
+| linearity | core, 6 passes of 16 cycles | 9 + 1 | 313 | 52 | 70 |
+| offset | slice with ladder, bias and phases | 90 | 15 | 23 | 20 |
+| az_loop | slice cells, .ac | 3 | 2 | 0.1 | 1 |
+| planted fault | function at typ | 1 | 116 | 2 | 15 |
+
+The wake bench runs over its budget because each release is followed for 25 ns and eight more periods, so a wake that misses 20 ns is still measured.
+
+## Not built yet
+
+The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, the slice layout and the three planted faults that wait for those parts are listed in `signoff/pending`. The corner crossings (slow and hot, fast at 1.08 V, sf, fs, passives against transistors) have not been run.
