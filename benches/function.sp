@@ -7,7 +7,7 @@ flash4 function, every code centre at 200 MS/s
 .include benches/fixture/outputs.spice
 
 .param lsb={(vrefp-vrefn)/8} tp={1/fclk}
-.csparam tstop={19/fclk+2n}
+.csparam tstop={20/fclk}
 .func vp(code) {vcm+(code-7.5)*lsb/2}
 .func vn(code) {vcm-(code-7.5)*lsb/2}
 

@@ -3,14 +3,15 @@ input-referred offset of comparator 8 by bisection
 .include spice/slice.spice
 .include benches/fixture/pins.spice
 .option reltol=1e-4
+.param half=0
 .csparam per={1/fclk}
 .csparam vmid={vdd/2}
 vpd pd 0 0
 
 * differential input about vcm, half on each side
 vcommon common 0 {vcm}
-vhalfp inp_src common dc 0
-vhalfn common inn_src dc 0
+vhalfp inp_src common dc {half}
+vhalfn common inn_src dc {half}
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -33,10 +34,10 @@ crstb rstb 0 15f
 .control
 * search state lives in the const plot, results of each run come back as variables
 setplot const
+let points = 0
 let tstop = 2*per
 let t_read = 2*per - 0.1n
 let t_stored = per
-let t_strobe = per + 1n
 
 let range = 20m
 let steps = 8
@@ -50,9 +51,14 @@ while pass <= 2
   while step < steps
     let vd = (lo + hi)/2
     let half = vd/2
-    alter vhalfp dc = half
-    alter vhalfn dc = half
+    alterparam half = $&half
+    reset
     tran 50p $&tstop
+    let points = length(time)
+    if points < 10
+      echo "error: a search run failed"
+      quit 1
+    end
     meas tran t_out find v(t) at=$&const.t_read
     meas tran strobe_at when v(stb)=$&const.vmid rise=1
     let before_strobe = strobe_at - 20p
@@ -83,9 +89,14 @@ while pass <= 2
   let ends_ok = 1
   if lo = -range
     let half = -range/2
-    alter vhalfp dc = half
-    alter vhalfn dc = half
+    alterparam half = $&half
+    reset
     tran 50p $&tstop
+    let points = length(time)
+    if points < 10
+      echo "error: a search run failed"
+      quit 1
+    end
     meas tran t_out find v(t) at=$&const.t_read
     set t_out_s = "$&t_out"
     setplot const
@@ -95,9 +106,14 @@ while pass <= 2
   end
   if hi = range
     let half = range/2
-    alter vhalfp dc = half
-    alter vhalfn dc = half
+    alterparam half = $&half
+    reset
     tran 50p $&tstop
+    let points = length(time)
+    if points < 10
+      echo "error: a search run failed"
+      quit 1
+    end
     meas tran t_out find v(t) at=$&const.t_read
     set t_out_s = "$&t_out"
     setplot const
@@ -118,9 +134,14 @@ if bracketed = 1
 * stored state of a run at the transition
   let transition = (lo + hi)/2
   let half = transition/2
-  alter vhalfp dc = half
-  alter vhalfn dc = half
+  alterparam half = $&half
+  reset
   tran 50p $&tstop
+  let points = length(time)
+  if points < 10
+    echo "error: a search run failed"
+    quit 1
+  end
   meas tran gp_stored find v(xslice.gp) at=$&const.t_stored
   meas tran gn_stored find v(xslice.gn) at=$&const.t_stored
   let stored = gp_stored - gn_stored

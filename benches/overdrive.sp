@@ -7,7 +7,7 @@ flash4 overdrive recovery, full scale and mid-code on alternate cycles
 .include benches/fixture/outputs.spice
 
 .param lsb={(vrefp-vrefn)/8} tp={1/fclk}
-.csparam tstop={65/fclk+1.4n}
+.csparam tstop={66/fclk}
 
 * +0.3 V (code 15), then -0.5 LSB (code 7), so each mid-code sample recovers against the full-scale one
 .param full={vrefp-vrefn} mid={-lsb/2}

@@ -43,4 +43,4 @@ Benches
 -------
 
 Benches ran at twice their CPU budget
-   The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step. With a 100 ps output step and the default relative tolerance on the code-counting benches it takes 1.2 s/ns. The linearity and offset searches keep reltol = 1e-4, because they resolve 0.75 mV and 0.16 mV at the comparator input.
+   The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step, and the global reltol of 1e-4 doubled the work again. With a 100 ps output step and the default tolerance the function bench takes 1.2 s/ns. The linearity search at the default tolerance found the same fifteen levels as at reltol = 1e-4, but for one level one 0.02 LSB step apart, in 274 s of CPU instead of 585 s (core at typical, no mismatch, run by hand on copies of the sign-off deck). The offset search keeps reltol = 1e-4 in its own deck, because it resolves 0.16 mV at the comparator input.

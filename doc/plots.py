@@ -27,7 +27,7 @@ def transfer(spec, out):
     time = table["time"]
     edges = converter.conversion_edges(FCLK, time[-1])
     vdiff = np.interp(np.array(edges) - converter.INPUT_LEAD, time, table["v(vinp_drive)"] - table["v(vinn_drive)"])
-    codes = sample_codes(table, [edge + 1 / FCLK + converter.OUTPUT_DELAY for edge in edges], VDD["typ"], bits=BITS)
+    codes = sample_codes(table, [converter.read_time(edge, FCLK) for edge in edges], VDD["typ"], bits=BITS)
     sweep = np.linspace(-0.32, 0.32, 641)
     plt.figure(figsize=(5, 3.4))
     plt.step(sweep * 1e3, [converter.ideal_code(v, LSB) for v in sweep], where="post", color="0.7", label="ideal")

@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 BITS = 4
-OUTPUT_DELAY = 1.2e-9
+READ_LEAD = 0.2e-9
 INPUT_LEAD = 0.1e-9
 
 
@@ -52,11 +52,16 @@ def input_codes(table, edges, lsb, positive="v(vinp_drive)", negative="v(vinn_dr
     return [ideal_code(v, lsb) for v in vdiff]
 
 
-def conversion_edges(fclk, end, first=1, delay=OUTPUT_DELAY):
-    """Sampling edges n/fclk whose code is read at the next edge plus delay within the record."""
+def read_time(edge, fclk):
+    """When the code sampled at edge is read: just before the second edge after it, where the next register captures D."""
+    return edge + 2 / fclk - READ_LEAD
+
+
+def conversion_edges(fclk, end, first=1):
+    """Sampling edges n/fclk, from n = first, whose code is read within the record."""
     edges = []
     n = first
-    while (n + 1) / fclk + delay <= end:
+    while read_time(n / fclk, fclk) <= end:
         edges.append(n / fclk)
         n += 1
     if not edges:

@@ -92,3 +92,40 @@ def test_count_errors_bad_input_fails():
         count_errors([], [])
     with pytest.raises(ValueError):
         count_errors([1, 2], [1, None])
+
+
+def test_settle_times_give_the_last_crossing_before_each_read():
+    from measure.codes import settle_times
+
+    time = np.array([0.0, 1.0, 1.1, 2.0, 3.0, 3.1, 4.0, 5.0])
+    # d1 rises at 1.05 and d0 at 3.05; d0 then holds through the third read
+    table = {"time": time,
+             "d1": np.array([0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]),
+             "d0": np.array([0, 0, 0, 0, 0, 1.2, 1.2, 1.2])}
+    settled = settle_times(table, [2.0, 3.5, 4.5], 1.2, bits=("d1", "d0"))
+    assert settled == pytest.approx([1.05, 3.05, 3.5])
+    assert settle_times(table, [2.0], 1.2, bits=("d1", "d0"), start=1.5) == pytest.approx([1.5])
+
+
+def test_settle_times_take_the_later_of_two_bits_in_either_order():
+    from measure.codes import settle_times
+
+    time = np.array([0.0, 1.0, 1.2, 2.0, 2.2, 3.0])
+    early = np.array([0, 0, 1.2, 1.2, 1.2, 1.2])
+    late = np.array([0, 0, 0, 0, 1.2, 1.2])
+    for first, second in ((early, late), (late, early)):
+        table = {"time": time, "a": first, "b": second}
+        assert settle_times(table, [3.0], 1.2, bits=("a", "b")) == pytest.approx([2.1])
+
+
+def test_settle_times_reject_bad_reads_and_missing_bits():
+    from measure.codes import settle_times
+
+    table = {"time": np.array([0.0, 1.0, 2.0]), "a": np.array([0.0, 1.2, 1.2])}
+    for reads in ([], [1.5, 1.0], [3.0]):
+        with pytest.raises(ValueError):
+            settle_times(table, reads, 1.2, bits=("a",))
+    with pytest.raises(ValueError):
+        settle_times(table, [1.5], 1.2, bits=("b",))
+    with pytest.raises(ValueError):
+        settle_times(table, [1.5], 1.2, bits=("a",), start=1.8)

@@ -63,10 +63,13 @@ def test_input_codes_need_both_inputs_and_a_covering_record():
 
 
 def test_conversion_edges_stop_where_the_record_does():
-    edges = converter.conversion_edges(2e8, 20e-9 + 1.2e-9)
+    # the code sampled at 5 ns is read at 14.8 ns, just before the edge at 15 ns
+    assert converter.read_time(5e-9, 2e8) == pytest.approx(14.8e-9)
+    edges = converter.conversion_edges(2e8, 24.8e-9)
     assert edges == pytest.approx([5e-9, 10e-9, 15e-9])
+    assert converter.conversion_edges(2e8, 24.7e-9) == pytest.approx([5e-9, 10e-9])
     with pytest.raises(ValueError):
-        converter.conversion_edges(2e8, 9e-9)
+        converter.conversion_edges(2e8, 14e-9)
 
 
 def test_read_levels(tmp_path):

@@ -15,7 +15,7 @@ ENV = {"SIGNOFF_FCLK": "2e8", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": "0.4", "SIG
 
 def write_record(path, codes_in, codes_out, out_delay=1.0e-9, swap=False):
     """Input held at each code's centre from 0.5 ns after the edge before its sample; D follows one period later."""
-    time = np.arange(0, (len(codes_in) + 1) * PERIOD + 2e-9, 20e-12)
+    time = np.arange(0, (len(codes_in) + 2) * PERIOD, 20e-12)
     vdiff = np.empty_like(time)
     d = np.zeros((4, time.size))
     for index, t in enumerate(time):
@@ -51,10 +51,11 @@ CODES = [8, 8] + list(range(16))
 
 
 def test_code_errors_zero_for_a_right_converter(tmp_path):
-    write_record(tmp_path / "codes.txt", CODES, CODES)
+    write_record(tmp_path / "codes.txt", CODES, CODES, out_delay=1.3e-9)
     done = run_post("code_errors.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "code_errors") == 0
+    assert figure(done.stdout, "d_valid_ns") == pytest.approx(1.3, abs=0.03)
 
 
 def test_code_errors_counts_one_wrong_code_and_swapped_bits(tmp_path):
@@ -79,11 +80,11 @@ def test_code_errors_fails_without_a_record(tmp_path):
 
 
 def write_wake(folder, releases, wakes):
-    """Static code 10 from reads 'wake' after each release; D reads 0 before."""
+    """D turns from 0 to the input's code 10 'wake' after each release."""
     lines = ["Circuit: wake"]
     for phase, (release, wake) in enumerate(zip(releases, wakes)):
         time = np.arange(0, release + 25e-9 + 9.5 * PERIOD, 20e-12)
-        code = np.where(time >= release + wake - 0.3e-9, 10, 0)
+        code = np.where(time >= release + wake, 10, 0)
         bits = [((code >> shift) & 1) * 1.2 for shift in (3, 2, 1, 0)]
         vdiff = np.full(time.size, 2.5 * LSB)
         columns = [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *bits]
@@ -98,13 +99,13 @@ def write_wake(folder, releases, wakes):
 
 def test_wake_takes_the_slowest_phase(tmp_path):
     releases = [5.2e-9 + phase * 1.25e-9 for phase in range(4)]
-    # reads fall 1.2 ns after each edge; a code valid just before a read counts from that read
     write_wake(tmp_path, releases, [8e-9, 17e-9, 6e-9, 9e-9])
     done = run_post("wake.py", tmp_path)
     assert done.returncode == 0, done.stderr
     wake = figure(done.stdout, "wake_ns")
     assert figure(done.stdout, "wake_phase1_ns") == pytest.approx(wake)
-    assert 17 <= wake < 17 + PERIOD * 1e9
+    assert wake == pytest.approx(17, abs=0.03)
+    assert figure(done.stdout, "wake_phase2_ns") == pytest.approx(6, abs=0.03)
 
 
 def test_wake_fails_when_a_release_is_missing(tmp_path):

@@ -1,4 +1,4 @@
-"""Counts wrong codes in a converter run; each sample is compared with the code of its input."""
+"""Counts wrong codes in a converter run and gives the latest settling of D after its clock edge."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from measure import converter
-from measure.codes import count_errors, sample_codes
+from measure.codes import count_errors, sample_codes, settle_times
 from measure.waves import read_table
 
 BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
@@ -18,11 +18,13 @@ def main():
     time = table[next(iter(table))]
     edges = converter.conversion_edges(fclk, time[-1])
     expected = converter.input_codes(table, edges, lsb)
-    reads = [edge + 1 / fclk + converter.OUTPUT_DELAY for edge in edges]
+    reads = [converter.read_time(edge, fclk) for edge in edges]
     codes = sample_codes(table, reads, vdd, bits=BITS)
+    settled = settle_times(table, reads, vdd, bits=BITS)
     print("expected", " ".join(str(code) for code in expected))
     print("read    ", " ".join("x" if code is None else str(code) for code in codes))
     print(f"code_errors = {count_errors(codes, expected)}")
+    print(f"d_valid_ns = {max(time - edge - 1 / fclk for time, edge in zip(settled, edges)) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

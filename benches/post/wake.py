@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from measure import converter
-from measure.codes import sample_codes
+from measure.codes import sample_codes, settle_times
 from measure.wake import wake_time
 from measure.waves import read_table
 
@@ -33,11 +33,13 @@ def main():
     for phase, release in enumerate(releases(os.path.join(folder, "run.log"))):
         table = read_table(os.path.join(folder, f"wake{phase}"))
         time = table[next(iter(table))]
-        edges = [edge for edge in converter.conversion_edges(fclk, time[-1], first=0) if edge > release]
-        reads = [edge + converter.OUTPUT_DELAY for edge in edges]
+        # the register edge after release comes first; each read is the one before the next edge
+        edges = [edge for edge in converter.conversion_edges(fclk, time[-1], first=0) if edge + 1 / fclk > release]
+        reads = [converter.read_time(edge, fclk) for edge in edges]
         target = converter.input_codes(table, [time[-1]], lsb)[0]
         codes = sample_codes(table, reads, vdd, bits=BITS)
-        wake = wake_time(codes, [target] * len(codes), reads, release) * 1e9
+        settled = settle_times(table, reads, vdd, bits=BITS, start=release)
+        wake = wake_time(codes, [target] * len(codes), settled, release) * 1e9
         print(f"phase {phase}: release at {release * 1e9:.2f} ns, code {target}, read", " ".join("x" if code is None else str(code) for code in codes))
         times.append(wake)
     for phase, wake in enumerate(times):
