@@ -72,7 +72,7 @@ crstb rstb 0 15f
 .control
 set num_threads=1
 setplot const
-let points = 0
+let ok = 0
 
 * window of each search, in volts of VINP - VINN, and whether each end was seen
 let ideal = (vector(15) - 7)*lsb
@@ -96,9 +96,10 @@ while round < 3
     end
     reset
     save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+    let const.ok = 0
     tran 100p $&tstop
-    let points = length(time)
-    if points < 10
+    let const.ok = length(time)
+    if const.ok < 10
       echo "error: a search pass failed"
       quit 1
     end

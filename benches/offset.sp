@@ -2,7 +2,8 @@ input-referred offset of comparator 8 by bisection
 * comparator 8 takes tap 8 on both sides, so its ideal transition is at 0 V
 .include spice/slice.spice
 .include benches/fixture/pins.spice
-.option reltol=1e-4
+* the first plain newton step of the operating point diverges for some mismatch samples at the slow corner, so gmin stepping starts at once
+.option reltol=1e-4 noopiter
 .param half=0
 .csparam per={1/fclk}
 .csparam vmid={vdd/2}
@@ -34,7 +35,7 @@ crstb rstb 0 15f
 .control
 * search state lives in the const plot, results of each run come back as variables
 setplot const
-let points = 0
+let ok = 0
 let tstop = 2*per
 let t_read = 2*per - 0.1n
 let t_stored = per
@@ -53,9 +54,10 @@ while pass <= 2
     let half = vd/2
     alterparam half = $&half
     reset
+    let const.ok = 0
     tran 50p $&tstop
-    let points = length(time)
-    if points < 10
+    let const.ok = length(time)
+    if const.ok < 10
       echo "error: a search run failed"
       quit 1
     end
@@ -91,9 +93,10 @@ while pass <= 2
     let half = -range/2
     alterparam half = $&half
     reset
+    let const.ok = 0
     tran 50p $&tstop
-    let points = length(time)
-    if points < 10
+    let const.ok = length(time)
+    if const.ok < 10
       echo "error: a search run failed"
       quit 1
     end
@@ -108,9 +111,10 @@ while pass <= 2
     let half = range/2
     alterparam half = $&half
     reset
+    let const.ok = 0
     tran 50p $&tstop
-    let points = length(time)
-    if points < 10
+    let const.ok = length(time)
+    if const.ok < 10
       echo "error: a search run failed"
       quit 1
     end
@@ -136,9 +140,10 @@ if bracketed = 1
   let half = transition/2
   alterparam half = $&half
   reset
+  let const.ok = 0
   tran 50p $&tstop
-  let points = length(time)
-  if points < 10
+  let const.ok = length(time)
+  if const.ok < 10
     echo "error: a search run failed"
     quit 1
   end
