@@ -45,6 +45,7 @@ block:
 # the converter on a staircase through every code centre, typical corner
 demo: all
 	signoff sim signoff/flash4.toml function --corner typ
+	@cat build/signoff/flash4.sim.function/spec/function/typ/post.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

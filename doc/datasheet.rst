@@ -80,14 +80,14 @@ Times after CLK rises, from the phases block bench (``make block BENCH=phases_ti
      - 0.32 ns
      - 0.15 ns
 
-D is read by the converter benches 1.2 ns after the rising edge that follows its sample. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
+D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 
 Power-down and wake
 -------------------
 
 With PD high, the bias transmission gate opens, the gate line is pulled to VDD and the IBIAS pin to VSS, so the external sink starves. Each slice clamps its local diode node to VSS. The ladder switch opens, and the clock stops at a static NAND2 whose CLK input is the transistor next to VSS, so no node inside the macro moves while CLK runs. The release latch behind it holds every phase in the track and auto-zero state and lets the first clock after release through whole. PD also clears the Gray register, so D reads 0.
 
-The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the first read of D from which it stays correct for eight cycles.
+The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the time at which D settles on the first code from which it stays correct for eight cycles. The first code that the register takes after release is the state that the SR latches held through power-down (15 in the wake plot), not a conversion, because the latches are not cleared in power-down.
 
 Changes from the original
 -------------------------

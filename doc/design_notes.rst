@@ -44,3 +44,12 @@ Benches
 
 Benches ran at twice their CPU budget
    The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step, and the global reltol of 1e-4 doubled the work again. With a 100 ps output step and the default tolerance the function bench takes 1.2 s/ns. The linearity search at the default tolerance found the same fifteen levels as at reltol = 1e-4, but for one level one 0.02 LSB step apart, in 274 s of CPU instead of 585 s (core at typical, no mismatch, run by hand on copies of the sign-off deck). The offset search keeps reltol = 1e-4 in its own deck, because it resolves 0.16 mV at the comparator input.
+
+Four wrong codes at the slow corner
+   The function bench first read D 1.2 ns after the clock edge that follows each sample, the plan's output time. At the slow corner RCLK rises 0.30 ns after CLK and D0 settles 1.01 ns after that, so codes whose D0 falls (4, 8, 12 and the first 8) were read as the next code up. The benches now read D 0.2 ns before the next rising edge of CLK, where the read channel's register captures it, and the function bench reports the latest settling of D after its edge as d_valid_ns (1.32 ns at the slow corner). The plan's 1 ns output time is not met at the slow corner.
+
+Offset runs void at the slow corner
+   Two to four of the thirty mismatch samples at the slow corner stopped with "Transient op failed, timestep too small". The first plain Newton step of the operating point diverged to NaN on every node, and gmin and source stepping then started from that point and failed too. A shunt resistor and a node set on the SR latch each moved the failures to other samples. With ``noopiter`` the operating point starts with gmin stepping, and all thirty samples converge. Each search run now also stops the deck when ngspice returns no data, instead of searching on with stale figures.
+
+Planted fault not caught with one switch crossed
+   A first planted fault tied only the VINP-side auto-zero switch to the opposite output. Both preamp gates then settle on the same drain in auto-zero, so the stored differential is still zero and the converter converts every code centre without mismatch (function_typ passed on the patched copy). Its effect is that the preamp's offset is no longer cancelled. The planted fault now crosses both switches, which cross-couples the preamp in auto-zero.

@@ -73,7 +73,7 @@ def wake(spec, out):
         table = read_table(run / f"wake{phase}")
         time = table["time"]
         code = sum(np.where(table[bit] > VDD["typ"] / 2, 1 << (3 - index), 0) for index, bit in enumerate(BITS))
-        plt.step((time - release) * 1e9, code + 0.06 * phase, where="post", label=f"release {phase * 1.25:.2f} ns after an edge + 0.2 ns")
+        plt.step((time - release) * 1e9, code + 0.06 * phase, where="post", label=f"PD falls {0.2 + phase * 1.25:.2f} ns after a CLK edge")
     plt.axvline(20, color="0.5", ls="--", lw=0.8)
     plt.xlim(-2, 30)
     plt.xlabel("time after PD falls (ns)")
