@@ -22,11 +22,11 @@ def limit_text(row):
 
 
 def status(row, value):
-    if row.get("stretch"):
-        held = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-        return "stretch, met" if held else "stretch, missed"
+    if "max" not in row and "min" not in row:
+        return "reported, stretch" if row.get("stretch") else "reported"
     held = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-    return "met" if held else "missed"
+    verdict = "met" if held else "missed"
+    return f"{verdict}, stretch" if row.get("stretch") else verdict
 
 
 def table(values_path, run_label):
@@ -36,15 +36,18 @@ def table(values_path, run_label):
         if line.strip():
             key, _, reason = line.partition(" ")
             pending[key] = reason.strip()
-    worst = {}
+    records = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
-            value = float(record["value"])
-            spec = next(row for row in rows if row["name"] == record["row"])
-            previous = worst.get(record["row"])
-            higher_is_worse = "max" in spec or "min" not in spec
-            if previous is None or (value > previous[0] if higher_is_worse else value < previous[0]):
-                worst[record["row"]] = (value, record["where"], record["netlist"])
+            records.setdefault(record["row"], []).append((float(record["value"]), record["where"], record["netlist"]))
+    worst = {}
+    for name, found in records.items():
+        spec = next(row for row in rows if row["name"] == name)
+        higher_is_worse = "max" in spec or "min" not in spec
+        value, where, view = max(found) if higher_is_worse else min(found)
+        if len(found) > 1 and all(other[0] == value for other in found):
+            where = ", ".join(other[1] for other in found)
+        worst[name] = (value, where, view)
     lines = ["| Row | Limit | Figure | Where | View | Status | Run |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]

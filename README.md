@@ -28,7 +28,42 @@ Fifteen comparators sample the differential input on their own 50 fF input capac
 Every figure below comes from the schematic with estimated wire loads, in the run named in the last column; no block is laid out yet. A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
+| Row | Limit | Figure | Where | View | Status | Run |
+|---|---|---|---|---|---|---|
+| offset_az | at most 4.0 mV | 3.743 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23, clean clone |
+| offset_raw | reported | 6.871 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23, clean clone |
+| az_stability | at least 60 deg | 99.17 deg | slow | schematic | met | signoff run of 2026-12-23, clean clone |
+| function_typ | at most 0 | 0 | typ | schematic | met | signoff run of 2026-12-23, clean clone |
+| function | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
+| dnl | at most 0.5 LSB | 0.4647 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
+| inl | at most 0.5 LSB | 0.3912 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
+| wake | at most 20 ns | 10.83 ns | slow | schematic | met | signoff run of 2026-12-23, clean clone |
+| overdrive | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
+| power | at most 5.0 mW | 3.001 mW | typ | schematic | met | signoff run of 2026-12-23, clean clone |
+| pd_current | at most 2.0 uA | 0.859 uA | fast | schematic | met | signoff run of 2026-12-23, clean clone |
+| enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
+| model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
+| encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
+| encoder_reset | at most 0 | none | | | not built: the encoder's reset test in Icarus is not a sign-off bench yet | |
+| encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
+| encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
+| encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
+| dnl_300 | at most 0.5 LSB | 0.038 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
+| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
 <!-- end of results -->
+
+Other figures of the same run, taken from its bench logs (schematic):
+
+| Figure | typ | slow | fast | Bench |
+|---|---|---|---|---|
+| latest settling of D after its clock edge (d_valid_ns) | 0.82 ns | 1.32 ns | 0.57 ns | function |
+| wake at the slowest of the four release phases | 10.38 ns | 10.83 ns | 10.24 ns | wake |
+| preamp auto-zero level, 30 samples | 0.84 to 0.96 V | 0.78 to 0.88 V | 0.91 to 1.02 V | offset |
+| preamp tail VDS, 30 samples | 0.30 to 0.43 V | 0.20 to 0.31 V | 0.42 to 0.55 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.63 to 0.66 | 0.65 to 0.68 | 0.60 to 0.63 | offset |
+| gain error against the ideal end points, 3 samples | -0.38 to -0.56 LSB | -0.46 to -0.66 LSB | -0.40 to -0.58 LSB | linearity |
+
+The span of the fifteen levels at typical is 2.7% short of the ideal one. The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it.
 
 ## Getting started
 
