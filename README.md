@@ -132,6 +132,8 @@ CPU seconds of one run at the typical corner, measured with `signoff sim signoff
 | az_loop | slice cells, .ac | 3 | 2 | 0.1 | 1 |
 | planted fault | function at typ | 1 | 116 | 2 | 15 |
 
+In the clean-clone run of the results table, on eight cores, the spec check took 1246 s and the planted fault 110 s, about 23 minutes of the 30 that CI aims at.
+
 The wake bench runs over its budget because each release is followed for 25 ns and eight more periods, so a wake that misses 20 ns is still measured.
 
 ## Not built yet
