@@ -12,11 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import converter
-from measure.codes import sample_codes
 from measure.linearity import figures
 from measure.waves import read_table
 
-BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
 FCLK = 2e8
 LSB = 0.0375
 VDD = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
@@ -27,7 +25,7 @@ def transfer(spec, out):
     time = table["time"]
     edges = converter.conversion_edges(FCLK, time[-1])
     vdiff = np.interp(np.array(edges) - converter.INPUT_LEAD, time, table["v(vinp_drive)"] - table["v(vinn_drive)"])
-    codes = sample_codes(table, [converter.read_time(edge, FCLK) for edge in edges], VDD["typ"], bits=BITS)
+    _, codes, _ = converter.read_codes(table, edges, FCLK, VDD["typ"])
     sweep = np.linspace(-0.32, 0.32, 641)
     plt.figure(figsize=(5, 3.4))
     plt.step(sweep * 1e3, [converter.ideal_code(v, LSB) for v in sweep], where="post", color="0.7", label="ideal")
@@ -72,7 +70,7 @@ def wake(spec, out):
     for phase, release in enumerate(releases):
         table = read_table(run / f"wake{phase}")
         time = table["time"]
-        code = sum(np.where(table[bit] > VDD["typ"] / 2, 1 << (3 - index), 0) for index, bit in enumerate(BITS))
+        code = sum(np.where(table[bit] > VDD["typ"] / 2, 1 << (3 - index), 0) for index, bit in enumerate(converter.CODE_BITS))
         plt.step((time - release) * 1e9, code + 0.06 * phase, where="post", label=f"PD falls {0.2 + phase * 1.25:.2f} ns after a CLK edge")
     plt.axvline(20, color="0.5", ls="--", lw=0.8)
     plt.xlim(-2, 30)

@@ -5,9 +5,12 @@ import os
 
 import numpy as np
 
+from measure.codes import sample_codes, settle_times
+
 BITS = 4
 READ_LEAD = 0.2e-9
 INPUT_LEAD = 0.1e-9
+CODE_BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
 
 
 def settings(environ=None):
@@ -67,6 +70,14 @@ def conversion_edges(fclk, end, first=1):
     if not edges:
         raise ValueError("the record holds no complete conversion")
     return edges
+
+
+def read_codes(table, edges, fclk, vdd, start=None):
+    """Read times, codes read and the settling time of D for the code of each sampling edge."""
+    reads = [read_time(edge, fclk) for edge in edges]
+    codes = sample_codes(table, reads, vdd, bits=CODE_BITS)
+    settled = settle_times(table, reads, vdd, bits=CODE_BITS, start=start)
+    return reads, codes, settled
 
 
 def read_levels(path, count=2**BITS - 1):

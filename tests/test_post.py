@@ -13,6 +13,17 @@ LSB = 0.0375
 ENV = {"SIGNOFF_FCLK": "2e8", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": "0.4", "SIGNOFF_VREFN": "0.1"}
 
 
+NAMES = ["time", "v(vinp_drive)", "v(vinn_drive)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+
+
+def write_wrdata(path, columns):
+    """The layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in NAMES) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
 def write_record(path, codes_in, codes_out, out_delay=1.0e-9, swap=False):
     """Input held at each code's centre from 0.5 ns after the edge before its sample; D follows one period later."""
     time = np.arange(0, (len(codes_in) + 2) * PERIOD, 20e-12)
@@ -27,12 +38,7 @@ def write_record(path, codes_in, codes_out, out_delay=1.0e-9, swap=False):
         if swap:
             bits.reverse()
         d[:, index] = np.array(bits) * 1.2
-    columns = [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *d]
-    names = ["time", "v(vinp_drive)", "v(vinn_drive)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        for row in zip(*columns):
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+    write_wrdata(path, [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *d])
 
 
 def run_post(script, folder):
@@ -87,12 +93,7 @@ def write_wake(folder, releases, wakes):
         code = np.where(time >= release + wake, 10, 0)
         bits = [((code >> shift) & 1) * 1.2 for shift in (3, 2, 1, 0)]
         vdiff = np.full(time.size, 2.5 * LSB)
-        columns = [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *bits]
-        names = ["time", "v(vinp_drive)", "v(vinn_drive)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
-        with open(folder / f"wake{phase}", "w") as handle:
-            handle.write(" " + " ".join(names) + "\n")
-            for row in zip(*columns):
-                handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+        write_wrdata(folder / f"wake{phase}", [time, 0.25 + vdiff / 2, 0.25 - vdiff / 2, *bits])
         lines.append(f"release {phase} {release:.6g}")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 

@@ -6,10 +6,8 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from measure import converter
-from measure.codes import count_errors, sample_codes, settle_times
+from measure.codes import count_errors
 from measure.waves import read_table
-
-BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
 
 
 def main():
@@ -18,9 +16,7 @@ def main():
     time = table[next(iter(table))]
     edges = converter.conversion_edges(fclk, time[-1])
     expected = converter.input_codes(table, edges, lsb)
-    reads = [converter.read_time(edge, fclk) for edge in edges]
-    codes = sample_codes(table, reads, vdd, bits=BITS)
-    settled = settle_times(table, reads, vdd, bits=BITS)
+    _, codes, settled = converter.read_codes(table, edges, fclk, vdd)
     print("expected", " ".join(str(code) for code in expected))
     print("read    ", " ".join("x" if code is None else str(code) for code in codes))
     print(f"code_errors = {count_errors(codes, expected)}")

@@ -7,11 +7,9 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from measure import converter
-from measure.codes import sample_codes, settle_times
 from measure.wake import wake_time
 from measure.waves import read_table
 
-BITS = ("v(d3)", "v(d2)", "v(d1)", "v(d0)")
 PHASES = 4
 
 
@@ -35,10 +33,8 @@ def main():
         time = table[next(iter(table))]
         # the register edge after release comes first; each read is the one before the next edge
         edges = [edge for edge in converter.conversion_edges(fclk, time[-1], first=0) if edge + 1 / fclk > release]
-        reads = [converter.read_time(edge, fclk) for edge in edges]
         target = converter.input_codes(table, [time[-1]], lsb)[0]
-        codes = sample_codes(table, reads, vdd, bits=BITS)
-        settled = settle_times(table, reads, vdd, bits=BITS, start=release)
+        _, codes, settled = converter.read_codes(table, edges, fclk, vdd, start=release)
         wake = wake_time(codes, [target] * len(codes), settled, release) * 1e9
         print(f"phase {phase}: release at {release * 1e9:.2f} ns, code {target}, read", " ".join("x" if code is None else str(code) for code in codes))
         times.append(wake)
