@@ -15,7 +15,7 @@ netlists: $(NETLISTS)
 
 # the schematics are drawn by the scripts in cells/draw and committed
 schematics:
-	cd cells/draw && for script in ladder bias phases comparator; do $(PYTHON) $$script.py || exit 1; done
+	cd cells/draw && for script in phases comparator; do $(PYTHON) $$script.py || exit 1; done
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem

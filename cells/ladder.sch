@@ -4,85 +4,111 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VREFP}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=VREFN}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=EN}
-C {iopin.sym} -200 -340 0 0 {name=p4 lab=VSS}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=T1}
-C {opin.sym} -200 -300 0 0 {name=p6 lab=T2}
-C {opin.sym} -200 -280 0 0 {name=p7 lab=T3}
-C {opin.sym} -200 -260 0 0 {name=p8 lab=T4}
-C {opin.sym} -200 -240 0 0 {name=p9 lab=T5}
-C {opin.sym} -200 -220 0 0 {name=p10 lab=T6}
-C {opin.sym} -200 -200 0 0 {name=p11 lab=T7}
-C {opin.sym} -200 -180 0 0 {name=p12 lab=T8}
-C {opin.sym} -200 -160 0 0 {name=p13 lab=T9}
-C {opin.sym} -200 -140 0 0 {name=p14 lab=T10}
-C {opin.sym} -200 -120 0 0 {name=p15 lab=T11}
-C {opin.sym} -200 -100 0 0 {name=p16 lab=T12}
-C {opin.sym} -200 -80 0 0 {name=p17 lab=T13}
-C {opin.sym} -200 -60 0 0 {name=p18 lab=T14}
-C {opin.sym} -200 -40 0 0 {name=p19 lab=T15}
-C {sg13g2_pr/rsil.sym} 200 200 0 0 {name=R1 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 170 0 1 {name=l1 lab=VREFP}
-C {lab_pin.sym} 200 230 0 1 {name=l2 lab=T15}
-T {about 56 ohm, 0.9 kohm in all} 140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 460 200 0 0 {name=R2 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 170 0 1 {name=l3 lab=T15}
-C {lab_pin.sym} 460 230 0 1 {name=l4 lab=T14}
-C {sg13g2_pr/rsil.sym} 720 200 0 0 {name=R3 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 170 0 1 {name=l5 lab=T14}
-C {lab_pin.sym} 720 230 0 1 {name=l6 lab=T13}
-C {sg13g2_pr/rsil.sym} 980 200 0 0 {name=R4 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 170 0 1 {name=l7 lab=T13}
-C {lab_pin.sym} 980 230 0 1 {name=l8 lab=T12}
-C {sg13g2_pr/rsil.sym} 1240 200 0 0 {name=R5 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 170 0 1 {name=l9 lab=T12}
-C {lab_pin.sym} 1240 230 0 1 {name=l10 lab=T11}
-C {sg13g2_pr/rsil.sym} 1500 200 0 0 {name=R6 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 170 0 1 {name=l11 lab=T11}
-C {lab_pin.sym} 1500 230 0 1 {name=l12 lab=T10}
-C {sg13g2_pr/rsil.sym} 1760 200 0 0 {name=R7 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 170 0 1 {name=l13 lab=T10}
-C {lab_pin.sym} 1760 230 0 1 {name=l14 lab=T9}
-C {sg13g2_pr/rsil.sym} 2020 200 0 0 {name=R8 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 170 0 1 {name=l15 lab=T9}
-C {lab_pin.sym} 2020 230 0 1 {name=l16 lab=T8}
-C {sg13g2_pr/rsil.sym} 200 360 0 0 {name=R9 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 330 0 1 {name=l17 lab=T8}
-C {lab_pin.sym} 200 390 0 1 {name=l18 lab=T7}
-C {sg13g2_pr/rsil.sym} 460 360 0 0 {name=R10 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 330 0 1 {name=l19 lab=T7}
-C {lab_pin.sym} 460 390 0 1 {name=l20 lab=T6}
-C {sg13g2_pr/rsil.sym} 720 360 0 0 {name=R11 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 330 0 1 {name=l21 lab=T6}
-C {lab_pin.sym} 720 390 0 1 {name=l22 lab=T5}
-C {sg13g2_pr/rsil.sym} 980 360 0 0 {name=R12 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 330 0 1 {name=l23 lab=T5}
-C {lab_pin.sym} 980 390 0 1 {name=l24 lab=T4}
-C {sg13g2_pr/rsil.sym} 1240 360 0 0 {name=R13 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 330 0 1 {name=l25 lab=T4}
-C {lab_pin.sym} 1240 390 0 1 {name=l26 lab=T3}
-C {sg13g2_pr/rsil.sym} 1500 360 0 0 {name=R14 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 330 0 1 {name=l27 lab=T3}
-C {lab_pin.sym} 1500 390 0 1 {name=l28 lab=T2}
-C {sg13g2_pr/rsil.sym} 1760 360 0 0 {name=R15 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 330 0 1 {name=l29 lab=T2}
-C {lab_pin.sym} 1760 390 0 1 {name=l30 lab=T1}
-C {sg13g2_pr/rsil.sym} 2020 360 0 0 {name=R16 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 330 0 1 {name=l31 lab=T1}
-C {lab_pin.sym} 2020 390 0 1 {name=l32 lab=bottom}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 520 0 0 {name=l33 lab=EN}
-C {lab_pin.sym} 220 520 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 220 490 0 1 {name=l35 lab=bottom}
-C {lab_pin.sym} 220 550 0 1 {name=l36 lab=VREFN}
-T {under 1% of the string at slow, source at vrefn so vgs is negative when off} 140 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 520 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 460 490 0 1 {name=l37 lab=VREFP}
-C {lab_pin.sym} 460 550 0 1 {name=l38 lab=VSS}
-T {1.35 pf} 400 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 490 0 1 {name=l39 lab=bottom}
-C {lab_pin.sym} 720 550 0 1 {name=l40 lab=VSS}
-T {drawn by cells/draw/ladder.py, edit the script and not this file} -200 -480 0 0 0.3 0.3 {}
+T {about 56 ohm, 0.9 kohm in all} 140 -20 0 0 0.2 0.2 {}
+T {1.35 pf} -250 -65 0 0 0.2 0.2 {}
+T {under 1% of the string at slow,
+source at vrefn so vgs is negative when off} -340 1500 0 0 0.2 0.2 {}
+N -300 -100 -160 -100 {lab=VREFP}
+N -160 -100 0 -100 {lab=VREFP}
+N 0 -100 0 -30 {lab=VREFP}
+N -160 -100 -160 -70 {lab=VREFP}
+N -160 -10 -160 20 {lab=VSS}
+N -160 20 -200 20 {lab=VSS}
+N 0 30 0 50 {lab=T15}
+N 0 50 0 70 {lab=T15}
+N 0 50 300 50 {lab=T15}
+N 0 130 0 150 {lab=T14}
+N 0 150 0 170 {lab=T14}
+N 0 150 300 150 {lab=T14}
+N 0 230 0 250 {lab=T13}
+N 0 250 0 270 {lab=T13}
+N 0 250 300 250 {lab=T13}
+N 0 330 0 350 {lab=T12}
+N 0 350 0 370 {lab=T12}
+N 0 350 300 350 {lab=T12}
+N 0 430 0 450 {lab=T11}
+N 0 450 0 470 {lab=T11}
+N 0 450 300 450 {lab=T11}
+N 0 530 0 550 {lab=T10}
+N 0 550 0 570 {lab=T10}
+N 0 550 300 550 {lab=T10}
+N 0 630 0 650 {lab=T9}
+N 0 650 0 670 {lab=T9}
+N 0 650 300 650 {lab=T9}
+N 0 730 0 750 {lab=T8}
+N 0 750 0 770 {lab=T8}
+N 0 750 300 750 {lab=T8}
+N 0 830 0 850 {lab=T7}
+N 0 850 0 870 {lab=T7}
+N 0 850 300 850 {lab=T7}
+N 0 930 0 950 {lab=T6}
+N 0 950 0 970 {lab=T6}
+N 0 950 300 950 {lab=T6}
+N 0 1030 0 1050 {lab=T5}
+N 0 1050 0 1070 {lab=T5}
+N 0 1050 300 1050 {lab=T5}
+N 0 1130 0 1150 {lab=T4}
+N 0 1150 0 1170 {lab=T4}
+N 0 1150 300 1150 {lab=T4}
+N 0 1230 0 1250 {lab=T3}
+N 0 1250 0 1270 {lab=T3}
+N 0 1250 300 1250 {lab=T3}
+N 0 1330 0 1350 {lab=T2}
+N 0 1350 0 1370 {lab=T2}
+N 0 1350 300 1350 {lab=T2}
+N 0 1430 0 1450 {lab=T1}
+N 0 1450 0 1470 {lab=T1}
+N 0 1450 300 1450 {lab=T1}
+N 0 1530 0 1560 {lab=bottom}
+N 0 1560 0 1570 {lab=bottom}
+N 0 1560 200 1560 {lab=bottom}
+N 200 1560 500 1560 {lab=bottom}
+N 500 1560 500 1570 {lab=bottom}
+N -300 1600 -40 1600 {lab=EN}
+N 0 1630 0 1660 {lab=VREFN}
+N 0 1660 -300 1660 {lab=VREFN}
+N 0 1600 10 1600 {lab=VSS}
+N 10 1600 10 1700 {lab=VSS}
+N 10 1700 500 1700 {lab=VSS}
+N 500 1630 500 1700 {lab=VSS}
+N 500 1700 600 1700 {lab=VSS}
+C {iopin.sym} -300 -100 0 1 {name=p1 lab=VREFP}
+C {iopin.sym} -300 1660 0 1 {name=p2 lab=VREFN}
+C {ipin.sym} -300 1600 0 0 {name=p3 lab=EN}
+C {iopin.sym} 600 1700 0 0 {name=p4 lab=VSS}
+C {opin.sym} 300 1450 0 0 {name=p5 lab=T1}
+C {opin.sym} 300 1350 0 0 {name=p6 lab=T2}
+C {opin.sym} 300 1250 0 0 {name=p7 lab=T3}
+C {opin.sym} 300 1150 0 0 {name=p8 lab=T4}
+C {opin.sym} 300 1050 0 0 {name=p9 lab=T5}
+C {opin.sym} 300 950 0 0 {name=p10 lab=T6}
+C {opin.sym} 300 850 0 0 {name=p11 lab=T7}
+C {opin.sym} 300 750 0 0 {name=p12 lab=T8}
+C {opin.sym} 300 650 0 0 {name=p13 lab=T9}
+C {opin.sym} 300 550 0 0 {name=p14 lab=T10}
+C {opin.sym} 300 450 0 0 {name=p15 lab=T11}
+C {opin.sym} 300 350 0 0 {name=p16 lab=T12}
+C {opin.sym} 300 250 0 0 {name=p17 lab=T13}
+C {opin.sym} 300 150 0 0 {name=p18 lab=T14}
+C {opin.sym} 300 50 0 0 {name=p19 lab=T15}
+C {lab_pin.sym} -200 20 0 0 {name=l1 lab=VSS}
+C {lab_wire.sym} 200 1560 0 0 {name=l2 lab=bottom}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=R2 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R3 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=R4 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R5 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 500 0 0 {name=R6 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R7 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 700 0 0 {name=R8 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R9 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=R10 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=R11 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R12 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R13 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R14 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R15 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 1600 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 -40 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
