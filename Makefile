@@ -13,9 +13,9 @@ all: netlists encoder
 
 netlists: $(NETLISTS)
 
-# the schematics are drawn by the scripts in cells/draw and committed
+# the comparator cells are still written by cells/draw/comparator.py
 schematics:
-	cd cells/draw && for script in phases comparator; do $(PYTHON) $$script.py || exit 1; done
+	cd cells/draw && $(PYTHON) comparator.py
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem

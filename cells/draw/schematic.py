@@ -53,17 +53,11 @@ class Sch:
         self.lab(x, y + 30, b, False)
         self.note(x, y, note)
 
-    def rsil(self, name, a, b, w, l, body="VSS", note=""):
-        self.two("rsil", f"name={name} w={w} l={l} model=rsil body={body} spiceprefix=X b=0 m=1", a, b, note)
-
     def rppd(self, name, a, b, w, l, body="VSS", note=""):
         self.two("rppd", f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1", a, b, note)
 
     def cmim(self, name, a, b, w, l, note=""):
         self.two("cap_cmim", f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X", a, b, note)
-
-    def cpara(self, name, a, b, c, note=""):
-        self.two("cap_cpara", f"name={name} model=cparasitic C={c} spiceprefix=X", a, b, note)
 
     def port(self, kind, net):
         self.ports.append((kind, net))
@@ -108,32 +102,3 @@ def symbol(name, ports, width=260):
             L.append(f"L 4 {x-20} {y} {x} {y} {{}}")
             L.append(f"T {{{n}}} {x-25} {y-6} 0 1 0.2 0.2 {{}}")
     (CELLS / f"{name}.sym").write_text("\n".join(L) + "\n")
-
-
-
-class Logic(Sch):
-    def __init__(self):
-        super().__init__()
-        self.k = 0
-
-    def nm(self, p):
-        self.k += 1
-        return f"M{self.k}"
-
-    def inv(self, a, y, wn="0.5u", wp="1u", l="0.13u", ngn=1, ngp=1, note=""):
-        self.n(self.nm("n"), y, a, "VSS", "VSS", wn, l, ngn, note)
-        self.p(self.nm("p"), y, a, "VDD", "VDD", wp, l, ngp)
-
-    def nand2(self, a_top, b_bot, y, mid, wn="1u", wp="1u", note=""):
-        # b_bot drives the nmos next to VSS
-        self.n(self.nm("n"), y, a_top, mid, "VSS", wn, note=note)
-        self.n(self.nm("n"), mid, b_bot, "VSS", "VSS", wn)
-        self.p(self.nm("p"), y, a_top, "VDD", "VDD", wp)
-        self.p(self.nm("p"), y, b_bot, "VDD", "VDD", wp)
-
-    def nor2(self, a_top, b_bot, y, mid, wn="0.5u", wp="2u", note=""):
-        # a_top drives the pmos next to VDD
-        self.p(self.nm("p"), mid, a_top, "VDD", "VDD", wp, note=note)
-        self.p(self.nm("p"), y, b_bot, mid, "VDD", wp)
-        self.n(self.nm("n"), y, a_top, "VSS", "VSS", wn)
-        self.n(self.nm("n"), y, b_bot, "VSS", "VSS", wn)
