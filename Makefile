@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics encoder test demo signoff block clean
+.PHONY: all netlists schematics render encoder test demo signoff block clean
 all: netlists encoder
 
 netlists: $(NETLISTS)
@@ -21,6 +21,16 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile cells/xschemrc -o $(ROOT)/build/xschem -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# every leaf cell as SVG and PNG in build/render
+SHEETS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+render:
+	@mkdir -p build/render $(HOME)/.xschem
+	@command -v rsvg-convert >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq librsvg2-bin; }
+	for cell in $(SHEETS); do \
+	  xschem -q -x --rcfile cells/xschemrc --svg --plotfile $(ROOT)/build/render/$$cell.svg cells/$$cell.sch || exit 1; \
+	  rsvg-convert -w 2800 build/render/$$cell.svg -o build/render/$$cell.png || exit 1; \
+	done
 
 encoder: build/encoder/encoder.spice
 

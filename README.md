@@ -76,7 +76,7 @@ make test    # builds every netlist from source and runs the project's tests
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at every corner with fixed-seed mismatch and judges each figure against the specification (`signoff run signoff/flash4.toml`, which `.ci/run` calls after `make test`). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, Python 3.11 with numpy and pytest, and signoff. `doc/plots.py` also needs matplotlib.
+Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, Python 3.11 with numpy and pytest, and signoff. `doc/plots.py` also needs matplotlib. `make render` draws every leaf cell to build/render with xschem and rsvg-convert (Debian librsvg2-bin, installed by the target when missing).
 
 ## Views
 
