@@ -24,14 +24,14 @@ xslice vdd 0 vinp vinn tap8 tap8 phi1 phi2 phi1eb stb ib8 pd t slice
 xload t 0 cparasitic C=10f
 
 * the other fourteen slices on the phase lines, and the encoder's clock and clear
-cphi1 phi1 0 420f
+cphi1 phi1 0 630f
 cphi2 phi2 0 140f
 cphi1eb phi1eb 0 140f
-cstb stb 0 170f
+cstb stb 0 240f
 crclk rclk 0 15f
 crstb rstb 0 15f
 
-.save v(t) v(stb) v(xslice.gp) v(xslice.gn) v(xslice.xpreamp.tail)
+.save v(t) v(stb) v(xslice.gp) v(xslice.gn) v(xslice.dp) v(xslice.dn) v(xslice.xpreamp.tail)
 .control
 * search state lives in the const plot, results of each run come back as variables
 setplot const
@@ -67,6 +67,10 @@ while pass <= 2
     meas tran gp_strobe find v(xslice.gp) at=$&before_strobe
     meas tran gn_strobe find v(xslice.gn) at=$&before_strobe
     let gate_strobe = gp_strobe - gn_strobe
+    meas tran dp_strobe find v(xslice.dp) at=before_strobe
+    meas tran dn_strobe find v(xslice.dn) at=before_strobe
+    let drain_strobe = dp_strobe - dn_strobe
+    set drain_s = "$&drain_strobe"
     set t_out_s = "$&t_out"
     set gate_s = "$&gate_strobe"
     setplot const
@@ -74,10 +78,12 @@ while pass <= 2
     if run = 1
       let vd_first = vd
       let gate_first = $gate_s
+      let drain_first = $drain_s
     end
     if run = 2
       let vd_second = vd
       let gate_second = $gate_s
+      let drain_second = $drain_s
     end
     if $t_out_s > vmid
       let hi = vd
@@ -160,6 +166,8 @@ if bracketed = 1
 * the raw offset adds back what auto-zero stored on the input capacitors, referred to the input
   let attenuation = -(gate_second - gate_first)/(vd_second - vd_first)
   let offset_mv = transition*1000
+  let gain_strobe = -(drain_second - drain_first)/(gate_second - gate_first)
+  echo "gain_strobe = $&gain_strobe"
   let raw_offset_mv = (transition - $stored_s/attenuation)*1000
   let resolution_mv = (hi - lo)*1000
   let az_level_v = $az_s

@@ -10,13 +10,13 @@ C {ipin.sym} -200 -360 0 0 {name=p3 lab=INP}
 C {ipin.sym} -200 -340 0 0 {name=p4 lab=INN}
 C {ipin.sym} -200 -320 0 0 {name=p5 lab=STB}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=T}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 220 200 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 220 170 0 1 {name=l3 lab=x1}
 C {lab_pin.sym} 220 230 0 1 {name=l4 lab=common}
-T {4 um2 for offset} 140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for gm ahead of the cross pair} 140 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=M2 l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 200 0 0 {name=l5 lab=INN}
 C {lab_pin.sym} 480 200 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 480 170 0 1 {name=l7 lab=x2}
@@ -27,13 +27,13 @@ C {lab_pin.sym} 740 200 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 740 170 0 1 {name=l11 lab=common}
 C {lab_pin.sym} 740 230 0 1 {name=l12 lab=VSS}
 T {no static current in reset} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M4 l=0.26u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 200 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 1000 200 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1000 170 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 1000 230 0 1 {name=l16 lab=x1}
-T {longer than minimum for matching} 920 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {largest offset term of the latch} 920 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M5 l=0.26u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 200 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 1260 200 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1260 170 0 1 {name=l19 lab=outp}
@@ -49,23 +49,23 @@ C {lab_pin.sym} 1740 200 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 1780 200 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1780 170 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1780 230 0 1 {name=l28 lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 200 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 200 0 0 {name=l29 lab=STB}
 C {lab_pin.sym} 2040 200 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 2040 170 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 2040 230 0 1 {name=l32 lab=outn}
 T {precharge while stb is low} 1960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 360 0 0 {name=l33 lab=STB}
 C {lab_pin.sym} 220 360 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 220 330 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 220 390 0 1 {name=l36 lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 360 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 360 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 360 0 0 {name=l37 lab=STB}
 C {lab_pin.sym} 480 360 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 480 330 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 480 390 0 1 {name=l40 lab=x1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 360 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 360 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 360 0 0 {name=l41 lab=STB}
 C {lab_pin.sym} 740 360 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 740 330 0 1 {name=l43 lab=VDD}
