@@ -8,14 +8,10 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics render encoder test demo signoff block clean
+.PHONY: all netlists render encoder test demo signoff block clean
 all: netlists encoder
 
 netlists: $(NETLISTS)
-
-# the comparator cells are still written by cells/draw/comparator.py
-schematics:
-	cd cells/draw && $(PYTHON) comparator.py
 
 build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem

@@ -4,65 +4,106 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -360 0 0 {name=p3 lab=GP}
-C {ipin.sym} -200 -340 0 0 {name=p4 lab=GN}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=DP}
-C {opin.sym} -200 -300 0 0 {name=p6 lab=DN}
-C {iopin.sym} -200 -280 0 0 {name=p7 lab=IB}
-C {ipin.sym} -200 -260 0 0 {name=p8 lab=PD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 200 0 0 {name=l1 lab=GP}
-C {lab_pin.sym} 220 200 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} 220 170 0 1 {name=l3 lab=cp}
-C {lab_pin.sym} 220 230 0 1 {name=l4 lab=tail}
-T {gm/id near 15 at 50 ua} 140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=M2 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 200 0 0 {name=l5 lab=GN}
-C {lab_pin.sym} 480 200 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 480 170 0 1 {name=l7 lab=cn}
-C {lab_pin.sym} 480 230 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=M7 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 200 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 740 200 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 740 170 0 1 {name=l11 lab=DP}
-C {lab_pin.sym} 740 230 0 1 {name=l12 lab=cp}
-T {cascode on vdd keeps miller off the gate} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M8 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 200 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 1000 200 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 1000 170 0 1 {name=l15 lab=DN}
-C {lab_pin.sym} 1000 230 0 1 {name=l16 lab=cn}
-C {sg13g2_pr/rppd.sym} 1240 200 0 0 {name=R1 w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 170 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1240 230 0 1 {name=l18 lab=DP}
-T {about 7 kohm, 0.30 v drop at slow} 1180 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R2 w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 170 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1500 230 0 1 {name=l20 lab=DN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=M3 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 200 0 0 {name=l21 lab=IB}
-C {lab_pin.sym} 1780 200 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1780 170 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 1780 230 0 1 {name=l24 lab=VSS}
-T {seven diode fingers, 100 ua at the tail's own vds} 1700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 200 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 200 0 0 {name=l25 lab=IB}
-C {lab_pin.sym} 2040 200 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 2040 170 0 1 {name=l27 lab=copy}
-C {lab_pin.sym} 2040 230 0 1 {name=l28 lab=VSS}
-T {10 ua, one tail finger} 1960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 360 0 0 {name=l29 lab=IB}
-C {lab_pin.sym} 220 360 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 220 330 0 1 {name=l31 lab=IB}
-C {lab_pin.sym} 220 390 0 1 {name=l32 lab=copy}
-T {holds the diode drain near 0.1 v} 140 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 360 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 360 0 0 {name=l33 lab=PD}
-C {lab_pin.sym} 480 360 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 480 330 0 1 {name=l35 lab=IB}
-C {lab_pin.sym} 480 390 0 1 {name=l36 lab=VSS}
-T {pulls the tail gate low in power-down} 400 400 0 0 0.2 0.2 {}
-T {drawn by cells/draw/comparator.py, edit the script and not this file} -200 -480 0 0 0.3 0.3 {}
+T {about 7 kohm, 0.30 v drop at slow} -700 -385 0 0 0.2 0.2 {}
+T {cascode on vdd keeps
+miller off the gate} -700 -250 0 0 0.2 0.2 {}
+T {gm/id near 15 at 50 ua} -700 -130 0 0 0.2 0.2 {}
+T {seven diode fingers,
+100 ua at the tail's
+own vds} 30 90 0 0 0.2 0.2 {}
+T {holds the diode drain near 0.1 v} -470 -85 0 0 0.2 0.2 {}
+T {10 ua, one tail finger} -350 95 0 0 0.2 0.2 {}
+T {pulls the tail gate
+low in power-down} -790 90 0 0 0.2 0.2 {}
+N -800 -440 -340 -440 {lab=VDD}
+N -340 -440 -200 -440 {lab=VDD}
+N -200 -440 200 -440 {lab=VDD}
+N 200 -440 340 -440 {lab=VDD}
+N -200 -440 -200 -400 {lab=VDD}
+N 200 -440 200 -400 {lab=VDD}
+N -240 -220 -340 -220 {lab=VDD}
+N -340 -220 -340 -440 {lab=VDD}
+N 240 -220 340 -220 {lab=VDD}
+N 340 -220 340 -440 {lab=VDD}
+N -200 -340 -200 -300 {lab=DP}
+N -200 -300 -200 -250 {lab=DP}
+N -200 -300 -100 -300 {lab=DP}
+N 200 -340 200 -300 {lab=DN}
+N 200 -300 200 -250 {lab=DN}
+N 200 -300 100 -300 {lab=DN}
+N -200 -190 -200 -160 {lab=cp}
+N -200 -160 -200 -130 {lab=cp}
+N 200 -190 200 -160 {lab=cn}
+N 200 -160 200 -130 {lab=cn}
+N -800 -100 -240 -100 {lab=GP}
+N 800 -100 240 -100 {lab=GN}
+N -200 -70 -200 -30 {lab=tail}
+N -200 -30 -100 -30 {lab=tail}
+N -100 -30 0 -30 {lab=tail}
+N 0 -30 200 -30 {lab=tail}
+N 200 -30 200 -70 {lab=tail}
+N 0 -30 0 30 {lab=tail}
+N -200 -220 -190 -220 {lab=VSS}
+N -190 -220 -190 -100 {lab=VSS}
+N -200 -100 -190 -100 {lab=VSS}
+N -190 -100 -190 160 {lab=VSS}
+N 200 -220 190 -220 {lab=VSS}
+N 190 -220 190 -100 {lab=VSS}
+N 200 -100 190 -100 {lab=VSS}
+N 190 -100 190 160 {lab=VSS}
+N 0 60 10 60 {lab=VSS}
+N 10 60 10 90 {lab=VSS}
+N 10 90 0 90 {lab=VSS}
+N 0 90 0 160 {lab=VSS}
+N -800 -50 -620 -50 {lab=IB}
+N -620 -50 -480 -50 {lab=IB}
+N -480 -50 -420 -50 {lab=IB}
+N -420 -50 -300 -50 {lab=IB}
+N -300 -50 -300 60 {lab=IB}
+N -300 60 -40 60 {lab=IB}
+N -420 -50 -420 -30 {lab=IB}
+N -460 0 -480 0 {lab=IB}
+N -480 0 -480 -50 {lab=IB}
+N -480 0 -480 100 {lab=IB}
+N -480 100 -460 100 {lab=IB}
+N -420 30 -420 50 {lab=copy}
+N -420 50 -420 70 {lab=copy}
+N -420 0 -410 0 {lab=VSS}
+N -410 0 -410 100 {lab=VSS}
+N -420 100 -410 100 {lab=VSS}
+N -410 100 -410 130 {lab=VSS}
+N -410 130 -420 130 {lab=VSS}
+N -420 130 -420 160 {lab=VSS}
+N -620 30 -620 -50 {lab=IB}
+N -800 60 -660 60 {lab=PD}
+N -620 60 -610 60 {lab=VSS}
+N -610 60 -610 90 {lab=VSS}
+N -610 90 -620 90 {lab=VSS}
+N -620 90 -620 160 {lab=VSS}
+N -800 160 -620 160 {lab=VSS}
+N -620 160 -420 160 {lab=VSS}
+N -420 160 -190 160 {lab=VSS}
+N -190 160 0 160 {lab=VSS}
+N 0 160 190 160 {lab=VSS}
+C {iopin.sym} -800 -440 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -800 160 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -800 -100 0 0 {name=p3 lab=GP}
+C {ipin.sym} 800 -100 0 1 {name=p4 lab=GN}
+C {opin.sym} -100 -300 0 0 {name=p5 lab=DP}
+C {opin.sym} 100 -300 0 1 {name=p6 lab=DN}
+C {iopin.sym} -800 -50 0 1 {name=p7 lab=IB}
+C {ipin.sym} -800 60 0 0 {name=p8 lab=PD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -100 0 0 {name=M1 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 1 {name=M2 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -220 0 0 {name=M7 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -220 0 1 {name=M8 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -200 -370 0 1 {name=R1 w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -370 0 0 {name=R2 w=1e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=0.13u w=3.5u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 100 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 0 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -640 60 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} -200 -160 0 0 {name=l1 lab=cp}
+C {lab_wire.sym} 200 -160 0 1 {name=l2 lab=cn}
+C {lab_wire.sym} -100 -30 0 0 {name=l3 lab=tail}
+C {lab_wire.sym} -420 50 0 0 {name=l4 lab=copy}

@@ -82,7 +82,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 
 | View | File |
 |---|---|
-| leaf cells (xschem), drawn by the scripts in `cells/draw` | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
+| leaf cells, drawn by hand in xschem | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
