@@ -1,4 +1,4 @@
-flash4 overdrive recovery, full scale and mid-code on alternate cycles
+flash4 overdrive recovery, full scale of either sign and mid-code on alternate cycles
 .include spice/slice.spice
 .include spice/core.spice
 .include build/encoder/encoder.spice
@@ -9,10 +9,13 @@ flash4 overdrive recovery, full scale and mid-code on alternate cycles
 .param lsb={(vrefp-vrefn)/8} tp={1/fclk}
 .csparam tstop={66/fclk}
 
-* +0.3 V (code 15), then -0.5 LSB (code 7), so each mid-code sample recovers against the full-scale one
-.param full={vrefp-vrefn} mid={-lsb/2}
-vinp_src vinp_drive 0 pulse({vcm+full/2} {vcm+mid/2} {tp+0.35n} 100p 100p {tp-100p} {2*tp})
-vinn_src vinn_drive 0 pulse({vcm-full/2} {vcm-mid/2} {tp+0.35n} 100p 100p {tp-100p} {2*tp})
+* +0.3 V (code 15), -0.5 LSB (code 7), -0.3 V (code 0), +0.5 LSB (code 8), so both halves of the bank recover from overdrive
+.param full={vrefp-vrefn} mid={lsb/2}
+.param t1={tp+0.35n} t2={tp+0.45n}
+vinp_src vinp_drive 0 pwl(0 {vcm+full/2} {t1} {vcm+full/2} {t2} {vcm-mid/2} {t1+tp} {vcm-mid/2} {t2+tp} {vcm-full/2}
++ {t1+2*tp} {vcm-full/2} {t2+2*tp} {vcm+mid/2} {t1+3*tp} {vcm+mid/2} {t2+3*tp} {vcm+full/2} {t1+4*tp} {vcm+full/2}) r={t1}
+vinn_src vinn_drive 0 pwl(0 {vcm-full/2} {t1} {vcm-full/2} {t2} {vcm+mid/2} {t1+tp} {vcm+mid/2} {t2+tp} {vcm+full/2}
++ {t1+2*tp} {vcm+full/2} {t2+2*tp} {vcm-mid/2} {t1+3*tp} {vcm-mid/2} {t2+3*tp} {vcm-full/2} {t1+4*tp} {vcm-full/2}) r={t1}
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
 vpd pd 0 0

@@ -21,6 +21,9 @@ xlatch vdd 0 dp dn stb t latch
 xload t 0 cparasitic C=10f
 xwire_dp dp 0 cparasitic C=3f
 xwire_dn dn 0 cparasitic C=3f
+* outputs held at ac ground for the second run, which takes the miller part away
+chold_p dp vdd 1a
+chold_n dn vdd 1a
 
 .control
 op
@@ -42,5 +45,12 @@ let cgate = imag(-i(vip))/(2*3.14159*frequency*0.5)
 meas ac cgate_ff find cgate at=1e8
 let cg_ff = cgate_ff*1e15
 print cg_ff
+alter chold_p 1n
+alter chold_n 1n
+ac dec 20 1k 100g
+let cgate_held = imag(-i(vip))/(2*3.14159*frequency*0.5)
+meas ac cheld_ff find cgate_held at=1e8
+let cg_nomiller_ff = cheld_ff*1e15
+print cg_nomiller_ff
 .endc
 .end
