@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics encoder test demo signoff block clean
+.PHONY: all netlists schematics encoder layout slice layout_png test demo signoff block clean
 all: netlists encoder
 
 netlists: $(NETLISTS)
@@ -21,6 +21,24 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile cells/xschemrc -o $(ROOT)/build/xschem -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# comparator slice: drawn layout and its schematic for lvs
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/slice_magic.gds $@
+
+# the picture in the documentation, redrawn by hand after a layout change
+layout_png: build/layout/slice.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/render.py $< doc/slice_layout.png 1000
+
+slice: build/slice/slice.spice
+
+build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xschem/preamp.spice build/xschem/latch.spice
+	@mkdir -p build/slice
+	cat $^ > $@
 
 encoder: build/encoder/encoder.spice
 
