@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists render encoder test demo signoff block clean
+.PHONY: all netlists render encoder layout slice layout_png test demo signoff block clean
 all: netlists encoder
 
 netlists: $(NETLISTS)
@@ -27,6 +27,24 @@ render:
 	  xschem -q -x --rcfile cells/xschemrc --svg --plotfile $(ROOT)/build/render/$$cell.svg cells/$$cell.sch || exit 1; \
 	  rsvg-convert -w 2800 build/render/$$cell.svg -o build/render/$$cell.png || exit 1; \
 	done
+
+# comparator slice: drawn layout and its schematic for lvs
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/slice_magic.gds $@
+
+# the picture in the documentation, redrawn by hand after a layout change
+layout_png: build/layout/slice.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/render.py $< doc/slice_layout.png 1000
+
+slice: build/slice/slice.spice
+
+build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xschem/preamp.spice build/xschem/latch.spice
+	@mkdir -p build/slice
+	cat $^ > $@
 
 encoder: build/encoder/encoder.spice
 
