@@ -9,7 +9,7 @@ CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists render encoder layout slice layout_png test demo signoff block clean
-all: netlists encoder
+all: netlists encoder layout slice
 
 netlists: $(NETLISTS)
 
