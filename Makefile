@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists render encoder layout slice layout_png test demo signoff block clean
+.PHONY: all netlists render comparator_png encoder layout slice layout_png test demo signoff block clean
 all: netlists encoder layout slice
 
 netlists: $(NETLISTS)
@@ -27,6 +27,10 @@ render:
 	  xschem -q -x --rcfile cells/xschemrc --svg --plotfile $(ROOT)/build/render/$$cell.svg cells/$$cell.sch || exit 1; \
 	  rsvg-convert -w 2800 build/render/$$cell.svg -o build/render/$$cell.png || exit 1; \
 	done
+
+# the comparator's figure in the datasheet, redrawn after a schematic change
+comparator_png: render
+	$(PYTHON) doc/comparator_figure.py build/render doc/comparator.png 1600
 
 # comparator slice: drawn layout and its schematic for lvs
 layout: build/layout/slice.gds

@@ -1,14 +1,14 @@
 tracer-flash datasheet
 ======================
 
-tracer-flash is a 4-bit, 200 MS/s flash ADC macro on IHP SG13G2 for the read-channel front end of a disk-drive controller. It sleeps between sector bursts and gives a valid code within a few clock cycles of wake. Every figure in this datasheet comes from the schematic with estimated wire loads, in the sign-off run named in the README's results table, unless its own run is named beside it.
+tracer-flash is a 4-bit, 200 MS/s flash ADC macro on IHP SG13G2 for the read-channel front end of a disk-drive controller. It sleeps between sector bursts and gives a valid code within a few clock cycles of wake. Converter figures come from the sign-off run named in the README's results table, with the comparator slice extracted from its layout in all fifteen positions. Block figures come from the block benches named beside them, on the schematic.
 
 Operation
 ---------
 
 Fifteen comparators share the differential input and one reference ladder. Comparator k takes ladder tap k on the VINP side and tap 16 - k on the VINN side, so its differential reference is (k - 8) x 37.5 mV and every tap but t8 serves two comparators.
 
-Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB low) the input switches connect the far plate of each 50 fF input capacitor to VINP or VINN, and PMOS switches tie each preamp gate to its own drain. The preamp then sits in unity feedback near 0.9 V and the capacitors store the input plus the preamp's offset. After CLK rises, PHI1EB opens the auto-zero switches first, so the sample is taken at a node of fixed voltage. PHI1 then opens the input switches, and PHI2 moves the far plates to the ladder taps. The preamp gates move by the reference minus the input, scaled by the attenuation Cin/(Cin + Cp), and the stored offset cancels to Vos/(1 + A). STB fires the StrongARM latch once the preamp has settled, and a NOR SR latch holds the decision until the next strobe.
+Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB low) the input switches connect the far plate of each 75 fF input capacitor to VINP or VINN, and PMOS switches tie each preamp gate to its own drain. The preamp then sits in unity feedback near 0.9 V and the capacitors store the input plus the preamp's offset. After CLK rises, PHI1EB opens the auto-zero switches first, so the sample is taken at a node of fixed voltage. PHI1 then opens the input switches, and PHI2 moves the far plates to the ladder taps. The preamp gates move by the reference minus the input, scaled by the attenuation Cin/(Cin + Cp), and the stored offset cancels to Vos/(1 + A). STB fires the StrongARM latch once the preamp has settled, and a NOR SR latch holds the decision until the next strobe.
 
 The sign chain is as follows. The sampler inverts, the preamp inverts because each gate drives the drain it is tied to in auto-zero, and the latch is wired straight, so T_k is 1 for an input above transition k.
 
@@ -31,14 +31,14 @@ Blocks
      - PMOS diode of five 1.25 um / 0.25 um units from VDD, fifteen single-unit outputs of 10 uA, a transmission gate between IBIAS and the gate line, gate line pulled to VDD and pin pulled to VSS in power-down
      - 10.3 uA an output, gate line 71 fF, 95% of the current 0.7 ns after release (0.9 ns at slow)
    * - sampler
-     - per side a 6 um NMOS input switch on PHI1, a 2 um NMOS ladder switch on PHI2, a 50 fF cmim (top plate at the preamp gate) and a 2 um PMOS auto-zero switch on PHI1EB
-     - tracking time constant 89 ps with a 50 Ohm source (140 ps at slow)
+     - per side a 9 um NMOS input switch on PHI1, a 2 um NMOS ladder switch on PHI2, a 75 fF cmim (top plate at the preamp gate) and a 2 um PMOS auto-zero switch on PHI1EB
+     - Cin 75 fF, 1.5 fF of auto-zero switch at the gate (``sampler_cp``)
    * - preamp
-     - NMOS pair 9 um / 0.13 um, rppd loads of about 6 kOhm, a 1:7 tail mirror from a local diode whose drain is held near the tail's VDS by a series device, and a power-down clamp on the diode node
-     - 100 uA, gain 3.3, auto-zero level 0.90 V (0.80 V at slow), Cp 24 fF
+     - NMOS pair 9 um / 0.13 um under NMOS cascodes with their gates on VDD, rppd loads of about 7 kOhm, a minimum-length tail mirrored from a local diode whose drain is held near the tail's VDS by a series device, and a power-down clamp on the diode node
+     - 97 uA, gain 4.6, output time constant 0.23 ns, auto-zero level 0.86 V (0.77 V at slow), 15.9 fF at each gate (``preamp_dc``)
    * - latch
-     - StrongARM latch with a 4 um2 input pair, an inverter on each output, a NOR SR latch and a driver for the encoder input
-     - offset sigma 5.2 mV over ten samples, 0.1 mV resolved in 0.56 ns
+     - StrongARM latch with a 20 um / 0.26 um input pair in ten fingers and a 5 um / 0.26 um NMOS cross pair, an inverter on each output, a NOR SR latch and a driver for the encoder input
+     - offset sigma 4.1 mV at fast (``latch_offset``)
    * - phases
      - static NAND2 with CLK on the NMOS next to VSS, a release latch that opens while CLK is low, cross-coupled NOR non-overlap, a long-channel strobe delay line, drivers for fifteen slices
      - see the timing table
@@ -94,10 +94,94 @@ Changes from the original
 
 The original converter is 6 bits at 500 MS/s in 0.35 um CMOS from 3.3 V. tracer-flash keeps its comparator (input-series auto-zero on the comparators' own sampling capacitors, a preamp and a latch) and its distributed sampling without a track-and-hold. The resolution is cut to 4 bits, which relaxes offset and noise. The supply is 1.2 V, which leaves room for one resistively loaded preamp stage, and NMOS input switches work only because the input common mode is 0.25 V. A power-down mode with a fast wake is added for burst operation, with a bias switch that starves the external sink, a static clock gate and a register clear.
 
-Known limits of the first cut
------------------------------
+Comparator offset
+-----------------
 
-The preamp gain is 3.3 at the typical corner and 3.1 at fast, below the planned 4 and 3.3, because the pair's output resistance shunts the load within the slow corner's headroom. The gate capacitance is 24 fF instead of 14 fF, so the attenuation is about 0.64 instead of 0.78. Both raise the offset after auto-zero above the planned 2.7 mV at the fast corner. The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's. Charge injection, noise and the corner crossings have not been characterised on their own.
+The offset after auto-zero, referred to the input, is the latch's offset over the preamp's gain at the strobe, the preamp's own offset over 1 + A and the mismatch of the auto-zero switches' charge, all divided by the attenuation Cin/(Cin + Cp). The table gives each term at the fast corner, where the budget is set, from the block benches named (``make block BENCH=NAME CORNER=fast``, schematic, 30 mismatch samples where a sigma is given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at the fast corner
+     - Block bench
+     - Figure
+     - At the gate
+     - At the input
+   * - latch offset over the gain at the strobe
+     - ``latch_offset``, ``offset`` (gain_strobe)
+     - 4.1 mV over 3.85
+     - 1.06 mV
+     - 1.38 mV
+   * - preamp offset over 1 + A
+     - ``preamp_offset``, ``preamp_dc``
+     - 4.9 mV over 5.4
+     - 0.92 mV
+     - 1.19 mV
+   * - auto-zero charge injection
+     - ``az_injection``
+     - 0.21 mV
+     - 0.21 mV
+     - 0.27 mV
+   * - sum in quadrature
+     -
+     -
+     - 1.42 mV
+     - 1.85 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance at the fast corner
+     - Block bench
+     - Value
+   * - Cin (cmim 7 um x 7 um, bcs)
+     - ``sampler_cp``
+     - 67.3 fF
+   * - preamp gate, outputs held at AC ground
+     - ``preamp_dc``
+     - 14.4 fF
+   * - Miller part through the cascoded pair
+     - ``preamp_dc``
+     - 2.3 fF
+   * - auto-zero switch
+     - ``sampler_cp``
+     - 1.5 fF
+   * - wire
+     - extracted slice
+     - WIRE_GP
+   * - attenuation Cin/(Cin + Cp)
+     - ``offset`` (attenuation)
+     - ATTENUATION
+
+Measured inside the converter's slice with mismatch kept in one block at a time (30 samples at fast, schematic), the latch gives 1.42 mV, the preamp 1.60 mV and the sampler 0.25 mV, 2.15 mV in quadrature against 2.30 mV with all mismatch on. The preamp term is larger in place than on its own bench because the minimum-length tail mirror's mismatch moves the preamp's current and gain with it. The latch also shows a systematic offset of -3.4 mV on its own bench, -0.9 mV at the input after the gain and attenuation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset_az sigma
+     - slow
+     - typ
+     - fast
+     - fast, 100 samples
+   * - schematic
+     - 1.49 mV
+     - 1.83 mV
+     - 2.30 mV
+     - 2.52 mV
+   * - extracted slice
+     - EXTRACTED_SLOW
+     - EXTRACTED_TYP
+     - EXTRACTED_FAST
+     - EXTRACTED_100
+
+.. image:: comparator.png
+
+The comparator cells as drawn: sampler, preamp and latch (``make comparator_png``).
+
+Known limits
+------------
+
+The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's, and the minimum-length preamp tail copies its diode by its own VDS rather than by its width (81, 97 and 116 uA at slow, typ and fast for 10 uA in). At the slow corner the tail runs at 0.15 to 0.28 V of VDS over mismatch, partly in triode. The preamp's output time constant into the latch is 0.21 to 0.25 ns, so the preamp is about 93% settled at the strobe at fast. Noise has been estimated from kT/C only (0.6 mV at the input for the 75 fF capacitors at 70 C).
 
 Plots
 -----

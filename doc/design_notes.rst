@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept. Figures are from the schematic with estimated wire loads.
+Each entry is a failure met while the converter was designed, with its cause and the fix that was kept. Figures of the first cut are from the schematic with estimated wire loads; later figures name their view.
 
 Comparator
 ----------
@@ -20,6 +20,33 @@ Latch offset of 7.6 mV with a 2 um2 input pair
 
 Tracking time constant of 155 ps at the slow corner
    The input switch was widened from 4 um to 6 um, which gives 140 ps.
+
+Offset margin of the comparator
+-------------------------------
+
+Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
+   The first cut met offset_az on its 30 sign-off seeds (3.74 mV at fast) but not with margin. The terms inside the slice were found by running the offset bench at fast with mismatch kept in one block and removed from the others (``mm_ok=0`` appended to the other cells' devices in a copy of the netlists, then ``signoff sim signoff/flash4.toml offset --corner fast --samples 30``). The latch alone gave 4.0 mV at the input, the preamp alone 2.0 mV and the sampler alone 0.34 mV. The latch's own offset at fast was 7.6 mV, most of it from the minimum-area NMOS cross pair (7.0 mV with mismatch in that pair alone), and it was divided by a gain of only 3.25 and an attenuation of 0.62. Three changes were recorded, each on the same 30 seeds at fast (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - offset_az at fast
+      * - 1
+        - NMOS cascode on the pair, gates on VDD
+        - 4.57 mV (the latch term alone fell only from 4.00 to 3.81 mV)
+      * - 2
+        - cascode, latch pair 16 um / 0.26 um, cross pair 4 um / 0.26 um, precharge 1 um, Cin 75 fF with a 9 um input switch
+        - 2.83 mV
+      * - 3 (kept)
+        - as 2 with rppd loads of 27 um instead of 23 um, latch pair 20 um / 0.26 um in ten fingers and cross pair 5 um / 0.26 um
+        - 2.30 mV (1.83 mV typ, 1.49 mV slow)
+
+   The cascode removes the Miller part of the gate capacitance (16.7 fF with it, 14.4 fF without at fast) and raises the gain to 4.4 at fast, and the longer loads raise it further within the slow corner's headroom. The 100-sample run at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, schematic) gives 2.52 mV. Power rose from 3.00 to 3.12 mW at typical.
+
+Latch offset bench read the power-up state of its output
+   ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.
 
 Phases, bias and ladder
 -----------------------

@@ -67,3 +67,78 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - high
      - A search end counts only once a trial has landed on that side of the transition. A search that never saw one side is widened by 1.28 LSB on that side and searched again, up to 3.2 LSB from the ideal level; a transition still not bracketed ends the run with an error, so no figure is printed. The offset search follows the same rule.
      - ``linearity`` and ``offset``; ``tests/test_linearity_search.py`` runs the linearity search in ngspice against ideal comparators with levels moved by +0.3, +0.8, +2.1 and -1.3 LSB (found within 0.03 LSB), by +5.3 LSB and with every latch stuck at 0 (the run fails and prints no level)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, run whole on a clean clone, and run on cases outside its own benches: mismatch seeds that sign-off never uses and the converter at seven corner crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - offset_az at fast was 3.74 mV on the 30 sign-off seeds and 4.24 and 4.69 mV on two other sets of 30 seeds (schematic), so the design's sigma was near 4.2 mV against 4 mV before layout. Cp was 24 to 30 fF, about half of it Miller capacitance, and the latch offset was taken over a gain of 3.1 to 3.3.
+     - high
+     - The comparator was redesigned with its terms measured (see the design notes): a cascode on the pair, longer loads, a 75 fF Cin and a larger latch pair and cross pair. offset_az at fast is 2.30 mV on the sign-off seeds and 2.52 mV over 100 samples (schematic).
+     - ``offset`` at every corner on the extracted slice; the 100-sample run at fast recorded in the design notes
+   * - C2
+     - The leaf schematics were written by a script as grids of devices with a label on each pin and no wires, so none could be read as a circuit.
+     - high
+     - Every leaf cell is drawn in xschem with wires and the script is gone. ``make render`` draws them to build/render.
+     - the rendered schematics; the drawn sampler carries the planted fault ``sampler_az_crossed``
+   * - C3
+     - The overdrive bench alternated +full scale and mid-code only, so comparators 1 to 7 never recovered from a negative overdrive.
+     - medium
+     - Within the 64 cycles the input now runs +full scale, -0.5 LSB, -full scale, +0.5 LSB.
+     - ``overdrive`` at every corner
+   * - C4
+     - No block bench had run at the crossings of the specification's ranges.
+     - medium
+     - Each block's shortest bench and the offset bench were run at seven crossings.
+     - the crossings table in ``doc/crossings.rst``
+
+Review of the revised comparator
+--------------------------------
+
+The revised comparator section (cascoded preamp, 75 fF Cin, larger latch) was read against the specification alone, with schematic simulations of a slice rebuilt from its device table at the worst corner of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - Kickback of the 20 um x 0.26 um latch pair at fast: within 60 ps of STB the common mode of DP and DN falls from 0.95 V to 0.63 V and their difference from -56.5 mV to -18.6 mV, so the latch regenerates from a third of the settled signal. At slow the cascode is left with 0.07 V of VDS for about 100 ps.
+     - medium
+     - None in the circuit. The latch term measured inside the slice (mismatch in the latch alone, 1.42 mV at the input at fast) agrees with the latch's own offset over the gain at the strobe (1.38 mV), so the kickback does not cost offset margin. Every decision of the benches is correct.
+     - ``offset`` and ``linearity`` at every corner; the confined mismatch runs in the design notes
+   * - K2
+     - The offset budget does not close: the block terms give 1.92 mV at the input at fast against 2.30 mV measured, and the latch's mean of -3.4 mV is systematic.
+     - low
+     - The terms inside the slice were measured with mismatch confined to one block at a time (latch 1.42 mV, preamp 1.60 mV, sampler 0.25 mV, 2.15 mV in quadrature). The preamp term is larger in place because the tail mirror's mismatch moves the operating point and the gain with it. The figure before auto-zero is reported as offset_raw.
+     - ``offset``; the datasheet's offset table
+   * - K3
+     - If STB kept toggling in power-down, each latch would fire with DP = DN = VDD and fifteen slices would draw 0.8 mA at fast.
+     - high if the strobe ran, none as built
+     - The phase generator blocks CLK at a static NAND2 in power-down, so STB stays low.
+     - ``pd_current`` with CLK running at the fast corner
+   * - K4
+     - The preamp output time constant into the latch is 0.19 to 0.23 ns, not the 0.12 to 0.15 ns first stated, so the preamp is 93% settled at the strobe at fast.
+     - low
+     - The datasheet gives the block bench's figures (0.21 ns fast, 0.23 ns typ, 0.25 ns slow). The gain at the strobe is measured by the offset bench.
+     - ``preamp_dc`` block bench; ``offset`` prints gain_strobe
+   * - K5
+     - The minimum-length tail mirror does not copy 1:7: for 10 uA in, the tail carries 81, 97 and 116 uA at slow, typ and fast, set by its VDS, and at slow the tail is in triode (VDS 0.18 V against 0.21 V needed).
+     - low
+     - None. The short tail keeps the tail-gate node small for the wake. The spread of the auto-zero level that follows is printed by the offset bench, and function, offset and linearity hold at slow.
+     - ``offset`` prints az_level_v and tail_vds_v at every corner

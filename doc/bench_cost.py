@@ -1,0 +1,93 @@
+"""Times one run of every sign-off bench at the typical corner, all benches at once, and writes the README's cost table."""
+
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- cost: written by doc/bench_cost.py -->"
+END = "<!-- end of cost -->"
+
+# the plan's CPU budget for all runs of a bench, in minutes
+BUDGET = {"function": 8, "overdrive": 32, "wake": 18, "power": 3, "pd_current": 1, "linearity": 70,
+          "offset": 20, "az_loop": 1, "decide": 1}
+
+
+def runs_in_signoff(config, limits):
+    """Runs of each bench in a sign-off: rows on one bench share the runs of the same corner, sample and settings."""
+    corners = [corner["name"] for corner in limits["corner"]]
+    runs = {}
+    for row in limits.get("spec", []) + config.get("spec", []):
+        bench, _, _ = row["figure"].partition(".")
+        samples = row.get("samples", 1)
+        at = tuple(sorted(row.get("at", {}).items()))
+        for corner in row.get("corners", corners):
+            for sample in range(samples):
+                runs.setdefault(bench, set()).add((corner, sample, at))
+    faults = {}
+    for fault in config.get("fault", []):
+        fails = fault["fails"]
+        if fails.startswith("spec:"):
+            row = next(row for row in limits["spec"] + config.get("spec", []) if row["name"] == fails[5:])
+            bench = row["figure"].partition(".")[0]
+            faults[bench] = faults.get(bench, 0) + len(row.get("corners", corners))
+    return {bench: len(found) for bench, found in runs.items()}, faults
+
+
+def time_benches(config_path, benches, out):
+    children = {}
+    for bench in benches:
+        command = ["signoff", "sim", config_path, bench, "--corner", "typ", "--samples", "0", "-j", "1",
+                   "--out", str(out / bench)]
+        log = open(out / f"{bench}.log", "w")
+        children[subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).pid] = bench
+    seconds = {}
+    while children:
+        pid, status, usage = os.wait4(-1, 0)
+        bench = children.pop(pid, None)
+        if bench is None:
+            continue
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise SystemExit(f"signoff sim of {bench} failed, see {out / bench}.log")
+        count = len(list((out / bench).glob("spec/*/*/run.sp")))
+        if count == 0:
+            raise SystemExit(f"signoff sim of {bench} left no run")
+        seconds[bench] = (usage.ru_utime + usage.ru_stime) / count
+    return seconds
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: bench_cost.py OUT_FOLDER")
+    out = Path(sys.argv[1]).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    limits = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())
+    lines = ["| Bench | Configuration | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |",
+             "|---|---|---|---|---|---|"]
+    fault_runs = []
+    for name in ("flash4", "slice"):
+        config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        own_limits = limits if name == "flash4" else config
+        benches = [bench["name"] for bench in config.get("bench", [])]
+        runs, faults = runs_in_signoff(config, own_limits)
+        seconds = time_benches(f"signoff/{name}.toml", benches, out / name)
+        for bench in benches:
+            total = runs.get(bench, 0) * seconds[bench] / 60
+            lines.append(f"| {bench} | {name} | {runs.get(bench, 0)} | {seconds[bench]:.0f} | {total:.1f} | {BUDGET.get(bench, '')} |")
+        for bench, count in faults.items():
+            fault_runs.append((bench, name, count, seconds[bench]))
+    for bench, name, count, per_run in fault_runs:
+        lines.append(f"| planted fault, {bench} | {name} | {count} | {per_run:.0f} | {count * per_run / 60:.1f} | 15 |")
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    head, _, rest = text.partition(BEGIN)
+    _, _, tail = rest.partition(END)
+    if not rest:
+        raise SystemExit("README.md has no cost markers")
+    readme.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main()
