@@ -10,6 +10,7 @@ set sw_ref_w 2.0
 set sw_az_w 2.0
 set rload_w 1.0
 set rload_l 27.0
+set rload_segments 3
 set pair_w 2.25
 set pair_units 2
 set tail_w 0.5
@@ -36,7 +37,7 @@ set drv_n_w 0.8
 
 set lmin 0.13
 set track 0.5
-set width 27.0
+set width 23.0
 
 load slice -silent
 box 0 0 0 0
@@ -183,18 +184,20 @@ proc draw_tracks {} {
     global taps
     foreach key [array names taps] {
         lassign $key net y
-        set xs $taps($key)
-        hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set x1 [tcl::mathfunc::min {*}$taps($key)]
+        set x2 [expr {max([tcl::mathfunc::max {*}$taps($key)], $x1 + 0.6)}]
+        hwire metal3 $y $x1 $x2
     }
 }
 
 # tracks of a channel, from the bottom up
-proc channel {y0 nets} {
+proc channel {y0 nets {pitch 0}} {
     global track
+    if {$pitch == 0} { set pitch $track }
     set d [dict create]
     set k 0
     foreach net $nets {
-        dict set d $net [expr {$y0 + $k * $track}]
+        dict set d $net [expr {$y0 + $k * $pitch}]
         incr k
     }
     return $d
@@ -245,108 +248,159 @@ proc repeat {n item} {
     return $out
 }
 
-# edge buses
-set bus_x [dict create VINP 0.4 PHI1 0.9 PHI2 1.4 VSS 1.9 \
-    VDD [expr {$width - 2.9}] STB [expr {$width - 2.4}] PHI1EB [expr {$width - 1.9}] \
-    PD [expr {$width - 1.4}] IB [expr {$width - 0.9}] VINN [expr {$width - 0.4}]]
-set left 2.6
+# auto-zero switch: the outer strip rises to the gate node, the inner strip drops to the
+# output, and the gate leaves from its bottom contact, stepped under the outer strip
+proc az_switch {name side gate_y outer_net outer_y inner_net inner_y} {
+    global fixed devw
+    lassign $fixed($name) fx0 fy0 fx1 fy1
+    set ys [expr {($fy0 + $fy1) / 2.0}]
+    set xg [expr {$fx0 + 0.765}]
+    set outer [expr {$side eq "left" ? $fx0 + 0.51 : $fx0 + 1.02}]
+    set inner [expr {$side eq "left" ? $fx0 + 1.02 : $fx0 + 0.51}]
+    set yg [expr {$ys + $devw($name) / 2.0 + 0.22}]
+    set yb [expr {2 * $ys - $yg}]
+    set yv [expr {$fy0 - 0.45}]
+    rect metal1 [expr {$xg - 0.13}] [expr {$yg - 0.08}] [expr {$xg + 0.13}] $fy1
+    rect metal1 [expr {$xg - 0.105}] $yv [expr {$xg + 0.105}] [expr {$yb + 0.08}]
+    rect metal1 [expr {min($xg, $outer) - 0.13}] [expr {$yv - 0.145}] [expr {max($xg, $outer) + 0.13}] [expr {$yv + 0.145}]
+    via 1 $outer $yv
+    vwire metal2 $outer $yv $gate_y
+    via 2 $outer $gate_y
+    tap PHI1EB $gate_y $outer
+    vwire metal2 $outer $ys $outer_y
+    via 2 $outer $outer_y
+    tap $outer_net $outer_y $outer
+    if {$inner_net ne "-"} {
+        vwire metal2 $inner $ys $inner_y
+        via 2 $inner $inner_y
+        tap $inner_net $inner_y $inner
+    }
+}
 
-# latch input pair and foot
-set ch_a [channel 0.3 {VSS common x1 x2}]
-set row_a_y 2.5
-set pair_order {}
-foreach u [split [string range "ABBAABBAABBAABBAABBA" 0 [expr {2 * $in_units - 1}]] ""] { lappend pair_order $u }
+# edge buses
+set bus_x [dict create VINP 0.35 PHI1 0.85 PHI2 1.35 PHI1EB 1.85 VSS 2.35 \
+    VDD [expr {$width - 2.35}] STB [expr {$width - 1.85}] PD [expr {$width - 1.35}] \
+    IB [expr {$width - 0.85}] VINN [expr {$width - 0.35}]]
+set left 3.2
+set xc [expr {$width / 2.0}]
+
+# latch pmos: reset, cross pair, set inverters, sr latch, driver
+set c_strips [channel 0.3 {VDD outn outp x1 x2 setp setn q qb T}]
+set row_c_y [expr {[dict get $c_strips T] + 1.3}]
+set row_c {LRPA LXP LRPB LSP LQP12 LQP34 LDP}
+row $left $row_c_y [list \
+    [list LRPA sg13_lv_pmos $reset_w $lmin 2] \
+    [list LXP sg13_lv_pmos $cross_p_w $cross_l 2] \
+    [list LRPB sg13_lv_pmos $reset_w $lmin 2] \
+    [list LSP sg13_lv_pmos $set_p_w $lmin 2] \
+    [list LQP12 sg13_lv_pmos $sr_p_w $lmin 2] \
+    [list LQP34 sg13_lv_pmos $sr_p_w $lmin 2] \
+    [list LDP sg13_lv_pmos $drv_p_w $lmin 1]]
+set c_gates [channel [expr {[top_of $row_c] + 0.9}] {outp outn STB setn setp q qb}]
+wire_mos LRPA $lmin {STB STB} {x1 VDD outn} $c_gates $c_strips
+wire_mos LXP $cross_l {outp outn} {outn VDD outp} $c_gates $c_strips
+wire_mos LRPB $lmin {STB STB} {outp VDD x2} $c_gates $c_strips
+wire_mos LSP $lmin {outn outp} {setp VDD setn} $c_gates $c_strips
+wire_mos LQP12 $lmin {setn qb} {VDD - q} $c_gates $c_strips
+wire_mos LQP34 $lmin {setp q} {VDD - qb} $c_gates $c_strips
+wire_mos LDP $lmin {qb} {T VDD} $c_gates $c_strips
+bulk LRPA VDD [dict get $c_strips VDD]
+
+# latch nmos: cross pair, set inverters, sr latch, driver
+set b_strips [channel [expr {[dict get $c_gates qb] + $track}] {x1 x2 outn outp setp setn q qb T VSS}]
+set row_b_y [expr {[dict get $b_strips VSS] + 1.1}]
+set row_b {LXN1 LXN2 LSN1 LSN2 LQN12 LQN34 LDN}
+row $left $row_b_y [list \
+    [list LXN1 sg13_lv_nmos $cross_n_w $cross_l $cross_n_nf] \
+    [list LXN2 sg13_lv_nmos $cross_n_w $cross_l $cross_n_nf] \
+    [list LSN1 sg13_lv_nmos $set_n_w $lmin 1] \
+    [list LSN2 sg13_lv_nmos $set_n_w $lmin 1] \
+    [list LQN12 sg13_lv_nmos $sr_n_w $lmin 2] \
+    [list LQN34 sg13_lv_nmos $sr_n_w $lmin 2] \
+    [list LDN sg13_lv_nmos $drv_n_w $lmin 1]]
+set b_gates [channel [expr {[top_of $row_b] + 0.9}] {outp outn setn setp q qb}]
+wire_mos LXN1 $cross_l {outp outp} {outn x1 outn} $b_gates $b_strips
+wire_mos LXN2 $cross_l {outn outn} {outp x2 outp} $b_gates $b_strips
+wire_mos LSN1 $lmin {outn} {setp VSS} $b_gates $b_strips
+wire_mos LSN2 $lmin {outp} {VSS setn} $b_gates $b_strips
+wire_mos LQN12 $lmin {setn qb} {VSS q VSS} $b_gates $b_strips
+wire_mos LQN34 $lmin {setp q} {VSS qb VSS} $b_gates $b_strips
+wire_mos LDN $lmin {qb} {T VSS} $b_gates $b_strips
+bulk LXN1 VSS [dict get $b_strips VSS]
+
+# latch input pair, interdigitated with end dummies, and foot
+set a_strips [channel [expr {[dict get $b_gates qb] + $track}] {VSS common x1 x2}]
+set row_a_y [expr {[dict get $a_strips x2] + 1.1}]
 set pair_gates {dummy}
 set pair_strips {common common}
-foreach u $pair_order {
+foreach u [split [string range "ABBAABBAABBAABBAABBA" 0 [expr {2 * $in_units - 1}]] ""] {
     if {$u eq "A"} { lappend pair_gates DP DP; lappend pair_strips x1 common } \
     else { lappend pair_gates DN DN; lappend pair_strips x2 common }
 }
 lappend pair_gates dummy
 lappend pair_strips common
-set x [row [expr {$left + 1.0}] $row_a_y [list \
-    [list LFOOT sg13_lv_nmos $foot_w $lmin 1] \
-    [list LPAIR sg13_lv_nmos $in_w $in_l [expr {4 * $in_units + 2}]]]]
-set ab_gates [channel [expr {[top_of {LFOOT LPAIR}] + 0.9}] {STB DP DN}]
-wire_mos LFOOT $lmin {STB} {common VSS} $ab_gates $ch_a
-wire_mos LPAIR $in_l $pair_gates $pair_strips $ab_gates $ch_a
-bulk LFOOT VSS [dict get $ch_a VSS]
+row $left $row_a_y [list \
+    [list LPAIR sg13_lv_nmos $in_w $in_l [expr {4 * $in_units + 2}]] \
+    [list LFOOT sg13_lv_nmos $foot_w $lmin 1]]
+set a_gates [channel [expr {[top_of {LPAIR LFOOT}] + 0.9}] {STB VSS DP VSS1 DN VSS2 VDD} 0.6]
+wire_mos LPAIR $in_l $pair_gates $pair_strips $a_gates $a_strips
+wire_mos LFOOT $lmin {STB} {common VSS} $a_gates $a_strips
+bulk LPAIR VSS [dict get $a_strips VSS]
 
-# cross-coupled nmos, sr latch and driver nmos
-set ab_strips [channel [expr {[dict get $ab_gates DN] + $track}] {x1 x2 outn outp setp setn q qb T VSS}]
-set row_b_y [expr {[dict get $ab_strips VSS] + 1.1}]
-row [expr {$left + 1.0}] $row_b_y [list \
-    [list LXN1 sg13_lv_nmos $cross_n_w $cross_l $cross_n_nf] \
-    [list LXN2 sg13_lv_nmos $cross_n_w $cross_l $cross_n_nf] \
-    [list LSN1 sg13_lv_nmos $set_n_w $lmin 1] \
-    [list LSN2 sg13_lv_nmos $set_n_w $lmin 1] \
-    [list LQN1 sg13_lv_nmos $sr_n_w $lmin 1] \
-    [list LQN2 sg13_lv_nmos $sr_n_w $lmin 1] \
-    [list LQN3 sg13_lv_nmos $sr_n_w $lmin 1] \
-    [list LQN4 sg13_lv_nmos $sr_n_w $lmin 1] \
-    [list LDN sg13_lv_nmos $drv_n_w $lmin 1]]
-set row_b {LXN1 LXN2 LSN1 LSN2 LQN1 LQN2 LQN3 LQN4 LDN}
-set bc_gates [channel [expr {[top_of $row_b] + 0.9}] {outp outn setn setp q qb}]
-wire_mos LXN1 $cross_l {outp outp} {outn x1 outn} $bc_gates $ab_strips
-wire_mos LXN2 $cross_l {outn outn} {outp x2 outp} $bc_gates $ab_strips
-wire_mos LSN1 $lmin {outn} {setp VSS} $bc_gates $ab_strips
-wire_mos LSN2 $lmin {outp} {setn VSS} $bc_gates $ab_strips
-wire_mos LQN1 $lmin {setn} {q VSS} $bc_gates $ab_strips
-wire_mos LQN2 $lmin {qb} {q VSS} $bc_gates $ab_strips
-wire_mos LQN3 $lmin {setp} {qb VSS} $bc_gates $ab_strips
-wire_mos LQN4 $lmin {q} {qb VSS} $bc_gates $ab_strips
-wire_mos LDN $lmin {qb} {T VSS} $bc_gates $ab_strips
-bulk LXN1 VSS [dict get $ab_strips VSS]
+# load resistors, each in series segments side by side, p on the left
+set res_y [expr {[dict get $a_gates VDD] + 0.9}]
+set res_x [expr {$xc - 4.76}]
+place RLOAD rppd $res_x $res_y w $rload_w l [expr {$rload_l / $rload_segments}] nx [expr {2 * $rload_segments}] bar 0
+lassign $fixed(RLOAD) rx0 ry0 rx1 ry1
+set res_bottom [expr {$ry0 + 0.75}]
+set res_top [expr {$ry1 - 0.75}]
+set res_xs {}
+for {set k 0} {$k < 2 * $rload_segments} {incr k} { lappend res_xs [expr {$rx0 + 1.06 + $k * 1.48}] }
+proc res_link {x1 x2 y} {
+    rect metal2 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
+}
+lassign $res_xs r0 r1 r2 r3 r4 r5
+res_link $r0 $r1 $res_bottom
+res_link $r1 $r2 $res_top
+res_link $r3 $r4 $res_top
+res_link $r4 $r5 $res_bottom
+res_link $r2 $r3 $res_bottom
+set y_vdd [dict get $a_gates VDD]
+vwire metal2 $xc $res_bottom $y_vdd
+via 2 $xc $y_vdd
+tap VDD $y_vdd $xc
+bulk RLOAD VSS [dict get $a_gates VSS2]
 
-# latch pmos
-set bc_strips [channel [expr {[dict get $bc_gates qb] + $track}] {outn outp x1 x2 setp setn sq q sqb qb T VDD}]
-set row_c_y [expr {[dict get $bc_strips VDD] + 1.3}]
-set row_c {LXP1 LXP2 LRP1 LRP2 LRP3 LRP4 LSP1 LSP2 LQP1 LQP2 LQP3 LQP4 LDP}
-row [expr {$left + 1.0}] $row_c_y [list \
-    [list LXP1 sg13_lv_pmos $cross_p_w $cross_l 1] \
-    [list LXP2 sg13_lv_pmos $cross_p_w $cross_l 1] \
-    [list LRP1 sg13_lv_pmos $reset_w $lmin 1] \
-    [list LRP2 sg13_lv_pmos $reset_w $lmin 1] \
-    [list LRP3 sg13_lv_pmos $reset_w $lmin 1] \
-    [list LRP4 sg13_lv_pmos $reset_w $lmin 1] \
-    [list LSP1 sg13_lv_pmos $set_p_w $lmin 1] \
-    [list LSP2 sg13_lv_pmos $set_p_w $lmin 1] \
-    [list LQP1 sg13_lv_pmos $sr_p_w $lmin 1] \
-    [list LQP2 sg13_lv_pmos $sr_p_w $lmin 1] \
-    [list LQP3 sg13_lv_pmos $sr_p_w $lmin 1] \
-    [list LQP4 sg13_lv_pmos $sr_p_w $lmin 1] \
-    [list LDP sg13_lv_pmos $drv_p_w $lmin 1]]
-set cd_gates [channel [expr {[top_of $row_c] + 1.2}] {outp outn STB setn setp q qb}]
-wire_mos LXP1 $cross_l {outp} {outn VDD} $cd_gates $bc_strips
-wire_mos LXP2 $cross_l {outn} {outp VDD} $cd_gates $bc_strips
-wire_mos LRP1 $lmin {STB} {outn VDD} $cd_gates $bc_strips
-wire_mos LRP2 $lmin {STB} {outp VDD} $cd_gates $bc_strips
-wire_mos LRP3 $lmin {STB} {x1 VDD} $cd_gates $bc_strips
-wire_mos LRP4 $lmin {STB} {x2 VDD} $cd_gates $bc_strips
-wire_mos LSP1 $lmin {outn} {setp VDD} $cd_gates $bc_strips
-wire_mos LSP2 $lmin {outp} {setn VDD} $cd_gates $bc_strips
-wire_mos LQP1 $lmin {setn} {sq VDD} $cd_gates $bc_strips
-wire_mos LQP2 $lmin {qb} {q sq} $cd_gates $bc_strips
-wire_mos LQP3 $lmin {setp} {sqb VDD} $cd_gates $bc_strips
-wire_mos LQP4 $lmin {q} {qb sqb} $cd_gates $bc_strips
-wire_mos LDP $lmin {qb} {T VDD} $cd_gates $bc_strips
-bulk LXP1 VDD [dict get $bc_strips VDD]
-
-# preamp row: tail, pair with cascodes, bias
-set cd_strips [channel [expr {[dict get $cd_gates qb] + $track}] {VSS tail cp cn DP DN copy IB}]
-set row_d_y [expr {[dict get $cd_strips IB] + 1.1}]
-set xc [expr {$width / 2.0}]
-set pair_nf [expr {8 * $pair_units + 2}]
-set pair_x [expr {$xc - ($pair_nf * ($lmin + 0.38) + 1.02) / 2.0}]
-set tail_x [expr {$pair_x - ($tail_nf * ($lmin + 0.38) + 1.02) - 1.2}]
-row $tail_x $row_d_y [list \
+# tail and bias row
+set t_strips [channel [expr {$ry1 + 0.9}] {VSS tail copy IB}]
+set row_t_y [expr {[dict get $t_strips IB] + 1.1}]
+set row_t {PTAIL PMIR PDIO PPD}
+row [expr {$xc - 5.4}] $row_t_y [list \
     [list PTAIL sg13_lv_nmos $tail_w $lmin $tail_nf] \
-    [list PPAIR sg13_lv_nmos $pair_w $lmin $pair_nf] \
     [list PMIR sg13_lv_nmos $mirror_w $lmin 1] \
     [list PDIO sg13_lv_nmos $diode_w $diode_l 1] \
     [list PPD sg13_lv_nmos $pd_w $lmin 1]]
-set row_d {PTAIL PPAIR PMIR PDIO PPD}
-set de_gates [channel [expr {[top_of $row_d] + 0.9}] {IB PD VDD GP GN VSS VDDR}]
+
+# preamp output channel
+set p_strips [channel [expr {[top_of $row_t] + 0.9}] {IB PD PHI1EB VSS DP VSS1 DN VSS2 tail cn cp} 0.6]
+set tail_strips {}
+for {set k 0} {$k <= $tail_nf} {incr k} { lappend tail_strips [expr {$k % 2 ? "VSS" : "tail"}] }
+wire_mos PTAIL $lmin [repeat $tail_nf IB] $tail_strips $p_strips $t_strips
+wire_mos PMIR $lmin {IB} {copy VSS} $p_strips $t_strips
+wire_mos PDIO $diode_l {IB} {IB copy} $p_strips $t_strips
+wire_mos PPD $lmin {PD} {IB VSS} $p_strips $t_strips
+bulk PTAIL VSS [dict get $t_strips VSS]
+
+# preamp pair with cascodes, common centroid, auto-zero switches at its sides
+set row_p_y [expr {[dict get $p_strips cp] + 1.1}]
+set pair_nf [expr {8 * $pair_units + 2}]
+set pair_span [expr {$pair_nf * ($lmin + 0.38) + 1.02}]
+set pair_x [expr {$xc - $pair_span / 2.0}]
+set az_gap 1.6
+mos PPAIR sg13_lv_nmos $pair_x $row_p_y $pair_w $lmin $pair_nf
+mos SAZP sg13_lv_pmos [expr {$pair_x - $az_gap - 1.53}] $row_p_y $sw_az_w $lmin 1
+mos SAZN sg13_lv_pmos [expr {$pair_x + $pair_span + $az_gap}] $row_p_y $sw_az_w $lmin 1
+set g_gates [channel [expr {[top_of {PPAIR SAZP}] + 0.9}] {VDD GP VSS GN VSS1} 0.8]
 set pair_gates {dummy}
 set pair_strips {tail tail}
 foreach u [lrange {A B B A A B B A} 0 [expr {2 * $pair_units - 1}]] {
@@ -355,149 +409,140 @@ foreach u [lrange {A B B A A B B A} 0 [expr {2 * $pair_units - 1}]] {
 }
 lappend pair_gates dummy
 lappend pair_strips tail
-set tail_strips {}
-for {set k 0} {$k <= $tail_nf} {incr k} { lappend tail_strips [expr {$k % 2 ? "VSS" : "tail"}] }
-wire_mos PTAIL $lmin [repeat $tail_nf IB] $tail_strips $de_gates $cd_strips
-wire_mos PPAIR $lmin $pair_gates $pair_strips $de_gates $cd_strips
-wire_mos PMIR $lmin {IB} {copy VSS} $de_gates $cd_strips
-wire_mos PDIO $diode_l {IB} {IB copy} $de_gates $cd_strips
-wire_mos PPD $lmin {PD} {IB VSS} $de_gates $cd_strips
-bulk PPAIR VSS [dict get $cd_strips VSS] right [expr {$pair_w / 2.0 - 0.2}]
+wire_mos PPAIR $lmin $pair_gates $pair_strips $g_gates $p_strips
+bulk PPAIR VSS [dict get $p_strips VSS2] right [expr {$pair_w / 2.0 - 0.2}]
+az_switch SAZP left [dict get $p_strips PHI1EB] GP [dict get $g_gates GP] DP [dict get $p_strips DP]
+az_switch SAZN right [dict get $p_strips PHI1EB] GN [dict get $g_gates GN] DN [dict get $p_strips DN]
+bulk SAZP VDD [dict get $g_gates VDD] right
+bulk SAZN VDD [dict get $g_gates VDD] left
 
-# load resistors, centred on the slice
-set res_y [expr {[dict get $de_gates VSS] + 0.8}]
-set res_x [expr {$xc - 1.8}]
-place RLOAD rppd $res_x $res_y w $rload_w l $rload_l nx 2 bar 0
-lassign $fixed(RLOAD) rx0 ry0 rx1 ry1
-set res_p [expr {$rx0 + 1.06}]
-set res_n [expr {$rx0 + 2.54}]
-set res_bottom [expr {$ry0 + 0.75}]
-set res_top [expr {$ry1 - 0.75}]
-foreach x [list $res_p $res_n] {
-    vwire metal2 $x $res_bottom [dict get $de_gates VDDR]
-    via 2 $x [dict get $de_gates VDDR]
-    tap VDD [dict get $de_gates VDDR] $x
+# gate nodes drawn to the same span on both sides
+set gp_xs $taps([list GP [dict get $g_gates GP]])
+set gn_xs $taps([list GN [dict get $g_gates GN]])
+tap GP [dict get $g_gates GP] [expr {2 * $xc - [tcl::mathfunc::min {*}$gn_xs]}]
+tap GN [dict get $g_gates GN] [expr {2 * $xc - [tcl::mathfunc::max {*}$gp_xs]}]
+
+# outputs: resistor heads to both channels
+set dp_x [expr {$r0}]
+set dn_x [expr {$r5}]
+foreach {net x} [list DP $dp_x DN $dn_x] {
+    via 2 $x $res_top
+    via 3 $x $res_top
+    rect metal3 [expr {$x - 0.145}] [expr {$res_top - 0.3}] [expr {$x + 0.145}] [expr {$res_top + 0.3}]
+    riser $net $x [list [dict get $a_gates $net] [dict get $p_strips $net] $res_top]
 }
-bulk RLOAD VSS [dict get $de_gates VSS]
+riser tail $xc [list [dict get $t_strips tail] [dict get $p_strips tail]]
 
-# sampler channel and row
-set e_strips [channel [expr {$res_top + 0.3}] {DP GP fp REF VIN VSS VDD}]
-foreach {p n} {DP DN GP GN fp fn REF REFN VIN VINN} { dict set e_strips $n [dict get $e_strips $p] }
-dict set e_strips REFP [dict get $e_strips REF]
-dict set e_strips VINP [dict get $e_strips VIN]
-vwire metal2 $res_p $res_top [dict get $e_strips DP]
-via 2 $res_p [dict get $e_strips DP]
-tap DP [dict get $e_strips DP] $res_p
-vwire metal2 $res_n $res_top [dict get $e_strips DN]
-via 2 $res_n [dict get $e_strips DN]
-tap DN [dict get $e_strips DN] $res_n
+# input capacitors mirrored about the centre line, top plates down to the gate channel
+set cap_gap 1.2
+set cap_y [expr {[dict get $g_gates VSS1] + 2.4}]
+place CINP cap_cmim [expr {$xc - $cap_gap / 2.0 - $cin_w - 0.74}] $cap_y w $cin_w l $cin_l
+place CINN cap_cmim [expr {$xc + $cap_gap / 2.0 + 0.28}] $cap_y w $cin_w l $cin_l
 
-set row_e_y [expr {[dict get $e_strips VDD] + 1.3}]
-set e_left [expr {$left + 0.6}]
-set x [row $e_left $row_e_y [list \
+proc cap_wiring {cap top xg yt} {
+    global fixed
+    lassign [lmap v $fixed($cap) d {-0.46 -0.46 0.46 0.46} {expr {$v + $d}}] cx0 cy0 cx1 cy1
+    set yi [expr {$cy0 - 0.9}]
+    rect metal6 [expr {$xg - 0.82}] [expr {$yi - 0.75}] [expr {$xg + 0.82}] [expr {$cy0 + 1.2}]
+    rect metal5 [expr {$xg - 0.35}] [expr {$yi - 0.35}] [expr {$xg + 0.35}] [expr {$yi + 0.35}]
+    rect via5 [expr {$xg - 0.31}] [expr {$yi - 0.31}] [expr {$xg + 0.31}] [expr {$yi + 0.31}]
+    via 4 $xg $yi
+    vwire metal4 $xg $yt $yi
+    via 3 $xg $yt
+    tap $top $yt $xg
+}
+proc plate_wiring {cap bottom ye} {
+    global fixed
+    lassign [lmap v $fixed($cap) d {-0.46 -0.46 0.46 0.46} {expr {$v + $d}}] cx0 cy0 cx1 cy1
+    set xf [expr {($cx0 + $cx1) / 2.0}]
+    set yf [expr {($cy0 + $cy1) / 2.0}]
+    via 4 $xf $yf
+    vwire metal4 $xf $yf $ye
+    via 3 $xf $ye
+    tap $bottom $ye $xf
+}
+cap_wiring CINP GP [expr {$xc - 3.6}] [dict get $g_gates GP]
+cap_wiring CINN GN [expr {$xc + 3.6}] [dict get $g_gates GN]
+
+# sampler switches above the capacitors, p on the left
+lassign $fixed(CINP) cx0 cy0 cx1 cy1
+set s_strips [channel [expr {$cy1 + 0.46 + 0.9}] {VSS fp REF VIN}]
+foreach {p n} {fp fn REF REFN VIN VINN} { dict set s_strips $n [dict get $s_strips $p] }
+dict set s_strips REFP [dict get $s_strips REF]
+dict set s_strips VINP [dict get $s_strips VIN]
+plate_wiring CINP fp [dict get $s_strips fp]
+plate_wiring CINN fn [dict get $s_strips fn]
+set row_s_y [expr {[dict get $s_strips VIN] + 1.1}]
+set x [row $left $row_s_y [list \
     [list SINP sg13_lv_nmos $sw_in_w $lmin $sw_in_nf] \
     [list SREFP sg13_lv_nmos $sw_ref_w $lmin 1]]]
-mos SAZP sg13_lv_pmos [expr {$x + 1.2}] $row_e_y $sw_az_w $lmin 1
-set az_width [ring_width SAZP]
-mos SAZN sg13_lv_pmos [expr {$width - $x - 1.2 - $az_width}] $row_e_y $sw_az_w $lmin 1
 set in_width [ring_width SINP]
 set ref_width [ring_width SREFP]
-mos SREFN sg13_lv_nmos [expr {$width - $e_left - $in_width - $ref_width}] $row_e_y $sw_ref_w $lmin 1
-mos SINN sg13_lv_nmos [expr {$width - $e_left - $in_width}] $row_e_y $sw_in_w $lmin $sw_in_nf 0
-set row_e {SINP SREFP SAZP SAZN SREFN SINN}
-set top_gates [channel [expr {[top_of $row_e] + 0.9}] {PHI1 PHI2 PHI1EB}]
+mos SREFN sg13_lv_nmos [expr {$width - $left - $in_width - $ref_width}] $row_s_y $sw_ref_w $lmin 1
+mos SINN sg13_lv_nmos [expr {$width - $left - $in_width}] $row_s_y $sw_in_w $lmin $sw_in_nf 0
+set row_s {SINP SREFP SREFN SINN}
+set top_gates [channel [expr {[top_of $row_s] + 0.9}] {PHI1 PHI2}]
 set in_strips_p {}
 set in_strips_n {}
 for {set k 0} {$k <= $sw_in_nf} {incr k} {
     lappend in_strips_p [expr {$k % 2 ? "fp" : "VINP"}]
     lappend in_strips_n [expr {($sw_in_nf - $k) % 2 ? "fn" : "VINN"}]
 }
-wire_mos SINP $lmin [repeat $sw_in_nf PHI1] $in_strips_p $top_gates $e_strips
-wire_mos SREFP $lmin {PHI2} {REFP fp} $top_gates $e_strips
-wire_mos SAZP $lmin {PHI1EB} {DP GP} $top_gates $e_strips
-wire_mos SAZN $lmin {PHI1EB} {GN DN} $top_gates $e_strips
-wire_mos SREFN $lmin {PHI2} {fn REFN} $top_gates $e_strips
-wire_mos SINN $lmin [repeat $sw_in_nf PHI1] $in_strips_n $top_gates $e_strips
-bulk SINP VSS [dict get $e_strips VSS]
-bulk SINN VSS [dict get $e_strips VSS]
-bulk SAZP VDD [dict get $e_strips VDD]
-bulk SAZN VDD [dict get $e_strips VDD]
+wire_mos SINP $lmin [repeat $sw_in_nf PHI1] $in_strips_p $top_gates $s_strips
+wire_mos SREFP $lmin {PHI2} {REFP fp} $top_gates $s_strips
+wire_mos SREFN $lmin {PHI2} {fn REFN} $top_gates $s_strips
+wire_mos SINN $lmin [repeat $sw_in_nf PHI1] $in_strips_n $top_gates $s_strips
+bulk SINP VSS [dict get $s_strips VSS]
+bulk SINN VSS [dict get $s_strips VSS] right
 
-# input capacitors under the sampler row, mirrored about the centre line
-set cap_y [expr {[dict get $e_strips DP] - 2.2 - $cin_l - 1.2}]
-set cap_gap 2.2
-place CINP cap_cmim [expr {$xc - $cap_gap - $cin_w - 1.2}] $cap_y w $cin_w l $cin_l
-place CINN cap_cmim [expr {$xc + $cap_gap}] $cap_y w $cin_w l $cin_l
-
-proc cap_wiring {cap top bottom xg xf} {
-    global fixed e_strips de_gates
-    lassign [lmap v $fixed($cap) d {-0.46 -0.46 0.46 0.46} {expr {$v + $d}}] cx0 cy0 cx1 cy1
-    # top plate: TopMetal1 tab out of the top edge onto a Metal5 island
-    set yi [expr {$cy1 + 0.9}]
-    rect metal6 [expr {$xg - 0.82}] [expr {$cy1 - 2.0}] [expr {$xg + 0.82}] [expr {$yi + 0.75}]
-    rect metal5 [expr {$xg - 0.35}] [expr {$yi - 0.35}] [expr {$xg + 0.35}] [expr {$yi + 0.35}]
-    rect via5 [expr {$xg - 0.31}] [expr {$yi - 0.31}] [expr {$xg + 0.31}] [expr {$yi + 0.31}]
-    via 4 $xg $yi
-    riser $top $xg [list [dict get $de_gates $top] [dict get $e_strips $top]]
-    # bottom plate
-    set yf [expr {($cy0 + $cy1) / 2.0}]
-    set ye [dict get $e_strips $bottom]
-    via 4 $xf $yf
-    vwire metal4 $xf $yf $ye
-    via 3 $xf $ye
-    tap $bottom $ye $xf
-}
-lassign $fixed(CINP) cx0 cy0 cx1 cy1
-cap_wiring CINP GP fp [expr {$cx1 - 2.4}] [expr {($cx0 + $cx1) / 2.0}]
-lassign $fixed(CINN) cx0 cy0 cx1 cy1
-cap_wiring CINN GN fn [expr {$cx0 + 2.4}] [expr {($cx0 + $cx1) / 2.0}]
-
-# vertical links between channels
-set height [expr {[dict get $top_gates PHI1EB] + 0.8}]
+# latch links between channels
 set links {
-    x1 {ch_a ab_strips bc_strips}
-    x2 {ch_a ab_strips bc_strips}
-    outn {ab_strips bc_gates bc_strips cd_gates}
-    outp {ab_strips bc_gates bc_strips cd_gates}
-    setp {ab_strips bc_gates bc_strips cd_gates}
-    setn {ab_strips bc_gates bc_strips cd_gates}
-    q {ab_strips bc_gates bc_strips cd_gates}
-    qb {ab_strips bc_gates bc_strips cd_gates}
-    T {ab_strips bc_strips}
+    x1 {a_strips b_strips c_strips}
+    x2 {a_strips b_strips c_strips}
+    outn {b_strips b_gates c_gates c_strips}
+    outp {b_strips b_gates c_gates c_strips}
+    setp {b_strips b_gates c_gates c_strips}
+    setn {b_strips b_gates c_gates c_strips}
+    q {b_strips b_gates c_gates c_strips}
+    qb {b_strips b_gates c_gates c_strips}
+    T {b_strips c_strips}
 }
-set link_x [expr {$left + 1.5}]
+set link_x [expr {$left + 1.0}]
 foreach {net channels} $links {
     set ys {}
     foreach ch $channels { lappend ys [dict get [set $ch] $net] }
     riser $net $link_x $ys
     set link_x [expr {$link_x + 1.0}]
 }
-riser DP [expr {$xc - 0.3}] [list [dict get $ab_gates DP] [dict get $cd_strips DP] [dict get $e_strips DP]]
-riser DN [expr {$xc + 0.3}] [list [dict get $ab_gates DN] [dict get $cd_strips DN] [dict get $e_strips DN]]
 
 # buses through the slice
+set height [expr {[dict get $top_gates PHI2] + 0.8}]
 set bus_tracks {
-    VINP {e_strips} VINN {e_strips} PHI1 {top_gates} PHI2 {top_gates} PHI1EB {top_gates}
-    STB {ab_gates cd_gates} IB {cd_strips de_gates} PD {de_gates}
-    VSS {ch_a ab_strips cd_strips de_gates e_strips} VDD {bc_strips de_gates e_strips}
+    VINP {s_strips VINP} VINN {s_strips VINN} PHI1 {top_gates PHI1} PHI2 {top_gates PHI2}
+    PHI1EB {p_strips PHI1EB} STB {a_gates STB c_gates STB} IB {p_strips IB t_strips IB} PD {p_strips PD}
+    VSS {a_strips VSS b_strips VSS a_gates VSS a_gates VSS1 a_gates VSS2 t_strips VSS
+         p_strips VSS p_strips VSS1 p_strips VSS2 g_gates VSS g_gates VSS1 s_strips VSS}
+    VDD {c_strips VDD a_gates VDD g_gates VDD}
 }
-dict for {net channels} $bus_tracks {
+dict for {net pairs} $bus_tracks {
     set x [dict get $bus_x $net]
     vwire metal4 $x 0.1 [expr {$height - 0.1}]
-    foreach ch $channels {
-        set y [dict get [set $ch] $net]
+    foreach {ch key} $pairs {
+        set y [dict get [set $ch] $key]
         via 3 $x $y
-        tap $net $y $x
+        tap $key $y $x
     }
 }
 
-via 3 [dict get $bus_x VDD] [dict get $de_gates VDDR]
-tap VDD [dict get $de_gates VDDR] [dict get $bus_x VDD]
+# shields run the full span of the nets they guard
+foreach {ch key} {a_gates VSS a_gates VSS1 a_gates VSS2 p_strips VSS p_strips VSS1 p_strips VSS2 g_gates VSS g_gates VSS1} {
+    tap $key [dict get [set $ch] $key] [expr {$width - $left}]
+}
 
 # ports at the edges
-tap REFP [dict get $e_strips REFP] 0.1
-tap REFN [dict get $e_strips REFN] [expr {$width - 0.1}]
-tap T [dict get $ab_strips T] [expr {$width - 0.1}]
+tap REFP [dict get $s_strips REFP] 0.1
+tap REFN [dict get $s_strips REFN] [expr {$width - 0.1}]
+tap T [dict get $b_strips T] [expr {$width - 0.1}]
 
 draw_tracks
 
@@ -512,10 +557,10 @@ foreach net {VDD VSS VINP VINN REFP REFN PHI1 PHI2 PHI1EB STB IB PD T} {
         set x [dict get $bus_x $net]
         port_label $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2 $index
     } elseif {$net eq "REFP"} {
-        set y [dict get $e_strips REFP]
+        set y [dict get $s_strips REFP]
         port_label $net metal3 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}] $index
     } else {
-        set y [expr {$net eq "REFN" ? [dict get $e_strips REFN] : [dict get $ab_strips T]}]
+        set y [expr {$net eq "REFN" ? [dict get $s_strips REFN] : [dict get $b_strips T]}]
         port_label $net metal3 [expr {$width - 0.2}] [expr {$y - 0.1}] $width [expr {$y + 0.1}] $index
     }
     incr index
