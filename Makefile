@@ -48,7 +48,8 @@ slice: build/slice/slice.spice
 
 build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xschem/preamp.spice build/xschem/latch.spice
 	@mkdir -p build/slice
-	cat $^ > $@
+	grep -v cparasitic spice/slice.spice > $@
+	cat $(filter-out spice/slice.spice,$^) >> $@
 
 encoder: build/encoder/encoder.spice
 
