@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results import write_between
+
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- cost: written by doc/bench_cost.py -->"
 END = "<!-- end of cost -->"
@@ -80,13 +82,7 @@ def main():
             fault_runs.append((bench, name, count, seconds[bench]))
     for bench, name, count, per_run in fault_runs:
         lines.append(f"| planted fault, {bench} | {name} | {count} | {per_run:.0f} | {count * per_run / 60:.1f} | 15 |")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    if not rest:
-        raise SystemExit("README.md has no cost markers")
-    readme.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    write_between(ROOT / "README.md", BEGIN, END, "\n".join(lines))
 
 
 if __name__ == "__main__":

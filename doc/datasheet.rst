@@ -147,11 +147,11 @@ The offset after auto-zero, referred to the input, is the latch's offset over th
      - ``sampler_cp``
      - 1.5 fF
    * - wire
-     - extracted slice
-     - WIRE_GP
+     - estimate in spice/slice.spice (9.4 fF in the drawn slice)
+     - 2.0 fF
    * - attenuation Cin/(Cin + Cp)
      - ``offset`` (attenuation)
-     - ATTENUATION
+     - 0.74 to 0.78 over 100 samples
 
 Measured inside the converter's slice with mismatch kept in one block at a time (30 samples at fast, schematic), the latch gives 1.42 mV, the preamp 1.60 mV and the sampler 0.25 mV, 2.15 mV in quadrature against 2.30 mV with all mismatch on. The preamp term is larger in place than on its own bench because the minimum-length tail mirror's mismatch moves the preamp's current and gain with it. The latch also shows a systematic offset of -3.4 mV on its own bench, -0.9 mV at the input after the gain and attenuation.
 
@@ -169,14 +169,23 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - 2.30 mV
      - 2.52 mV
    * - extracted slice
-     - EXTRACTED_SLOW
-     - EXTRACTED_TYP
-     - EXTRACTED_FAST
-     - EXTRACTED_100
+     - not run
+     - not run
+     - 1.92 mV
+     - not run
+
+The schematic figures are from ``signoff sim signoff/flash4.toml offset --corner NAME --samples 30`` (and ``--samples 100``) with the schematic slice and its estimated wire loads. The extracted figure is from the same command in a working copy in which the slice was given its layout key, so that the offset bench ran the slice extracted from ``layout/slice.tcl``. Its attenuation there is 0.72 at typ against 0.79 on the schematic, and its gain at the strobe 2.8 to 3.3 against about 4.1.
 
 .. image:: comparator.png
 
 The comparator cells as drawn: sampler, preamp and latch (``make comparator_png``).
+
+Layout
+------
+
+``layout/slice.tcl`` draws the slice in Magic (23 um x 92 um, 2121 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. The converter does not yet run on the extracted slice, because it then misses function_typ, and the slice's decision time at slow misses its own row (both listed in ``signoff/pending``).
+
+.. image:: slice_layout.png
 
 Known limits
 ------------

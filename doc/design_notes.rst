@@ -48,6 +48,15 @@ Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
 Latch offset bench read the power-up state of its output
    ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.
 
+Slice layout
+------------
+
+First drawn slice three times the planned node capacitance
+   The first layout (27 um x 90 um) wired every device through full-width channels. Its extraction gave 13.7 fF of wiring on GP, 30.8 fF on DP with 13.1 fF from DP to DN, and 13 to 20 fF on each latch node. The converter on it gave a systematic offset near -9.5 mV and 10 wrong codes at typ, and the slice's decision time was 1.00 ns against 0.37 ns on the schematic. The second layout puts the auto-zero switches beside the preamp pair, splits each load into three series segments and shields DP from DN, which brings GP to 9.4 fF, DP to 20.2 fF and the DP-DN coupling to 3.1 fF, and the offset at fast to 1.92 mV (30 samples). The latch nodes are still 11 to 22 fF, so the decision time at slow is 1.42 ns.
+
+Extracted converter misses function at typ
+   With the second layout in all fifteen positions, function at typ reads codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic reads every code. The phases at the slices keep their order (PHI1 falls 124 ps after PHI1EB rises, 115 ps on the schematic), and with the coupling between the slice's vertical buses (15 fF a pair, PHI1 to VINP and VINN to IB among them) moved to ground the converter still gives 6 wrong codes. The cause has not been found, so the converter benches stay on the schematic slice.
+
 Phases, bias and ladder
 -----------------------
 

@@ -61,16 +61,19 @@ def table(values_path, run_label):
     return "\n".join(lines)
 
 
+def write_between(path, begin, end, body):
+    text = path.read_text()
+    head, _, rest = text.partition(begin)
+    _, _, tail = rest.partition(end)
+    if not rest:
+        raise SystemExit(f"{path.name} has no markers {begin}")
+    path.write_text(head + begin + "\n" + body + "\n" + end + tail)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: results.py VALUES_CSV RUN_LABEL")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    if not rest:
-        raise SystemExit("README.md has no results markers")
-    readme.write_text(head + BEGIN + "\n" + table(sys.argv[1], sys.argv[2]) + "\n" + END + tail)
+    write_between(ROOT / "README.md", BEGIN, END, table(sys.argv[1], sys.argv[2]))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 tracer-flash is a 4-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the read-channel front end of a disk-drive controller. It carries the auto-zero comparator of a published 6-bit, 500 MS/s read-channel flash (I. Mehr and D. Dalton, "A 500-MSample/s, 6-Bit Nyquist-Rate ADC for Disk-Drive Read-Channel Applications", IEEE JSSC, July 1999) to this process, cut to 4 bits and a 1.2 V supply, and adds a power-down mode with a fast wake for burst operation.
 
-Fifteen comparators sample the differential input on their own 50 fF input capacitors. In the auto-zero phase each preamp is closed in unity feedback while the far plate of its input capacitor tracks the input. In the compare phase that plate switches to a tap of one rsil ladder, so the capacitor holds both the preamp's offset and the difference between input and reference. A resistively loaded preamp drives a StrongARM latch, and an SR latch holds the decision for the encoder. The encoder removes single bubbles by a three-input majority, turns the thermometer code into Gray code, registers it with an asynchronous clear and converts it to binary, so a code leaves the macro one clock after its sample. With PD high every static current stops, the clock is blocked at a static NAND2 and D reads 0. The first valid code follows the release of PD within 20 ns.
+Fifteen comparators sample the differential input on their own 75 fF input capacitors. In the auto-zero phase each preamp is closed in unity feedback while the far plate of its input capacitor tracks the input. In the compare phase that plate switches to a tap of one rsil ladder, so the capacitor holds both the preamp's offset and the difference between input and reference. A cascoded, resistively loaded preamp drives a StrongARM latch, and an SR latch holds the decision for the encoder. The encoder removes single bubbles by a three-input majority, turns the thermometer code into Gray code, registers it with an asynchronous clear and converts it to binary, so a code leaves the macro one clock after its sample. With PD high every static current stops, the clock is blocked at a static NAND2 and D reads 0. The first valid code follows the release of PD within 20 ns.
 
 ```
             VREFP                                   IBIAS      CLK    PD
@@ -25,7 +25,7 @@ Fifteen comparators sample the differential input on their own 50 fF input capac
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run named in the last column; no block is laid out yet. A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+Every figure below comes from the schematic with estimated wire loads, in the run named in the last column. The comparator slice is drawn and passes DRC and LVS (`signoff/slice.toml`), but the converter benches do not run on its extraction yet, because the extracted converter misses function_typ (see `signoff/pending`). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
@@ -89,9 +89,10 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
 | sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/` |
-| block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`) |
-| sign-off configuration | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/pending` |
-| datasheet, design notes, design review | `doc/datasheet.rst`, `doc/design_notes.rst`, `doc/design_review.rst` |
+| block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`), corner crossings in `benches/blocks/corners/` and `benches/crossings.toml` |
+| slice benches | `benches/slice/*.sp` |
+| sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/pending` |
+| datasheet, design notes, design review, crossings | `doc/datasheet.rst`, `doc/design_notes.rst`, `doc/design_review.rst`, `doc/crossings.rst` |
 
 ## Signal interface
 
@@ -118,25 +119,11 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 
 ## Bench cost
 
-CPU seconds of one run at the typical corner, measured with `signoff sim signoff/flash4.toml BENCH --corner typ` while the other benches ran beside it on the same eight cores, against the plan's budget for all of a bench's runs.
+CPU seconds of one run of each bench at the typical corner, without mismatch, measured by `python3 doc/bench_cost.py build/cost`: it starts one `signoff sim CONFIG BENCH --corner typ --samples 0 -j 1` for every bench at once on the same machine, takes each command's CPU time from the operating system and divides it by the runs it made. The runs of a sign-off are counted from the configurations' rows. The budget is the plan's.
 
-<!-- cost: measured by hand -->
-| Bench | Circuit | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |
-|---|---|---|---|---|---|
-| function | flash4, 20 cycles | 3 | 116 | 6 | 8 |
-| overdrive | flash4, 66 cycles | 3 + 1 | 455 | 30 | 32 |
-| wake | flash4, 4 releases of about 75 ns | 3 | 435 | 22 | 18 |
-| power | flash4, 20 cycles | 1 | 165 | 3 | 3 |
-| pd_current | flash4, 30 ns | 1 | 21 | 0.4 | 1 |
-| linearity | core, 6 passes of 16 cycles | 9 + 1 | 313 | 52 | 70 |
-| offset | slice with ladder, bias and phases | 90 | 15 | 23 | 20 |
-| az_loop | slice cells, .ac | 3 | 2 | 0.1 | 1 |
-| planted fault | function at typ | 1 | 116 | 2 | 15 |
-
-In the clean-clone run of the results table, on eight cores, the spec check took 1246 s and the planted fault 110 s, about 23 minutes of the 30 that CI aims at.
-
-The wake bench runs over its budget because each release is followed for 25 ns and eight more periods, so a wake that misses 20 ns is still measured.
+<!-- cost: written by doc/bench_cost.py -->
+<!-- end of cost -->
 
 ## Not built yet
 
-The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, the slice layout and the three planted faults that wait for those parts are listed in `signoff/pending`. The corner crossings (slow and hot, fast at 1.08 V, sf, fs, passives against transistors) have not been run.
+The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the converter on the extracted slice, the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
