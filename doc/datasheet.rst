@@ -153,7 +153,7 @@ The offset after auto-zero, referred to the input, is the latch's offset over th
      - ``offset`` (attenuation)
      - 0.74 to 0.78 over 100 samples
 
-Measured inside the converter's slice with mismatch kept in one block at a time (30 samples at fast, schematic), the latch gives 1.42 mV, the preamp 1.60 mV and the sampler 0.25 mV, 2.15 mV in quadrature against 2.30 mV with all mismatch on. The preamp term is larger in place than on its own bench because the minimum-length tail mirror's mismatch moves the preamp's current and gain with it. The latch also shows a systematic offset of -3.4 mV on its own bench, -0.9 mV at the input after the gain and attenuation.
+Measured inside the converter's slice with mismatch kept in one block at a time (30 samples at fast, schematic), the latch gives 1.42 mV, the preamp 1.60 mV and the sampler 0.25 mV, 2.15 mV in quadrature against 2.24 mV with all mismatch on in the sign-off run. The preamp term is larger in place than on its own bench because the minimum-length tail mirror's mismatch moves the preamp's current and gain with it. The latch also shows a systematic offset of -3.4 mV on its own bench, -0.9 mV at the input after the gain and attenuation.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +164,9 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - fast
      - fast, 100 samples
    * - schematic
-     - 1.49 mV
-     - 1.83 mV
-     - 2.30 mV
+     - 1.61 mV
+     - 1.85 mV
+     - 2.24 mV
      - 2.52 mV
    * - extracted slice
      - not run

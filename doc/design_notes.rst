@@ -43,7 +43,7 @@ Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
         - as 2 with rppd loads of 27 um instead of 23 um, latch pair 20 um / 0.26 um in ten fingers and cross pair 5 um / 0.26 um
         - 2.30 mV (1.83 mV typ, 1.49 mV slow)
 
-   The cascode removes the Miller part of the gate capacitance (16.7 fF with it, 14.4 fF without at fast) and raises the gain to 4.4 at fast, and the longer loads raise it further within the slow corner's headroom. The 100-sample run at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, schematic) gives 2.52 mV. Power rose from 3.00 to 3.12 mW at typical.
+   The cascode removes the Miller part of the gate capacitance (16.7 fF with it, 14.4 fF without at fast) and raises the gain to 4.4 at fast, and the longer loads raise it further within the slow corner's headroom. The 100-sample run at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, schematic) gives 2.52 mV. In the clean-clone sign-off run the 30 sign-off seeds give 1.61, 1.85 and 2.24 mV at slow, typ and fast. Power rose from 3.00 to 3.12 mW at typical.
 
 Latch offset bench read the power-up state of its output
    ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.

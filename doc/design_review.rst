@@ -85,7 +85,7 @@ The first cut was read as netlists and waveforms, run whole on a clean clone, an
    * - C1
      - offset_az at fast was 3.74 mV on the 30 sign-off seeds and 4.24 and 4.69 mV on two other sets of 30 seeds (schematic), so the design's sigma was near 4.2 mV against 4 mV before layout. Cp was 24 to 30 fF, about half of it Miller capacitance, and the latch offset was taken over a gain of 3.1 to 3.3.
      - high
-     - The comparator was redesigned with its terms measured (see the design notes): a cascode on the pair, longer loads, a 75 fF Cin and a larger latch pair and cross pair. offset_az at fast is 2.30 mV on the sign-off seeds and 2.52 mV over 100 samples (schematic).
+     - The comparator was redesigned with its terms measured (see the design notes): a cascode on the pair, longer loads, a 75 fF Cin and a larger latch pair and cross pair. offset_az at fast is 2.24 mV on the sign-off seeds in the clean-clone sign-off run and 2.52 mV over 100 samples (schematic).
      - ``offset`` at every corner on the extracted slice; the 100-sample run at fast recorded in the design notes
    * - C2
      - The leaf schematics were written by a script as grids of devices with a label on each pin and no wires, so none could be read as a circuit.
@@ -123,7 +123,7 @@ The revised comparator section (cascoded preamp, 75 fF Cin, larger latch) was re
      - None in the circuit. The latch term measured inside the slice (mismatch in the latch alone, 1.42 mV at the input at fast) agrees with the latch's own offset over the gain at the strobe (1.38 mV), so the kickback does not cost offset margin. Every decision of the benches is correct.
      - ``offset`` and ``linearity`` at every corner; the confined mismatch runs in the design notes
    * - K2
-     - The offset budget does not close: the block terms give 1.92 mV at the input at fast against 2.30 mV measured, and the latch's mean of -3.4 mV is systematic.
+     - The offset budget does not close: the block terms give 1.92 mV at the input at fast against 2.30 mV measured on the design's first run, and the latch's mean of -3.4 mV is systematic.
      - low
      - The terms inside the slice were measured with mismatch confined to one block at a time (latch 1.42 mV, preamp 1.60 mV, sampler 0.25 mV, 2.15 mV in quadrature). The preamp term is larger in place because the tail mirror's mismatch moves the operating point and the gain with it. The figure before auto-zero is reported as offset_raw.
      - ``offset``; the datasheet's offset table

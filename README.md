@@ -30,17 +30,17 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 3.743 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23, clean clone |
-| offset_raw | reported | 6.871 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23, clean clone |
-| az_stability | at least 60 deg | 99.17 deg | slow | schematic | met | signoff run of 2026-12-23, clean clone |
+| offset_az | at most 4.0 mV | 2.238 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23, clean clone |
+| offset_raw | reported | 5.5 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23, clean clone |
+| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23, clean clone |
 | function_typ | at most 0 | 0 | typ | schematic | met | signoff run of 2026-12-23, clean clone |
 | function | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
-| dnl | at most 0.5 LSB | 0.4647 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
-| inl | at most 0.5 LSB | 0.3912 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
-| wake | at most 20 ns | 10.83 ns | slow | schematic | met | signoff run of 2026-12-23, clean clone |
+| dnl | at most 0.5 LSB | 0.1911 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
+| inl | at most 0.5 LSB | 0.1893 LSB | fast sample 3 | schematic | met | signoff run of 2026-12-23, clean clone |
+| wake | at most 20 ns | 10.91 ns | slow | schematic | met | signoff run of 2026-12-23, clean clone |
 | overdrive | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
-| power | at most 5.0 mW | 3.001 mW | typ | schematic | met | signoff run of 2026-12-23, clean clone |
-| pd_current | at most 2.0 uA | 0.859 uA | fast | schematic | met | signoff run of 2026-12-23, clean clone |
+| power | at most 5.0 mW | 3.12 mW | typ | schematic | met | signoff run of 2026-12-23, clean clone |
+| pd_current | at most 2.0 uA | 0.8457 uA | fast | schematic | met | signoff run of 2026-12-23, clean clone |
 | enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
 | model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
 | encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
@@ -48,7 +48,7 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 | encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.038 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
+| dnl_300 | at most 0.5 LSB | 0.0224 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
 | overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
 <!-- end of results -->
 
@@ -56,12 +56,13 @@ Other figures of the same run, taken from its bench logs (schematic):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.82 ns | 1.32 ns | 0.57 ns | function |
-| wake at the slowest of the four release phases | 10.38 ns | 10.83 ns | 10.24 ns | wake |
-| preamp auto-zero level, 30 samples | 0.84 to 0.96 V | 0.78 to 0.88 V | 0.91 to 1.02 V | offset |
-| preamp tail VDS, 30 samples | 0.30 to 0.43 V | 0.20 to 0.31 V | 0.42 to 0.55 V | offset |
-| attenuation Cin/(Cin + Cp), 30 samples | 0.63 to 0.66 | 0.65 to 0.68 | 0.60 to 0.63 | offset |
-| gain error against the ideal end points, 3 samples | -0.38 to -0.56 LSB | -0.46 to -0.66 LSB | -0.40 to -0.58 LSB | linearity |
+| latest settling of D after its clock edge (d_valid_ns) | 0.82 ns | 1.31 ns | 0.57 ns | function |
+| wake at the slowest of the four release phases | 10.38 ns | 10.92 ns | 10.20 ns | wake |
+| preamp auto-zero level, 30 samples | 0.78 to 0.94 V | 0.74 to 0.87 V | 0.84 to 1.01 V | offset |
+| preamp tail VDS, 30 samples | 0.24 to 0.40 V | 0.15 to 0.28 V | 0.35 to 0.52 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.79 to 0.80 | 0.81 | 0.74 to 0.78 | offset |
+| preamp gain at the strobe, 30 samples | 3.2 to 4.5 | 3.1 to 4.4 | 3.3 to 4.3 | offset |
+| gain error against the ideal end points, 3 samples | -0.52 to -0.56 LSB | -0.48 to -0.56 LSB | -0.46 to -0.50 LSB | linearity |
 
 The span of the fifteen levels at typical is 2.7% short of the ideal one. The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it.
 
@@ -122,6 +123,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 CPU seconds of one run of each bench at the typical corner, without mismatch, measured by `python3 doc/bench_cost.py build/cost`: it starts one `signoff sim CONFIG BENCH --corner typ --samples 0 -j 1` for every bench at once on the same machine, takes each command's CPU time from the operating system and divides it by the runs it made. The runs of a sign-off are counted from the configurations' rows. The budget is the plan's.
 
 <!-- cost: written by doc/bench_cost.py -->
+The script has not been run on this revision, so no CPU figures stand here yet. In the clean-clone run of the results table, on eight cores, `bash .ci/run` took 14 min 34 s in all (787 s for the flash4 spec check, 74 s for the planted fault, and about 10 s of DRC, LVS and the slice bench for `signoff/slice.toml`).
 <!-- end of cost -->
 
 ## Not built yet
