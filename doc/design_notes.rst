@@ -57,6 +57,12 @@ First drawn slice three times the planned node capacitance
 Extracted converter misses function at typ
    With the second layout in all fifteen positions, function at typ reads codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic reads every code. The phases at the slices keep their order (PHI1 falls 124 ps after PHI1EB rises, 115 ps on the schematic), and with the coupling between the slice's vertical buses (15 fF a pair, PHI1 to VINP and VINN to IB among them) moved to ground the converter still gives 6 wrong codes. The cause has not been found, so the converter benches stay on the schematic slice.
 
+Sampler tracking time constant of 221 ps at slow
+   The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.
+
+Slice decision time row set below the schematic's own figure
+   The row slice_decision_time of ``signoff/slice.toml`` was set at 0.5 ns from the typical corner's schematic (0.37 ns). At slow the schematic itself takes 0.61 ns, because the larger latch pair and cross pair regenerate more slowly at 1.08 V and 0 C. The row stays as set and stands in ``signoff/pending``.
+
 Phases, bias and ladder
 -----------------------
 
