@@ -183,7 +183,7 @@ The comparator cells as drawn: sampler, preamp and latch (``make comparator_png`
 Layout
 ------
 
-``layout/slice.tcl`` draws the slice in Magic (23 um x 92 um, 2121 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. The converter does not yet run on the extracted slice, because it then misses function_typ, and the slice's decision time at slow misses its own row (both listed in ``signoff/pending``).
+``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. A full ``signoff run`` of ``signoff/flash4.toml`` in a working copy in which the slice had its layout key, so that every converter bench simulated the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions, met every built locked row at every corner: offset_az 2.45 mV at fast (30 samples), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns at slow, power 3.97 mW at typ and pd_current 1.34 uA at fast. That run takes 54 min on eight cores, so the sign-off configuration still runs the schematic slice (``signoff/pending``). The slice's decision time at slow misses its own row (0.73 ns against 0.5 ns, listed in ``signoff/pending``).
 
 .. image:: slice_layout.png
 

@@ -54,14 +54,21 @@ Slice layout
 First drawn slice three times the planned node capacitance
    The first layout (27 um x 90 um) wired every device through full-width channels. Its extraction gave 13.7 fF of wiring on GP, 30.8 fF on DP with 13.1 fF from DP to DN, and 13 to 20 fF on each latch node. The converter on it gave a systematic offset near -9.5 mV and 10 wrong codes at typ, and the slice's decision time was 1.00 ns against 0.37 ns on the schematic. The second layout puts the auto-zero switches beside the preamp pair, splits each load into three series segments and shields DP from DN, which brings GP to 9.4 fF, DP to 20.2 fF and the DP-DN coupling to 3.1 fF, and the offset at fast to 1.92 mV (30 samples). The latch nodes are still 11 to 22 fF, so the decision time at slow is 1.42 ns.
 
-Extracted converter misses function at typ
-   With the second layout in all fifteen positions, function at typ reads codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic reads every code. The phases at the slices keep their order (PHI1 falls 124 ps after PHI1EB rises, 115 ps on the schematic), and with the coupling between the slice's vertical buses (15 fF a pair, PHI1 to VINP and VINN to IB among them) moved to ground the converter still gives 6 wrong codes. The cause has not been found, so the converter benches stay on the schematic slice.
+Extracted converter missed function at typ: phase edges under the column's bus load
+   With the second layout in all fifteen positions, function at typ read codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic read every code. Cause, found by probing the phase lines and slice 15's preamp inputs in the converter at typ (extracted and schematic side by side): each slice added 36 fF of bus wiring to every phase line (15 fF to each neighbouring bus at 0.3 um spacing), so the column loaded each line with 540 fF more than the schematic. PHI1EB reached 96% of VDD 567 ps after CLK (242 ps on the schematic), and the PMOS auto-zero switch, whose channel sits at the preamp's 0.8 V output level, stays on until its gate is within about 0.1 V of VDD, so the sample was still open when the bench's input stepped to the next code 0.4 ns after CLK. PHI2 and STB were late in the same way, so the preamp had not settled when the latch fired. Earlier, moving only the bus-to-bus coupling to ground did not help, because the lines stayed as slow.
+   Fix, in two parts: the phase drivers were made about three times stronger (PHI1EB pmos 48 um, PHI1 nmos 18 um, PHI2 pmos 32 um, STB pmos 32 um, with their pre-drivers), which alone left 3 wrong codes at typ, 1 at slow and 4 at fast; and the third layout puts every input and the bias line between static neighbours (VINP beside VSS, VINN beside VDD, IB between VDD and PD) at 0.6 um pitch, which takes the phase lines to 20 to 29 fF a slice and removes the 15 fF from PHI1 to VINP and from VINN to IB. The converter on the third layout reads every code at typ, slow and fast (``signoff sim`` of function with the slice's layout key, each corner). A full ``signoff run`` with the layout key then met every built locked row at every corner on the extracted slice: offset_az 2.45 mV at fast against 2.28 mV for the schematic slice on the same seeds (7% higher), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns, power 3.97 mW at typ (3.12 mW before, about 0.5 mW of it the phase lines' wiring) and pd_current 1.34 uA. The extracted converter simulates about 2.4 times slower than the schematic one (function at typ: 319 s against 131 s before the driver change), so that run took 54 min on eight cores and the configuration stays on the schematic slice until the benches are made cheaper. The 100-sample offset run at fast has not been made on the extracted slice.
 
 Sampler tracking time constant of 221 ps at slow
    The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.
 
 Slice decision time row set below the schematic's own figure
-   The row slice_decision_time of ``signoff/slice.toml`` was set at 0.5 ns from the typical corner's schematic (0.37 ns). At slow the schematic itself takes 0.61 ns, because the larger latch pair and cross pair regenerate more slowly at 1.08 V and 0 C. The row stays as set and stands in ``signoff/pending``.
+   The row slice_decision_time of ``signoff/slice.toml`` was set at 0.5 ns from the typical corner's schematic (0.37 ns). At slow the schematic itself took 0.61 ns, because the larger latch pair and cross pair regenerate more slowly at 1.08 V and 0 C. Three recorded attempts, each from ``signoff run signoff/slice.toml`` on the extracted slice at slow:
+
+   1. Second layout, set inverters 0.3/0.5 um, SR latch 0.4/1 um, driver 0.8/1.5 um: 1.42 ns. Probing the slice alone showed the StrongARM itself deciding in 0.23 ns and the rest in the set inverter (0.25 ns), the SR latch (0.29 and 0.39 ns, the second through two series PMOS) and the driver (0.26 ns), each loading 4 to 5 fF of drawn wiring.
+   2. Set inverters 1.0/1.5 um, SR latch 1.0/2.0 um, driver 1.5/2.0 um: 0.86 ns.
+   3. Set inverters 1.5/2.0 um, SR latch 2.0/4.0 um, driver 2.5/2.0 um: 0.73 ns at slow, 0.44 ns at typ and 0.31 ns at fast.
+
+   The remaining time is four gate stages after the StrongARM, kept so that the latch outputs see equal loads whatever the stored state. The row stays as set and stands in ``signoff/pending`` with 0.73 ns.
 
 Phases, bias and ladder
 -----------------------

@@ -28,16 +28,16 @@ set cross_n_nf 2
 set cross_p_w 2.0
 set cross_l 0.26
 set reset_w 1.0
-set set_n_w 0.3
-set set_p_w 0.5
-set sr_n_w 0.4
-set sr_p_w 1.0
-set drv_p_w 1.5
-set drv_n_w 0.8
+set set_n_w 1.5
+set set_p_w 2.0
+set sr_n_w 2.0
+set sr_p_w 4.0
+set drv_p_w 2.0
+set drv_n_w 2.5
 
 set lmin 0.13
 set track 0.5
-set width 23.0
+set width 23.8
 
 load slice -silent
 box 0 0 0 0
@@ -277,11 +277,17 @@ proc az_switch {name side gate_y outer_net outer_y inner_net inner_y} {
     }
 }
 
-# edge buses
-set bus_x [dict create VINP 0.35 PHI1 0.85 PHI2 1.35 PHI1EB 1.85 VSS 2.35 \
-    VDD [expr {$width - 2.35}] STB [expr {$width - 1.85}] PD [expr {$width - 1.35}] \
-    IB [expr {$width - 0.85}] VINN [expr {$width - 0.35}]]
-set left 3.2
+# edge buses: each input and the bias line has only static neighbours, so no phase edge
+# couples into the sample or the tail current; 0.6 um pitch keeps the phase lines' load down
+set bus_pitch 0.6
+set bus_x [dict create]
+foreach net {VINP VSS PHI1 PHI2 PHI1EB} k {0 1 2 3 4} {
+    dict set bus_x $net [expr {0.35 + $k * $bus_pitch}]
+}
+foreach net {VINN VDD IB PD STB} k {0 1 2 3 4} {
+    dict set bus_x $net [expr {$width - 0.35 - $k * $bus_pitch}]
+}
+set left 3.6
 set xc [expr {$width / 2.0}]
 
 # latch pmos: reset, cross pair, set inverters, sr latch, driver

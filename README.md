@@ -25,7 +25,7 @@ Fifteen comparators sample the differential input on their own 75 fF input capac
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run named in the last column. The comparator slice is drawn and passes DRC and LVS (`signoff/slice.toml`), but the converter benches do not run on its extraction yet, because the extracted converter misses function_typ (see `signoff/pending`). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+Every figure below comes from the schematic with estimated wire loads, in the run named in the last column. The comparator slice is drawn and passes DRC and LVS (`signoff/slice.toml`), and a full sign-off run on its extraction in all fifteen positions met every built locked row, but took 54 min on eight cores, so the converter benches here still run the schematic slice (see `signoff/pending` and the datasheet's layout section). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
@@ -128,4 +128,4 @@ The script has not been run on this revision, so no CPU figures stand here yet. 
 
 ## Not built yet
 
-The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the converter on the extracted slice, the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
+The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the converter's sign-off on the extracted slice (met, but too slow for CI), the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
