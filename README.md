@@ -30,17 +30,17 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.238 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23, clean clone |
-| offset_raw | reported | 5.5 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23, clean clone |
-| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23, clean clone |
-| function_typ | at most 0 | 0 | typ | schematic | met | signoff run of 2026-12-23, clean clone |
-| function | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
-| dnl | at most 0.5 LSB | 0.1911 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23, clean clone |
-| inl | at most 0.5 LSB | 0.1893 LSB | fast sample 3 | schematic | met | signoff run of 2026-12-23, clean clone |
-| wake | at most 20 ns | 10.91 ns | slow | schematic | met | signoff run of 2026-12-23, clean clone |
-| overdrive | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23, clean clone |
-| power | at most 5.0 mW | 3.12 mW | typ | schematic | met | signoff run of 2026-12-23, clean clone |
-| pd_current | at most 2.0 uA | 0.8457 uA | fast | schematic | met | signoff run of 2026-12-23, clean clone |
+| offset_az | at most 4.0 mV | 2.297 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| offset_raw | reported | 5.484 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| function_typ | at most 0 | 0 | typ | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| function | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| dnl | at most 0.5 LSB | 0.1959 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| inl | at most 0.5 LSB | 0.1912 LSB | fast sample 3 | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| wake | at most 20 ns | 10.73 ns | slow | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| overdrive | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| power | at most 5.0 mW | 3.356 mW | typ | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| pd_current | at most 2.0 uA | 1.348 uA | fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
 | enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
 | model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
 | encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
@@ -48,11 +48,11 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 | encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.0224 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
-| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23, clean clone |
+| dnl_300 | at most 0.5 LSB | 0.0309 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
 <!-- end of results -->
 
-Other figures of the same run, taken from its bench logs (schematic):
+Other figures, taken from the bench logs of the earlier clean-clone run of commit d8c4b7f, before the phase drivers and the SR latch were resized (schematic); they have not been re-read from the run above:
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
