@@ -164,17 +164,17 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - fast
      - fast, 100 samples
    * - schematic
-     - 1.61 mV
-     - 1.85 mV
-     - 2.24 mV
-     - 2.52 mV
+     - 1.55 mV
+     - 1.89 mV
+     - 2.30 mV
+     - 2.52 mV (before the phase drivers were resized)
    * - extracted slice
-     - not run
-     - not run
-     - 1.92 mV
+     - 1.74 to 2.45 mV over the three corners
+     - (corner of each not kept)
+     - 2.45 mV
      - not run
 
-The schematic figures are from ``signoff sim signoff/flash4.toml offset --corner NAME --samples 30`` (and ``--samples 100``) with the schematic slice and its estimated wire loads. The extracted figure is from the same command in a working copy in which the slice was given its layout key, so that the offset bench ran the slice extracted from ``layout/slice.tcl``. Its attenuation there is 0.72 at typ against 0.79 on the schematic, and its gain at the strobe 2.8 to 3.3 against about 4.1.
+The schematic figures are from ``signoff sim signoff/flash4.toml offset --corner NAME --samples 30`` (and ``--samples 100``) with the schematic slice and its estimated wire loads. The schematic figures at 30 samples are from the clean-clone CI run of commit 9470d0d. The extracted figures are from a full ``signoff run`` in a working copy in which the slice was given its layout key, so that the offset bench ran the slice extracted from ``layout/slice.tcl`` (third layout); that run kept only the worst corner by name, fast. On the third layout at fast (``signoff sim`` of offset, 30 samples, same working copy) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
 
 .. image:: comparator.png
 
