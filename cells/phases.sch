@@ -11,7 +11,8 @@ the nand has closed it} 980 375 0 0 0.2 0.2 {}
 T {open while clk is low} 1680 375 0 0 0.2 0.2 {}
 T {clocked feedback} 2440 375 0 0 0.2 0.2 {}
 T {phi2 feedback sets the non-overlap} 120 895 0 0 0.2 0.2 {}
-T {pmos sized for the sampling edge} 1300 895 0 0 0.2 0.2 {}
+T {pmos sized for the sampling edge
+into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
 T {ends on clk_nand to save two stages} 1680 895 0 0 0.2 0.2 {}
 T {long channel, so the delay tracks the corner} 180 1415 0 0 0.2 0.2 {}
 T {drives the ladder switch gate} 1080 1935 0 0 0.2 0.2 {}

@@ -58,6 +58,12 @@ Extracted converter missed function at typ: phase edges under the column's bus l
    With the second layout in all fifteen positions, function at typ read codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic read every code. Cause, found by probing the phase lines and slice 15's preamp inputs in the converter at typ (extracted and schematic side by side): each slice added 36 fF of bus wiring to every phase line (15 fF to each neighbouring bus at 0.3 um spacing), so the column loaded each line with 540 fF more than the schematic. PHI1EB reached 96% of VDD 567 ps after CLK (242 ps on the schematic), and the PMOS auto-zero switch, whose channel sits at the preamp's 0.8 V output level, stays on until its gate is within about 0.1 V of VDD, so the sample was still open when the bench's input stepped to the next code 0.4 ns after CLK. PHI2 and STB were late in the same way, so the preamp had not settled when the latch fired. Earlier, moving only the bus-to-bus coupling to ground did not help, because the lines stayed as slow.
    Fix, in two parts: the phase drivers were made about three times stronger (PHI1EB pmos 48 um, PHI1 nmos 18 um, PHI2 pmos 32 um, STB pmos 32 um, with their pre-drivers), which alone left 3 wrong codes at typ, 1 at slow and 4 at fast; and the third layout puts every input and the bias line between static neighbours (VINP beside VSS, VINN beside VDD, IB between VDD and PD) at 0.6 um pitch, which takes the phase lines to 20 to 29 fF a slice and removes the 15 fF from PHI1 to VINP and from VINN to IB. The converter on the third layout reads every code at typ, slow and fast (``signoff sim`` of function with the slice's layout key, each corner). A full ``signoff run`` with the layout key then met every built locked row at every corner on the extracted slice: offset_az 2.45 mV at fast against 2.28 mV for the schematic slice on the same seeds (7% higher), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns, power 3.97 mW at typ (3.12 mW before, about 0.5 mW of it the phase lines' wiring) and pd_current 1.34 uA. The extracted converter simulates about 2.4 times slower than the schematic one (function at typ: 319 s against 131 s before the driver change), so that run took 54 min on eight cores and the configuration stays on the schematic slice until the benches are made cheaper. The 100-sample offset run at fast has not been made on the extracted slice.
 
+Planted auto-zero fault not caught on the extracted slice
+   In the full run with the slice's layout key, the fault sampler_az_crossed was not caught, because its patch crosses the auto-zero switches in the schematic sampler only and the converter then simulated the slice extracted from the unchanged layout. While flash4 runs the schematic slice the fault is caught (clean-clone run of 9470d0d). Before the configuration moves to the extracted slice the patch must cross the same switches in ``layout/slice.tcl``.
+
+Offset over 100 samples not re-run after the phase-driver change
+   The 100-sample offset_az at fast (2.52 mV, schematic) is from the revision before the phase drivers and the SR latch were resized; on the sign-off seeds the figure moved from 2.24 to 2.30 mV. Neither the schematic nor the extracted slice has had a 100-sample run on this revision.
+
 Sampler tracking time constant of 221 ps at slow
    The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.
 
