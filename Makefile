@@ -8,8 +8,8 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists render comparator_png encoder layout slice layout_png test demo signoff block clean
-all: netlists encoder layout slice
+.PHONY: all netlists render comparator_png encoder layout slice pex layout_png test demo signoff block clean
+all: netlists encoder layout slice pex
 
 netlists: $(NETLISTS)
 
@@ -48,8 +48,17 @@ slice: build/slice/slice.spice
 
 build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xschem/preamp.spice build/xschem/latch.spice
 	@mkdir -p build/slice
-	grep -v cparasitic spice/slice.spice > $@
+	cp spice/slice.spice $@
 	cat $(filter-out spice/slice.spice,$^) >> $@
+
+# the slice as the converter simulates it: signoff's extraction of the drawn
+# slice, each device's fingers merged into one instance with all capacitors kept
+pex: build/pex/slice.spice
+
+build/pex/slice.spice: build/layout/slice.gds build/slice/slice.spice layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract signoff/slice.toml slice
+	$(PYTHON) layout/merge_fingers.py build/extracted/slice.spice $@
 
 encoder: build/encoder/encoder.spice
 

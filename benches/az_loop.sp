@@ -1,5 +1,6 @@
 auto-zero loop gain of the comparator slice
 * the slice's cells wired as in spice/slice.spice, with DP and DN broken at the auto-zero switches
+* the loop cannot be opened inside the extracted slice, so this bench stays on the schematic cells
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -39,6 +39,7 @@ def runs_in_signoff(config, limits):
 
 
 def time_benches(config_path, benches, out):
+    out.mkdir(parents=True, exist_ok=True)
     children = {}
     for bench in benches:
         command = ["signoff", "sim", config_path, bench, "--corner", "typ", "--samples", "0", "-j", "1",

@@ -163,18 +163,18 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - typ
      - fast
      - fast, 100 samples
-   * - schematic
+   * - schematic slice
      - 1.55 mV
      - 1.89 mV
      - 2.30 mV
-     - 2.52 mV (before the phase drivers were resized)
+     - 2.48 mV
    * - extracted slice
-     - 1.74 to 2.45 mV over the three corners
-     - (corner of each not kept)
-     - 2.45 mV
-     - not run
+     - 2.07 mV
+     - 2.29 mV
+     - 2.65 mV
+     - 2.47 mV
 
-The schematic figures are from ``signoff sim signoff/flash4.toml offset --corner NAME --samples 30`` (and ``--samples 100``) with the schematic slice and its estimated wire loads. The schematic figures at 30 samples are from the clean-clone CI run of commit 9470d0d. The extracted figures are from a full ``signoff run`` in a working copy in which the slice was given its layout key, so that the offset bench ran the slice extracted from ``layout/slice.tcl`` (third layout); that run kept only the worst corner by name, fast. On the third layout at fast (``signoff sim`` of offset, 30 samples, same working copy) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
+The 30-sample schematic figures are from the clean-clone CI run of commit 9470d0d, with the schematic slice and its estimated wire loads (2 fF on each preamp input, 3 fF on each output). The 30-sample extracted figures are from ``signoff run signoff/flash4.toml`` on this revision, which simulates the extracted slice (merged fingers). The 100-sample figures are from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on this revision, once as it stands (extracted) and once with ``--schematic`` (schematic slice, whose wire loads were removed when the extraction took their place). On 30 seeds the extracted slice reads 15% above the schematic one at fast, but over 100 samples the two agree within 0.5%, so the difference on 30 seeds is in the draws: the merged extraction has other devices than the schematic, so each seed gives each device other values. On the third layout at fast (``signoff sim`` of offset, 30 samples, before the fingers were merged) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
 
 .. image:: comparator.png
 
@@ -183,7 +183,7 @@ The comparator cells as drawn: sampler, preamp and latch (``make comparator_png`
 Layout
 ------
 
-``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. A full ``signoff run`` of ``signoff/flash4.toml`` in a working copy in which the slice had its layout key, so that every converter bench simulated the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions, met every built locked row at every corner: offset_az 2.45 mV at fast (30 samples), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns at slow, power 3.97 mW at typ and pd_current 1.34 uA at fast. That run takes 54 min on eight cores, so the sign-off configuration still runs the schematic slice (``signoff/pending``). The slice's decision time at slow misses its own row (0.73 ns against 0.5 ns, listed in ``signoff/pending``).
+``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. ``signoff/flash4.toml`` gives the slice its layout, so every converter bench simulates the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions. The netlist simulated is signoff's extraction with the fingers of each transistor merged into one instance and every capacitor kept (``make pex``), which halves the simulation time of the column; the converter's figures in the README's results table come from it. The slice's decision time at slow misses its own row (0.73 ns against 0.5 ns, listed in ``signoff/pending``).
 
 .. image:: slice_layout.png
 

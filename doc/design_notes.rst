@@ -45,6 +45,8 @@ Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
 
    The cascode removes the Miller part of the gate capacitance (16.7 fF with it, 14.4 fF without at fast) and raises the gain to 4.4 at fast, and the longer loads raise it further within the slow corner's headroom. The 100-sample run at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, schematic) gives 2.52 mV. In the clean-clone sign-off run the 30 sign-off seeds give 1.61, 1.85 and 2.24 mV at slow, typ and fast. Power rose from 3.00 to 3.12 mW at typical.
 
+   After the phase drivers and the SR latch were resized and the converter moved to the extracted slice, the same 100-sample command gives 2.47 mV at fast on the extracted slice and 2.48 mV with ``--schematic`` (schematic slice without wire loads), against the 3.2 mV target. The sign-off seeds give 2.07, 2.29 and 2.65 mV at slow, typ and fast on the extracted slice (``signoff run signoff/flash4.toml``).
+
 Latch offset bench read the power-up state of its output
    ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.
 
@@ -56,13 +58,16 @@ First drawn slice three times the planned node capacitance
 
 Extracted converter missed function at typ: phase edges under the column's bus load
    With the second layout in all fifteen positions, function at typ read codes 1 and 10 to 14 one code off toward mid-scale (6 wrong codes), where the schematic read every code. Cause, found by probing the phase lines and slice 15's preamp inputs in the converter at typ (extracted and schematic side by side): each slice added 36 fF of bus wiring to every phase line (15 fF to each neighbouring bus at 0.3 um spacing), so the column loaded each line with 540 fF more than the schematic. PHI1EB reached 96% of VDD 567 ps after CLK (242 ps on the schematic), and the PMOS auto-zero switch, whose channel sits at the preamp's 0.8 V output level, stays on until its gate is within about 0.1 V of VDD, so the sample was still open when the bench's input stepped to the next code 0.4 ns after CLK. PHI2 and STB were late in the same way, so the preamp had not settled when the latch fired. Earlier, moving only the bus-to-bus coupling to ground did not help, because the lines stayed as slow.
-   Fix, in two parts: the phase drivers were made about three times stronger (PHI1EB pmos 48 um, PHI1 nmos 18 um, PHI2 pmos 32 um, STB pmos 32 um, with their pre-drivers), which alone left 3 wrong codes at typ, 1 at slow and 4 at fast; and the third layout puts every input and the bias line between static neighbours (VINP beside VSS, VINN beside VDD, IB between VDD and PD) at 0.6 um pitch, which takes the phase lines to 20 to 29 fF a slice and removes the 15 fF from PHI1 to VINP and from VINN to IB. The converter on the third layout reads every code at typ, slow and fast (``signoff sim`` of function with the slice's layout key, each corner). A full ``signoff run`` with the layout key then met every built locked row at every corner on the extracted slice: offset_az 2.45 mV at fast against 2.28 mV for the schematic slice on the same seeds (7% higher), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns, power 3.97 mW at typ (3.12 mW before, about 0.5 mW of it the phase lines' wiring) and pd_current 1.34 uA. The extracted converter simulates about 2.4 times slower than the schematic one (function at typ: 319 s against 131 s before the driver change), so that run took 54 min on eight cores and the configuration stays on the schematic slice until the benches are made cheaper. The 100-sample offset run at fast has not been made on the extracted slice.
+   Fix, in two parts: the phase drivers were made about three times stronger (PHI1EB pmos 48 um, PHI1 nmos 18 um, PHI2 pmos 32 um, STB pmos 32 um, with their pre-drivers), which alone left 3 wrong codes at typ, 1 at slow and 4 at fast; and the third layout puts every input and the bias line between static neighbours (VINP beside VSS, VINN beside VDD, IB between VDD and PD) at 0.6 um pitch, which takes the phase lines to 20 to 29 fF a slice and removes the 15 fF from PHI1 to VINP and from VINN to IB. The converter on the third layout reads every code at typ, slow and fast (``signoff sim`` of function with the slice's layout key, each corner). A full ``signoff run`` with the layout key then met every built locked row at every corner on the extracted slice: offset_az 2.45 mV at fast against 2.28 mV for the schematic slice on the same seeds (7% higher), DNL 0.30 and INL 0.37 LSB, wake 14.4 ns, power 3.97 mW at typ (3.12 mW before, about 0.5 mW of it the phase lines' wiring) and pd_current 1.34 uA. The extracted converter then simulated about 2.4 times slower than the schematic one (function at typ: 319 s against 131 s before the driver change), so that run took 54 min on eight cores.
+
+Extracted converter too slow for CI
+   Magic writes every finger of a drawn transistor as its own instance, so the extracted slice held 85 transistors where the schematic holds 39, and the column of fifteen ran about twice as slow as the schematic column (function at typ, one run: 251 s against 127 s). Fix: ``layout/merge_fingers.py`` merges the fingers that share gate, bulk, length and both diffusion nets into one instance with the summed width and diffusion and ng set to the finger count (41 transistors), and every capacitor of the extraction is kept. The kit's mismatch scales with the total gate area, so the statistics do not change, only the draws. The configuration also sets KLU as ngspice's matrix solver. On the same function run at typ, KLU alone gave 142 s, merging alone 166 s and both 94 s, each reading the same codes as the unmerged netlist with the default solver (``signoff sim ... function --corner typ`` on copies of one run). The whole ``signoff run signoff/flash4.toml`` with the extracted slice in all fifteen positions then took 18 min 11 s on eight cores (992 s for the specification, 98 s for the planted fault), so the sign-off configuration now simulates the extracted slice.
 
 Planted auto-zero fault not caught on the extracted slice
-   In the full run with the slice's layout key, the fault sampler_az_crossed was not caught, because its patch crosses the auto-zero switches in the schematic sampler only and the converter then simulated the slice extracted from the unchanged layout. While flash4 runs the schematic slice the fault is caught (clean-clone run of 9470d0d). Before the configuration moves to the extracted slice the patch must cross the same switches in ``layout/slice.tcl``.
+   With the slice's layout key, the fault sampler_az_crossed was not caught, because its patch crossed the auto-zero switches in the schematic sampler only and the converter simulated the slice extracted from the unchanged layout. The patch now crosses the same switches in ``layout/slice.tcl`` too (the slip carried into the drawing), so the extraction still matches its schematic and function at typ reads 15 wrong codes (``signoff sim`` of function at typ in a patched copy).
 
-Offset over 100 samples not re-run after the phase-driver change
-   The 100-sample offset_az at fast (2.52 mV, schematic) is from the revision before the phase drivers and the SR latch were resized; on the sign-off seeds the figure moved from 2.24 to 2.30 mV. Neither the schematic nor the extracted slice has had a 100-sample run on this revision.
+Little margin at the end codes: the transition span is 4% short
+   An extraction of the same GDS by a Magic script of the project's own, which assigns shared diffusion to other fingers (the preamp tail's dummy carries 5.5 um2 of diffusion in the sign-off extraction and 0.8 um2 in the other), read codes 11 to 14 one code high at typ (3 to 4 wrong codes), although both netlists have the same devices and the same wiring capacitance on every port and inner node within 0.1 fF. The linearity search at typ without mismatch (300 MS/s row) gave a gain error of -0.58 LSB and no offset on the sign-off extraction, and -0.70 LSB with -0.16 LSB of offset on the other, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions. About 1.8% of the 4% span shortfall is the reference source resistance and the ladder's power-down switch; the rest is not traced yet, and it is the same shortfall that the model must reproduce to meet model_agreement. The function row holds on the sign-off extraction at every corner, but with this margin.
 
 Sampler tracking time constant of 221 ps at slow
    The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.

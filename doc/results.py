@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
 
+# benches that wire the slice's schematic cells themselves, so no extracted cell reaches them
+CELLS_ONLY = {"az_loop"}
+
 
 def limit_text(row):
     unit = f" {row['unit']}" if "unit" in row else ""
@@ -29,8 +32,17 @@ def status(row, value):
     return f"{verdict}, stretch" if row.get("stretch") else verdict
 
 
+def view_text(view, bench, drawn):
+    """signoff names a run schematic while any cell in it is; say which cells were extracted."""
+    if view != "schematic" or not drawn or bench in CELLS_ONLY:
+        return view
+    return f"{', '.join(drawn)} extracted, other blocks schematic"
+
+
 def table(values_path, run_label):
     rows = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())["spec"]
+    config = tomllib.loads((ROOT / "signoff" / "flash4.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted")]
     pending = {}
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
         if line.strip():
@@ -53,6 +65,7 @@ def table(values_path, run_label):
         name = row["name"]
         if name in worst:
             value, where, view = worst[name]
+            view = view_text(view, row["figure"].partition(".")[0], drawn)
             unit = f" {row['unit']}" if "unit" in row else ""
             lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {view} | {status(row, value)} | {run_label} |")
         else:

@@ -25,7 +25,7 @@ Fifteen comparators sample the differential input on their own 75 fF input capac
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run named in the last column. The comparator slice is drawn and passes DRC and LVS (`signoff/slice.toml`), and a full sign-off run on its extraction in all fifteen positions met every built locked row, but took 54 min on eight cores, so the converter benches here still run the schematic slice (see `signoff/pending` and the datasheet's layout section). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+Every converter figure below is simulated with the comparator slice extracted from its layout (`layout/slice.tcl`, wiring capacitance, no wire resistance) in all fifteen positions, and the ladder, bias, phases and the encoder's gate netlist from their schematics; the View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. The simulated slice is signoff's extraction of the drawn slice with the fingers of each transistor merged into one instance (`make pex`). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
@@ -86,6 +86,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | leaf cells, drawn by hand in xschem | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
 | comparator slice layout, drawn in Magic (`make layout`), and its DRC and LVS configuration | `layout/slice.tcl`, `signoff/slice.toml` |
+| comparator slice as the converter simulates it: signoff's extraction of the layout with each transistor's fingers merged (`make pex`) | `layout/merge_fingers.py` |
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
@@ -123,9 +124,20 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 CPU seconds of one run of each bench at the typical corner, without mismatch, measured by `python3 doc/bench_cost.py build/cost`: it starts one `signoff sim CONFIG BENCH --corner typ --samples 0 -j 1` for every bench at once on the same machine, takes each command's CPU time from the operating system and divides it by the runs it made. The runs of a sign-off are counted from the configurations' rows. The budget is the plan's.
 
 <!-- cost: written by doc/bench_cost.py -->
-The script has not been run on this revision, so no CPU figures stand here yet. In the clean-clone run of the results table, on eight cores, `bash .ci/run` took 14 min 34 s in all (787 s for the flash4 spec check, 74 s for the planted fault, and about 10 s of DRC, LVS and the slice bench for `signoff/slice.toml`).
+| Bench | Configuration | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |
+|---|---|---|---|---|---|
+| function | flash4 | 3 | 115 | 5.7 | 8 |
+| overdrive | flash4 | 4 | 368 | 24.5 | 32 |
+| wake | flash4 | 3 | 322 | 16.1 | 18 |
+| power | flash4 | 1 | 111 | 1.9 | 3 |
+| pd_current | flash4 | 1 | 17 | 0.3 | 1 |
+| linearity | flash4 | 10 | 242 | 40.3 | 70 |
+| offset | flash4 | 90 | 17 | 25.7 | 20 |
+| az_loop | flash4 | 3 | 1 | 0.1 | 1 |
+| decide | slice | 3 | 7 | 0.3 | 1 |
+| planted fault, function | flash4 | 1 | 115 | 1.9 | 15 |
 <!-- end of cost -->
 
 ## Not built yet
 
-The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the converter's sign-off on the extracted slice (met, but too slow for CI), the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
+The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
