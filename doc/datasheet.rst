@@ -174,7 +174,7 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - 2.65 mV
      - 2.47 mV
 
-The 30-sample schematic figures are from the clean-clone CI run of commit 9470d0d, with the schematic slice and its estimated wire loads (2 fF on each preamp input, 3 fF on each output). The 30-sample extracted figures are from ``signoff run signoff/flash4.toml`` on this revision, which simulates the extracted slice (merged fingers). The 100-sample figures are from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on this revision, once as it stands (extracted) and once with ``--schematic`` (schematic slice, whose wire loads were removed when the extraction took their place). On 30 seeds the extracted slice reads 15% above the schematic one at fast, but over 100 samples the two agree within 0.5%, so the difference on 30 seeds is in the draws: the merged extraction has other devices than the schematic, so each seed gives each device other values. On the third layout at fast (``signoff sim`` of offset, 30 samples, before the fingers were merged) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
+The 30-sample schematic figures are from the clean-clone CI run of commit 9470d0d, with the schematic slice and its estimated wire loads (2 fF on each preamp input, 3 fF on each output). The 30-sample extracted figures are from the clean-clone CI run of commit 8f68336, whose ``signoff run signoff/flash4.toml`` simulates the extracted slice (merged fingers). The 100-sample figures are from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on this revision, once as it stands (extracted) and once with ``--schematic`` (schematic slice, whose wire loads were removed when the extraction took their place). On 30 seeds the extracted slice reads 15% above the schematic one at fast, but over 100 samples the two agree within 0.5%, so the difference on 30 seeds is in the draws: the merged extraction has other devices than the schematic, so each seed gives each device other values. On the third layout at fast (``signoff sim`` of offset, 30 samples, before the fingers were merged) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
 
 .. image:: comparator.png
 
@@ -195,7 +195,7 @@ The bias outputs vary by about 10% over the corners because the outputs' VDS dif
 Plots
 -----
 
-``doc/plots.py`` draws these from a finished sign-off run.
+``doc/plots.py`` draws these from a finished sign-off run. The plots below are from the clean-clone CI run of commit 8f68336, with the slice extracted in all fifteen positions and the other blocks schematic.
 
 .. image:: transfer.png
 

@@ -113,3 +113,10 @@ Offset runs void at the slow corner
 
 Planted fault not caught with one switch crossed
    A first planted fault tied only the VINP-side auto-zero switch to the opposite output. Both preamp gates then settle on the same drain in auto-zero, so the stored differential is still zero and the converter converts every code centre without mismatch (function_typ passed on the patched copy). Its effect is that the preamp's offset is no longer cancelled. The planted fault now crosses both switches, which cross-couples the preamp in auto-zero.
+
+Corner crossings
+----------------
+
+The crossings that the specification's ranges allow were run by hand on the schematic, outside CI. Their table, with the command for each run, is kept in ``doc/crossings.rst`` and included here.
+
+.. include:: crossings.rst

@@ -30,17 +30,17 @@ Every converter figure below is simulated with the comparator slice extracted fr
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.297 mV | fast, sigma of 30 samples | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| offset_raw | reported | 5.484 mV | fast, sigma of 30 samples | schematic | reported, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| function_typ | at most 0 | 0 | typ | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| function | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| dnl | at most 0.5 LSB | 0.1959 LSB | fast sample 1 | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| inl | at most 0.5 LSB | 0.1912 LSB | fast sample 3 | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| wake | at most 20 ns | 10.73 ns | slow | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| overdrive | at most 0 | 0 | typ, slow, fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| power | at most 5.0 mW | 3.356 mW | typ | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| pd_current | at most 2.0 uA | 1.348 uA | fast | schematic | met | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| offset_az | at most 4.0 mV | 2.653 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| offset_raw | reported | 8.324 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| dnl | at most 0.5 LSB | 0.2337 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| inl | at most 0.5 LSB | 0.1598 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| wake | at most 20 ns | 13.23 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| power | at most 5.0 mW | 3.896 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| pd_current | at most 2.0 uA | 1.342 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
 | enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
 | model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
 | encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
@@ -48,23 +48,23 @@ Every converter figure below is simulated with the comparator slice extracted fr
 | encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.0309 LSB | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
-| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | schematic | met, stretch | signoff run of 2026-12-23 17:41, clean clone of 9470d0d |
+| dnl_300 | at most 0.5 LSB | 0.0402 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
 <!-- end of results -->
 
-Other figures, taken from the bench logs of the earlier clean-clone run of commit d8c4b7f, before the phase drivers and the SR latch were resized (schematic); they have not been re-read from the run above:
+Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.82 ns | 1.31 ns | 0.57 ns | function |
-| wake at the slowest of the four release phases | 10.38 ns | 10.92 ns | 10.20 ns | wake |
-| preamp auto-zero level, 30 samples | 0.78 to 0.94 V | 0.74 to 0.87 V | 0.84 to 1.01 V | offset |
-| preamp tail VDS, 30 samples | 0.24 to 0.40 V | 0.15 to 0.28 V | 0.35 to 0.52 V | offset |
-| attenuation Cin/(Cin + Cp), 30 samples | 0.79 to 0.80 | 0.81 | 0.74 to 0.78 | offset |
-| preamp gain at the strobe, 30 samples | 3.2 to 4.5 | 3.1 to 4.4 | 3.3 to 4.3 | offset |
-| gain error against the ideal end points, 3 samples | -0.52 to -0.56 LSB | -0.48 to -0.56 LSB | -0.46 to -0.50 LSB | linearity |
+| latest settling of D after its clock edge (d_valid_ns) | 0.83 ns | 1.33 ns | 0.57 ns | function |
+| wake at the slowest of the four release phases | 12.88 ns | 13.24 ns | 12.83 ns | wake |
+| preamp auto-zero level, 30 samples | 0.81 to 0.91 V | 0.75 to 0.85 V | 0.87 to 0.97 V | offset |
+| preamp tail VDS, 30 samples | 0.27 to 0.38 V | 0.16 to 0.26 V | 0.38 to 0.49 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.74 to 0.75 | 0.76 to 0.77 | 0.71 to 0.73 | offset |
+| preamp gain at the strobe, 30 samples | 3.1 to 3.9 | 3.0 to 3.8 | 3.4 to 3.9 | offset |
+| gain error against the ideal end points, 3 samples | -0.52 to -0.70 LSB | -0.56 to -0.68 LSB | -0.48 to -0.66 LSB | linearity |
 
-The span of the fifteen levels at typical is 2.7% short of the ideal one. The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it.
+The span of the fifteen levels at typical is 3.7 to 5.0% short of the ideal one (the gain error over 14 LSB). The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it, but the function row does, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions (design notes).
 
 ## Getting started
 
@@ -137,6 +137,8 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 | decide | slice | 3 | 7 | 0.3 | 1 |
 | planted fault, function | flash4 | 1 | 115 | 1.9 | 15 |
 <!-- end of cost -->
+
+In the clean-clone run of the results table (commit 8f68336, empty HOME, eight cores), `bash .ci/run` took 20 min 27 s in all: 1102 s for the flash4 spec check, 106 s for its planted fault and about 20 s for `signoff/slice.toml`. The table above was measured on the working copy of the same revision.
 
 ## Not built yet
 
