@@ -68,6 +68,7 @@ Planted auto-zero fault not caught on the extracted slice
 
 Little margin at the end codes: the transition span is 4% short
    An extraction of the same GDS by a Magic script of the project's own, which assigns shared diffusion to other fingers (the preamp tail's dummy carries 5.5 um2 of diffusion in the sign-off extraction and 0.8 um2 in the other), read codes 11 to 14 one code high at typ (3 to 4 wrong codes), although both netlists have the same devices and the same wiring capacitance on every port and inner node within 0.1 fF. The linearity search at typ without mismatch (300 MS/s row) gave a gain error of -0.58 LSB and no offset on the sign-off extraction, and -0.70 LSB with -0.16 LSB of offset on the other, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions. About 1.8% of the 4% span shortfall is the reference source resistance and the ladder's power-down switch; the rest is not traced yet, and it is the same shortfall that the model must reproduce to meet model_agreement. The function row holds on the sign-off extraction at every corner, but with this margin.
+   With mismatch the spread is wider. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100``, run outside CI on the extracted slice (commit d547648), gives a worst DNL of 0.343 LSB and a worst INL of 0.343 LSB (sample 14), against 0.23 and 0.16 LSB on the three sign-off samples at fast, and a gain error from -0.24 to -0.80 LSB. Both rows hold with 0.16 LSB to spare. The gain error is not a row of the specification, but it takes the function row's margin at the end codes.
 
 Sampler tracking time constant of 221 ps at slow
    The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.

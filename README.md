@@ -66,6 +66,8 @@ Other figures, read from the bench logs of the same clean-clone run (slice extra
 
 The span of the fifteen levels at typical is 3.7 to 5.0% short of the ideal one (the gain error over 14 LSB). The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it, but the function row does, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions (design notes).
 
+Over 100 mismatch samples at fast, run outside CI on the extracted slice (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, commit d547648), the worst DNL and INL are both 0.343 LSB, and offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), beside the sign-off figures in the table above.
+
 ## Getting started
 
 On a machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools listed below:
