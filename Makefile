@@ -48,8 +48,7 @@ slice: build/slice/slice.spice
 
 build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xschem/preamp.spice build/xschem/latch.spice
 	@mkdir -p build/slice
-	cp spice/slice.spice $@
-	cat $(filter-out spice/slice.spice,$^) >> $@
+	cat $^ > $@
 
 # the slice as the converter simulates it: signoff's extraction of the drawn
 # slice, each device's fingers merged into one instance with all capacitors kept

@@ -37,7 +37,7 @@ def parse_mos(line, models):
 
 def merge(lines, models):
     out, groups, first_line = [], {}, {}
-    for index, line in enumerate(lines):
+    for line in lines:
         device = parse_mos(line, models)
         if device is None:
             out.append(line)
@@ -79,8 +79,7 @@ def main(argv):
     with open(argv[2], 'w') as handle:
         handle.write('\n'.join(merged))
     before = sum(parse_mos(line, models) is not None for line in lines)
-    after = sum(' ng=' in line for line in merged)
-    print(f'{before} transistors merged into {after}')
+    print(f'{before} transistors merged into {before - len(lines) + len(merged)}')
 
 
 if __name__ == '__main__':
