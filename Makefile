@@ -50,14 +50,11 @@ build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xsch
 	@mkdir -p build/slice
 	cat $^ > $@
 
-# the slice as the converter simulates it: signoff's extraction of the drawn
-# slice, each device's fingers merged into one instance with all capacitors kept
-pex: build/pex/slice.spice
+# signoff's extraction of the drawn slice, which the converter's benches simulate unchanged
+pex: build/extracted/slice.spice
 
-build/pex/slice.spice: build/layout/slice.gds build/slice/slice.spice layout/merge_fingers.py
-	@mkdir -p build/pex
+build/extracted/slice.spice: build/layout/slice.gds build/slice/slice.spice
 	signoff extract signoff/slice.toml slice
-	$(PYTHON) layout/merge_fingers.py build/extracted/slice.spice $@
 
 encoder: build/encoder/encoder.spice
 
