@@ -13,7 +13,8 @@ T {clocked feedback} 2440 375 0 0 0.2 0.2 {}
 T {phi2 feedback sets the non-overlap} 120 895 0 0 0.2 0.2 {}
 T {pmos sized for the sampling edge
 into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
-T {ends on clk_nand to save two stages} 1680 895 0 0 0.2 0.2 {}
+T {released clock, not phi1: the ladder switch
+closes as the input switch opens, after phi1eb} 1680 895 0 0 0.2 0.2 {}
 T {long channel, so the delay tracks the corner} 180 1415 0 0 0.2 0.2 {}
 T {drives the ladder switch gate} 1080 1935 0 0 0.2 0.2 {}
 N 40 0 3100 0 {lab=VDD}
@@ -161,11 +162,11 @@ N 1340 730 1440 730 {lab=PHI1EB}
 N 1440 730 1520 730 {lab=PHI1EB}
 N 1440 730 1440 760 {lab=PHI1EB}
 N 1440 820 1440 880 {lab=VSS}
-N 1660 580 1740 580 {lab=PHI1}
-N 1700 580 1700 860 {lab=PHI1}
-N 1700 860 1920 860 {lab=PHI1}
-N 1920 860 1920 800 {lab=PHI1}
-N 1920 800 1940 800 {lab=PHI1}
+N 1660 580 1740 580 {lab=latch_qb}
+N 1700 580 1700 860 {lab=latch_qb}
+N 1700 860 1920 860 {lab=latch_qb}
+N 1920 860 1920 800 {lab=latch_qb}
+N 1920 800 1940 800 {lab=latch_qb}
 N 1660 660 1740 660 {lab=clk_nand}
 N 1740 660 1740 800 {lab=clk_nand}
 N 1780 580 1780 520 {lab=VDD}
@@ -333,7 +334,7 @@ C {lab_pin.sym} 100 580 0 0 {name=l17 lab=PHI2}
 C {lab_pin.sym} 100 660 0 0 {name=l18 lab=clk_int}
 C {lab_wire.sym} 520 730 0 0 {name=l19 lab=phi1_seed}
 C {lab_pin.sym} 1220 730 0 0 {name=l20 lab=phi1_seed}
-C {lab_pin.sym} 1660 580 0 0 {name=l21 lab=PHI1}
+C {lab_pin.sym} 1660 580 0 0 {name=l21 lab=latch_qb}
 C {lab_pin.sym} 1660 660 0 0 {name=l22 lab=clk_nand}
 C {lab_pin.sym} 100 1040 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 100 1400 0 0 {name=l24 lab=VSS}

@@ -7,6 +7,7 @@ set cin_l 7.0
 set sw_in_w 3.0
 set sw_in_nf 3
 set sw_ref_w 2.0
+set sw_ref_nf 2
 set sw_az_w 2.0
 set rload_w 1.0
 set rload_l 27.0
@@ -481,10 +482,10 @@ plate_wiring CINN fn [dict get $s_strips fn]
 set row_s_y [expr {[dict get $s_strips VIN] + 1.1}]
 set x [row $left $row_s_y [list \
     [list SINP sg13_lv_nmos $sw_in_w $lmin $sw_in_nf] \
-    [list SREFP sg13_lv_nmos $sw_ref_w $lmin 1]]]
+    [list SREFP sg13_lv_nmos $sw_ref_w $lmin $sw_ref_nf]]]
 set in_width [ring_width SINP]
 set ref_width [ring_width SREFP]
-mos SREFN sg13_lv_nmos [expr {$width - $left - $in_width - $ref_width}] $row_s_y $sw_ref_w $lmin 1
+mos SREFN sg13_lv_nmos [expr {$width - $left - $in_width - $ref_width}] $row_s_y $sw_ref_w $lmin $sw_ref_nf
 mos SINN sg13_lv_nmos [expr {$width - $left - $in_width}] $row_s_y $sw_in_w $lmin $sw_in_nf 0
 set row_s {SINP SREFP SREFN SINN}
 set top_gates [channel [expr {[top_of $row_s] + 0.9}] {PHI1 PHI2}]
@@ -495,8 +496,8 @@ for {set k 0} {$k <= $sw_in_nf} {incr k} {
     lappend in_strips_n [expr {($sw_in_nf - $k) % 2 ? "fn" : "VINN"}]
 }
 wire_mos SINP $lmin [repeat $sw_in_nf PHI1] $in_strips_p $top_gates $s_strips
-wire_mos SREFP $lmin {PHI2} {REFP fp} $top_gates $s_strips
-wire_mos SREFN $lmin {PHI2} {fn REFN} $top_gates $s_strips
+wire_mos SREFP $lmin {PHI2 PHI2} {REFP fp REFP} $top_gates $s_strips
+wire_mos SREFN $lmin {PHI2 PHI2} {REFN fn REFN} $top_gates $s_strips
 wire_mos SINN $lmin [repeat $sw_in_nf PHI1] $in_strips_n $top_gates $s_strips
 bulk SINP VSS [dict get $s_strips VSS]
 bulk SINN VSS [dict get $s_strips VSS] right
