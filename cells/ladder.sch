@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {about 112 ohm, 1.8 kohm in all, so the reference
-sources and the switch take under 1% of the span} 140 -20 0 0 0.2 0.2 {}
+T {about 56 ohm, 0.9 kohm in all} 140 -20 0 0 0.2 0.2 {}
 T {1.35 pf} -250 -65 0 0 0.2 0.2 {}
-T {about 3 ohm, under 0.2% of the string at slow,
+T {under 1% of the string at slow,
 source at vrefn so vgs is negative when off} -340 1500 0 0 0.2 0.2 {}
 N -300 -100 -160 -100 {lab=VREFP}
 N -160 -100 0 -100 {lab=VREFP}
@@ -94,22 +93,22 @@ C {opin.sym} 300 150 0 0 {name=p18 lab=T14}
 C {opin.sym} 300 50 0 0 {name=p19 lab=T15}
 C {lab_pin.sym} -200 20 0 0 {name=l1 lab=VSS}
 C {lab_wire.sym} 200 1560 0 0 {name=l2 lab=bottom}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=R2 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R3 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=R4 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R5 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 500 0 0 {name=R6 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R7 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 700 0 0 {name=R8 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R9 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=R10 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=R11 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R12 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R13 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R14 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R15 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=29u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 1600 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=R2 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R3 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=R4 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R5 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 500 0 0 {name=R6 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R7 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 700 0 0 {name=R8 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 800 0 0 {name=R9 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=R10 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1000 0 0 {name=R11 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R12 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R13 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R14 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R15 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 1600 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -160 -40 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
