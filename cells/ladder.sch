@@ -5,6 +5,10 @@ V {}
 S {}
 E {}
 T {about 56 ohm, 0.9 kohm in all} 140 -20 0 0 0.2 0.2 {}
+T {end segment 5 ohm short,
+for the 5 ohm vrefp source} 140 -120 0 0 0.2 0.2 {}
+T {end segment 11 ohm short, for the
+5 ohm vrefn source and the switch} 140 1530 0 0 0.2 0.2 {}
 T {1.35 pf} -250 -65 0 0 0.2 0.2 {}
 T {under 1% of the string at slow,
 source at vrefn so vgs is negative when off} -340 1500 0 0 0.2 0.2 {}
@@ -93,7 +97,7 @@ C {opin.sym} 300 150 0 0 {name=p18 lab=T14}
 C {opin.sym} 300 50 0 0 {name=p19 lab=T15}
 C {lab_pin.sym} -200 20 0 0 {name=l1 lab=VSS}
 C {lab_wire.sym} 200 1560 0 0 {name=l2 lab=bottom}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=2u l=13u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 100 0 0 {name=R2 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R3 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=R4 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -108,7 +112,7 @@ C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=R12 w=2u l=14.5u model=rsil body=VSS spi
 C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R13 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R14 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R15 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=11.4u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1600 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -160 -40 0 0 {name=C1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
