@@ -80,8 +80,13 @@ def read_codes(table, edges, fclk, vdd, start=None):
     return reads, codes, settled
 
 
-def read_levels(path, count=2**BITS - 1):
-    """Transition levels echoed by a search deck as lines 'level K VOLTS'."""
+def read_levels(path, count=2**BITS - 1, wanted=None):
+    """Transition levels echoed by a search deck as lines 'level K VOLTS'.
+
+    Every level 1 to count, or only those listed in wanted, must appear once and no other;
+    they are returned in that order.
+    """
+    wanted = list(range(1, count + 1)) if wanted is None else list(wanted)
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -97,9 +102,9 @@ def read_levels(path, count=2**BITS - 1):
             index, value = int(words[1]), float(words[2])
         except ValueError:
             raise ValueError(f"garbled level line: {line!r}") from None
-        if index in levels or not 1 <= index <= count or not math.isfinite(value):
+        if index in levels or index not in wanted or not math.isfinite(value):
             raise ValueError(f"level line out of place: {line!r}")
         levels[index] = value
-    if len(levels) != count:
-        raise ValueError(f"{len(levels)} of {count} transition levels found")
-    return [levels[index] for index in range(1, count + 1)]
+    if len(levels) != len(wanted):
+        raise ValueError(f"{len(levels)} of {len(wanted)} transition levels found")
+    return [levels[index] for index in wanted]

@@ -42,6 +42,30 @@ def figures(levels, lsb, bits=4):
     return {
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
-        "gain_error_lsb": float((levels[-1] - levels[0]) / lsb - (count - 1)),
-        "offset_error_lsb": float((levels[0] + levels[-1]) / 2 / lsb),
+        **end_point_errors(levels[0], levels[-1], lsb, bits),
+    }
+
+
+def end_point_errors(first, last, lsb, bits=4):
+    """Gain and offset error of a converter from its first and last transition levels.
+
+    first and last are transitions 1 and 2**bits - 1 in volts, whose ideal
+    levels are -(2**(bits - 1) - 1) and +(2**(bits - 1) - 1) lsb.
+    gain_error_lsb is (last - first) / lsb less its ideal 2**bits - 2,
+    positive for a wide span; offset_error_lsb is (first + last) / 2 in lsb,
+    positive when the end-point line sits above the ideal.
+    """
+    try:
+        first, last, lsb = float(first), float(last), float(lsb)
+    except (TypeError, ValueError):
+        raise ValueError("levels and lsb must be numbers") from None
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise ValueError("an end transition level is not finite")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise ValueError(f"lsb {lsb} is not positive")
+    if last <= first:
+        raise ValueError(f"last transition {last} lies at or below the first {first}")
+    return {
+        "gain_error_lsb": (last - first) / lsb - (2**bits - 2),
+        "offset_error_lsb": (first + last) / 2 / lsb,
     }

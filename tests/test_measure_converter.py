@@ -93,3 +93,28 @@ def test_read_levels_missing_duplicate_or_garbled_fail(tmp_path):
             converter.read_levels(path)
     with pytest.raises(ValueError):
         converter.read_levels(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("order", [(1, 15), (15, 1)])
+def test_read_levels_wanted_in_either_order(tmp_path, order):
+    path = tmp_path / "run.log"
+    lines = {1: "level 1 -0.2478", 15: "level 15 0.2486"}
+    path.write_text("Circuit: core gain error\n" + "\n".join(lines[k] for k in order) + "\nresolution_lsb = 0.0156\n")
+    assert converter.read_levels(path, wanted=(1, 15)) == pytest.approx([-0.2478, 0.2486])
+    assert converter.read_levels(path, wanted=(15, 1)) == pytest.approx([0.2486, -0.2478])
+
+
+@pytest.mark.parametrize("text", [
+    "level 1 -0.2478\n",
+    "level 1 -0.2478\nlevel 15 0.2486\nlevel 7 -0.03\n",
+    "level 1 -0.2478\nlevel 15 0.2486\nlevel 15 0.2486\n",
+    "level 1 -0.2478\nlevel 15 0.24x\n",
+    "level 1 -0.2478\nlevel 15 nan\n",
+    "level 1 -0.2478\nlevel 15\n",
+    "",
+])
+def test_read_levels_wanted_missing_extra_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        converter.read_levels(path, wanted=(1, 15))

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.linearity import figures
+from measure.linearity import end_point_errors, figures
 
 LSB = 0.0375
 
@@ -96,3 +96,36 @@ def test_bad_lsb_fails():
     for lsb in (0, -LSB, math.nan):
         with pytest.raises(ValueError):
             figures(ideal(), lsb)
+
+
+def test_end_point_errors_known_answer():
+    result = end_point_errors(-6.7 * LSB, 6.6 * LSB, LSB)
+    assert result["gain_error_lsb"] == pytest.approx(-0.7)
+    assert result["offset_error_lsb"] == pytest.approx(-0.05)
+    wide = end_point_errors(-7.2 * LSB, 7.4 * LSB, LSB)
+    assert wide["gain_error_lsb"] == pytest.approx(0.6)
+    assert wide["offset_error_lsb"] == pytest.approx(0.1)
+
+
+def test_end_point_errors_agree_with_figures():
+    levels = ideal(gain=0.96, offset=0.2)
+    levels[6] += 0.1 * LSB
+    result = figures(levels, LSB)
+    ends = end_point_errors(levels[0], levels[-1], LSB)
+    assert ends["gain_error_lsb"] == pytest.approx(result["gain_error_lsb"])
+    assert ends["offset_error_lsb"] == pytest.approx(result["offset_error_lsb"])
+    assert ends["gain_error_lsb"] == pytest.approx(-0.56)
+
+
+@pytest.mark.parametrize("first, last, lsb", [
+    (7 * LSB, -7 * LSB, LSB),
+    (0.1, 0.1, LSB),
+    (math.nan, 7 * LSB, LSB),
+    (None, 7 * LSB, LSB),
+    ("x", 7 * LSB, LSB),
+    (-7 * LSB, 7 * LSB, 0),
+    (-7 * LSB, 7 * LSB, -LSB),
+])
+def test_end_point_errors_reject_swapped_or_garbled_input(first, last, lsb):
+    with pytest.raises(ValueError):
+        end_point_errors(first, last, lsb)

@@ -117,3 +117,32 @@ def test_wake_fails_when_a_release_is_missing(tmp_path):
     done = run_post("wake.py", tmp_path)
     assert done.returncode != 0
     assert "wake_ns" not in done.stdout
+
+
+@pytest.mark.parametrize("order", [(1, 15), (15, 1)])
+def test_gain_error_known_answer_in_either_order(tmp_path, order):
+    lines = {1: f"level 1 {-6.6 * LSB}", 15: f"level 15 {6.7 * LSB}"}
+    (tmp_path / "run.log").write_text("Circuit: core gain error\n" + "\n".join(lines[k] for k in order) + "\n")
+    done = run_post("gain_error.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "gain_error_lsb") == pytest.approx(-0.7, abs=1e-4)
+    assert figure(done.stdout, "offset_error_lsb") == pytest.approx(0.05, abs=1e-4)
+    assert figure(done.stdout, "level1_lsb") == pytest.approx(-6.6, abs=1e-4)
+    assert figure(done.stdout, "level15_lsb") == pytest.approx(6.7, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "level 1 -0.2475\nerror: 1 end transitions not bracketed\n",
+    "level 1 -0.2475\nlevel 15 0.2x\n",
+    "level 1 -0.2475\nlevel 15 0.2486\nlevel 15 0.2486\n",
+    "level 15 -0.2475\nlevel 1 0.2486\n",
+])
+def test_gain_error_missing_garbled_or_swapped_levels_fail(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    done = run_post("gain_error.py", tmp_path)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_gain_error_without_a_log_fails(tmp_path):
+    assert run_post("gain_error.py", tmp_path).returncode != 0
