@@ -40,7 +40,7 @@ build/layout/slice.gds: layout/slice.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/slice_magic.gds $@
 
-# the picture in the documentation, redrawn by hand after a layout change
+# the picture in the documentation, redrawn with make layout_png after a layout change
 layout_png: build/layout/slice.gds
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/render.py $< doc/slice_layout.png 1000
 

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The sign-off corners pair slow transistors with a low supply, cold and worst-case passives (slow), and fast transistors with a high supply, heat and best-case passives (fast). The seven crossings below split those pairs, so that each block is also seen with its transistors, supply, temperature and passives at opposite ends. They are run by hand and are no part of CI. Every figure on this page comes from the schematic with estimated wire loads.
+The sign-off corners pair slow transistors with a low supply, cold and worst-case passives (slow), and fast transistors with a high supply, heat and best-case passives (fast). The seven crossings below split those pairs, so that each block is also seen with its transistors, supply, temperature and passives at opposite ends. They are run with ``signoff sim`` and ``make block`` outside CI. Every figure on this page comes from the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1

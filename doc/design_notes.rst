@@ -50,6 +50,38 @@ Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
 Latch offset bench read the power-up state of its output
    ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.
 
+Settling before the strobe
+--------------------------
+
+Transition span 4% short, found at the end codes
+   The linearity search at typ without mismatch gave a gain error of -0.58 LSB on the extracted slice, so the top code centres sat only 0.05 to 0.2 LSB inside their transitions and the function row held with little margin. About 1.8% of the 4% shortfall was the reference sources and the ladder's power-down switch; the rest was not traced at first. A Magic extraction of the same GDS by another script, which assigns shared diffusion to other fingers, read 3 to 4 wrong codes at typ, which showed how little margin there was. On signoff's own extraction the gain error was -0.6 to -0.8 LSB at fast and -0.86 to -0.96 LSB at slow with mismatch, and an input alternating between the centres of codes 2 and 13 read 14 for every code-13 sample at slow (design review, D2 and D3).
+
+End transitions set by the preamp's settling at the strobe
+   The slice on ideal reference voltages (``signoff sim signoff/slice.toml end_taps``, extracted, no mismatch) transitioned 11.5, 13.9 and 8.7 mV away from slice 8 at the end taps at typ, slow and fast. A transient at typ with slices 1, 8 and 15 each held at its ideal transition shows the mechanism. When PHI1 falls, the input switch's channel charge pulls each far plate down by 110 to 145 mV, by more on the side whose input is higher. PHI2 rose 0.26 ns after PHI1 fell, and the ladder switch had the preamp gates back within 1.2 mV of their settled difference 0.8 ns after CLK. The preamp's output, with a time constant of about 0.34 ns into the latch pair, still carried 30 mV of the excursion when STB rose at 1.05 ns, against a settled difference near zero. The attempts were made first as diagnostics on copies of the end_taps run deck at typ, then drawn:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - End-tap error
+      * - as found
+        - 11.5 mV typ, 13.9 mV slow, 8.7 mV fast
+      * - PHI2's gate fed from phi1_seed instead of PHI1 (PHI2 75 ps after PHI1 falls), diagnostic
+        - 4.75 mV typ
+      * - the same with STB 160 ps later, diagnostic
+        - 2.93 mV typ
+      * - the same with a 4 um ladder switch, diagnostic
+        - 3.28 mV typ
+      * - PHI2 from the released clock, so that it rises 50 ps before PHI1 falls and after PHI1EB, diagnostic
+        - 1.76 mV typ, 2.52 mV slow, 1.00 mV fast
+      * - attempt 1, kept: PHI2 from the released clock and a 4 um ladder switch in two fingers, drawn and extracted
+        - 0.94 mV typ, 1.17 mV slow, 0.53 mV fast
+
+   The sample is taken when PHI1EB opens the auto-zero switches, and after that the far plate only has to end at the tap, so the input and ladder switches may overlap. The ladder switch then takes over the far plate while the input switch lets go, and the input switch's charge goes into the ladder instead of swinging the preamp gates. The 4 um ladder switch restores the far plate twice as fast and still fits the drawn slice's switch row (2242 um2, drc and lvs pass). Delaying the strobe was not kept, because it would take the 300 MS/s margin.
+
+Converter span short by the reference sources and the power-down switch
+   The 5 Ohm reference sources and the 6 Ohm power-down switch sit in series with the 882 Ohm ladder and shorten its span by 1.8%, 0.25 LSB of gain error on their own. Attempt 2 made the ladder 1.8 kOhm (2 um x 29 um segments) with a 240 um switch, which brought the static span within 0.8% (``make block BENCH=ladder_wake``). The linearity search at typ without mismatch then read a gain error of -0.26 LSB and an INL of 0.10 LSB. The input switches' charge pulls every tap down by up to 69 mV as PHI1 falls, and the doubled ladder resistance doubled the taps' recovery time constant to about 0.23 ns, so the middle taps still sat 3 to 4 mV low at the strobe. That attempt was reverted. Attempt 3, kept: the 882 Ohm ladder with its end segments shortened by the series resistance around them, the top one by the 5 Ohm VREFP source (2 um x 13 um) and the bottom one by the VREFN source and the switch (2 um x 11.4 um). Taps 1 and 15 then sit within 0.6 mV of their ideal levels at every corner (ladder_wake), and the linearity search without mismatch reads a gain error of -0.10 LSB at typ and -0.08 LSB at slow, with an INL of 0.04 LSB (``signoff sim signoff/flash4.toml linearity --corner typ --samples 0 --at fclk=2e8``, extracted slice).
+
 Slice layout
 ------------
 
@@ -63,12 +95,11 @@ Extracted converter missed function at typ: phase edges under the column's bus l
 Extracted converter too slow for CI
    Magic writes every finger of a drawn transistor as its own instance, so the extracted slice held 85 transistors where the schematic holds 39, and the column of fifteen ran about twice as slow as the schematic column (function at typ, one run: 251 s against 127 s). Fix: ``layout/merge_fingers.py`` merges the fingers that share gate, bulk, length and both diffusion nets into one instance with the summed width and diffusion and ng set to the finger count (41 transistors), and every capacitor of the extraction is kept. The kit's mismatch scales with the total gate area, so the statistics do not change, only the draws. The configuration also sets KLU as ngspice's matrix solver. On the same function run at typ, KLU alone gave 142 s, merging alone 166 s and both 94 s, each reading the same codes as the unmerged netlist with the default solver (``signoff sim ... function --corner typ`` on copies of one run). The whole ``signoff run signoff/flash4.toml`` with the extracted slice in all fifteen positions then took 18 min 11 s on eight cores (992 s for the specification, 98 s for the planted fault), so the sign-off configuration now simulates the extracted slice.
 
+Merged fingers changed what the kit's model computes
+   The merged netlist read the same codes at typ, but it was not the same comparator. The kit's PSP model computes an instance of ng fingers differently from the same fingers one by one: the slice in the offset deck at typ without mismatch read an attenuation Cin/(Cin + Cp) of 0.748 merged against 0.720 on signoff's own extraction (0.704 with ng = 1 forced on the merged netlist), and slice 15 on ideal references transitioned 8.2 mV below its ideal level merged against 12.3 mV on the extraction (design review, D1). ``layout/merge_fingers.py`` was removed, and every converter bench simulates ``build/extracted/slice.spice`` exactly as ``signoff extract signoff/slice.toml slice`` writes it. KLU stays. One run of function at typ takes 138 s of CPU on it (``signoff sim signoff/flash4.toml function --corner typ``), against about 115 s merged.
+
 Planted auto-zero fault not caught on the extracted slice
    With the slice's layout key, the fault sampler_az_crossed was not caught, because its patch crossed the auto-zero switches in the schematic sampler only and the converter simulated the slice extracted from the unchanged layout. The patch now crosses the same switches in ``layout/slice.tcl`` too (the slip carried into the drawing), so the extraction still matches its schematic and function at typ reads 15 wrong codes (``signoff sim`` of function at typ in a patched copy).
-
-Little margin at the end codes: the transition span is 4% short
-   An extraction of the same GDS by a Magic script of the project's own, which assigns shared diffusion to other fingers (the preamp tail's dummy carries 5.5 um2 of diffusion in the sign-off extraction and 0.8 um2 in the other), read codes 11 to 14 one code high at typ (3 to 4 wrong codes), although both netlists have the same devices and the same wiring capacitance on every port and inner node within 0.1 fF. The linearity search at typ without mismatch (300 MS/s row) gave a gain error of -0.58 LSB and no offset on the sign-off extraction, and -0.70 LSB with -0.16 LSB of offset on the other, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions. About 1.8% of the 4% span shortfall is the reference source resistance and the ladder's power-down switch; the rest is not traced yet, and it is the same shortfall that the model must reproduce to meet model_agreement. The function row holds on the sign-off extraction at every corner, but with this margin.
-   With mismatch the spread is wider. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100``, run outside CI on the extracted slice (commit d547648), gives a worst DNL of 0.343 LSB and a worst INL of 0.343 LSB (sample 14), against 0.23 and 0.16 LSB on the three sign-off samples at fast, and a gain error from -0.24 to -0.80 LSB. Both rows hold with 0.16 LSB to spare. The gain error is not a row of the specification, but it takes the function row's margin at the end codes.
 
 Sampler tracking time constant of 221 ps at slow
    The 75 fF Cin slowed the sampler's tracking to 221 ps at slow and 146 ps at typ (``sampler_track``, schematic), against the plan's 150 ps. Most of the time constant is the auto-zero path (PMOS switch and preamp output), so a 14 um input switch gives 210 ps and a 3 um auto-zero switch with it 183 ps. No fix is kept yet, and the case stands in ``signoff/pending``.
@@ -104,7 +135,7 @@ Benches
 -------
 
 Benches ran at twice their CPU budget
-   The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step, and the global reltol of 1e-4 doubled the work again. With a 100 ps output step and the default tolerance the function bench takes 1.2 s/ns. The linearity search at the default tolerance found the same fifteen levels as at reltol = 1e-4, but for one level one 0.02 LSB step apart, in 274 s of CPU instead of 585 s (core at typical, no mismatch, run by hand on copies of the sign-off deck). The offset search keeps reltol = 1e-4 in its own deck, because it resolves 0.16 mV at the comparator input.
+   The first function run took 3.1 s of CPU for each simulated ns. An output step of 20 ps also capped ngspice's internal step, and the global reltol of 1e-4 doubled the work again. With a 100 ps output step and the default tolerance the function bench takes 1.2 s/ns. The linearity search at the default tolerance found the same fifteen levels as at reltol = 1e-4, but for one level one 0.02 LSB step apart, in 274 s of CPU instead of 585 s (core at typical, no mismatch, ngspice run on copies of the sign-off deck outside CI). The offset search keeps reltol = 1e-4 in its own deck, because it resolves 0.16 mV at the comparator input.
 
 Four wrong codes at the slow corner
    The function bench first read D 1.2 ns after the clock edge that follows each sample, the plan's output time. At the slow corner RCLK rises 0.30 ns after CLK and D0 settles 1.01 ns after that, so codes whose D0 falls (4, 8, 12 and the first 8) were read as the next code up. The benches now read D 0.2 ns before the next rising edge of CLK, where the read channel's register captures it, and the function bench reports the latest settling of D after its edge as d_valid_ns (1.32 ns at the slow corner). The plan's 1 ns output time is not met at the slow corner.
@@ -118,6 +149,6 @@ Planted fault not caught with one switch crossed
 Corner crossings
 ----------------
 
-The crossings that the specification's ranges allow were run by hand on the schematic, outside CI. Their table, with the command for each run, is kept in ``doc/crossings.rst`` and included here.
+The crossings that the specification's ranges allow were run on the schematic with ``signoff sim`` and ``make block``, outside CI. Their table, with the command for each run, is kept in ``doc/crossings.rst`` and included here.
 
 .. include:: crossings.rst

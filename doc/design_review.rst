@@ -142,3 +142,48 @@ The revised comparator section (cascoded preamp, 75 fF Cin, larger latch) was re
      - low
      - None. The short tail keeps the tail-gate node small for the wake. The spread of the auto-zero level that follows is printed by the offset bench, and function, offset and linearity hold at slow.
      - ``offset`` prints az_level_v and tail_vds_v at every corner
+
+Review of the drawn slice
+-------------------------
+
+The converter with the drawn slice in all fifteen positions was run whole on a clean clone, read as netlists and waveforms, and run on cases outside its own benches: the slice alone on ideal reference voltages, diagnostic changes of its strobe and switches, signoff's own extraction in place of the merged one, mismatch seeds that signoff never uses, a transistor sine near Nyquist at three corners, the function bench at seven crossings, clock stops, and power-down in mid-conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The converter simulated a netlist that was not the extraction. With each transistor's fingers merged into one instance, the kit's PSP model gave the slice at typ an attenuation of 0.748 against 0.720 on ``signoff extract``'s own netlist, and slice 15 on ideal references transitioned 8.2 mV low against 12.3 mV. The same codes at typ did not show it.
+     - high
+     - ``layout/merge_fingers.py`` is removed, and every converter bench simulates signoff's extraction unchanged. Every figure that came from the merged netlist was run again.
+     - every converter row; the README's results table and the datasheet
+   * - D2
+     - The end transitions were set by the settling at the strobe. On ideal references slice 15 transitioned 12.0 mV low and slice 1 10.8 mV high against 0.6 mV for slice 8 at typ (13.9 mV apart at slow). The input switch's charge kicks the far plates by 110 to 145 mV as PHI1 falls, PHI2 restored them late, and the preamp output, with a time constant near 0.34 ns, still carried the excursion at the strobe. With the ladder's 1.8% of series resistance the converter's gain error was -0.6 to -0.96 LSB with mismatch, and the end code centres sat within about 0.05 LSB of their transitions.
+     - high
+     - PHI2 is taken from the released clock, so the 4 um ladder switch takes each far plate as the input switch lets go, after PHI1EB has taken the sample. The ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. The end-tap error is 0.94, 1.17 and 0.53 mV at typ, slow and fast, and the gain error -0.10 LSB at typ without mismatch.
+     - ``end_tap_error`` in ``signoff/slice.toml``; ``gain_error`` at every corner in ``signoff/flash4.toml``
+   * - D3
+     - An input that alternates each cycle between the centres of codes 2 and 13 read 14 for every code-13 sample at slow (10 errors in 18). Transition 14 sat about 0.4 LSB low (D2), and the previous sample's 11 LSB overdrive took the rest of the margin.
+     - high
+     - D2's fix, and a steps bench: for each transition, the code just below it follows code 0 and the code just above it follows code 15, and no code error is allowed. The auto-zero memory is measured on the slice alone.
+     - ``steps`` at every corner; ``make block BENCH=az_memory``
+   * - D4
+     - The non-overlap ate the auto-zero phase. At slow on the converter PHI2 fell 0.39 ns after CLK fell and PHI1 rose 1.08 ns after it, 0.68 ns from the end of compare to the start of tracking against 80 to 150 ps planned. At 300 MS/s at slow the function bench read code 1 for the code-0 sample after code 8.
+     - low for the stretch rows, and it shortens the auto-zero phase behind D3
+     - PHI1's interlock is taken ahead of the loaded PHI2 line, which brings the gap back within 80 to 150 ps at every corner.
+     - ``make block BENCH=phases_column`` at every corner; a function run at 300 MS/s at slow, recorded in the design notes
+   * - D5
+     - Project files credited runs and schematics to manual work instead of naming what ran and with which command.
+     - low
+     - The files say what ran, with which command, and that the schematics are drawn in xschem rather than generated.
+     - reading the documents
+   * - D6
+     - ``signoff/flash4.toml`` sets KLU for every bench, and ngspice refuses .noise under KLU.
+     - medium
+     - A deck that runs .noise adds ``.option sparse``, which overrides the configuration's KLU. No deck of the converter runs .noise yet.
+     - the model's noise bench, when it is built

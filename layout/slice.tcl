@@ -1,4 +1,4 @@
-# comparator slice, drawn with the kit's device generators and routed by hand
+# comparator slice, drawn with the kit's device generators, every wire placed in this script
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl
 
 # device sizes (w per finger, as the generators take it)

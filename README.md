@@ -85,7 +85,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 
 | View | File |
 |---|---|
-| leaf cells, drawn by hand in xschem | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
+| leaf cells, drawn in xschem (no script writes them) | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
 | comparator slice layout, drawn in Magic (`make layout`), and its DRC and LVS configuration | `layout/slice.tcl`, `signoff/slice.toml` |
 | comparator slice as the converter simulates it: signoff's extraction of the layout with each transistor's fingers merged (`make pex`) | `layout/merge_fingers.py` |
