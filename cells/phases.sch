@@ -10,9 +10,14 @@ T {reaches the latch after
 the nand has closed it} 980 375 0 0 0.2 0.2 {}
 T {open while clk is low} 1680 375 0 0 0.2 0.2 {}
 T {clocked feedback} 2440 375 0 0 0.2 0.2 {}
-T {phi2 feedback sets the non-overlap} 120 895 0 0 0.2 0.2 {}
+T {phi2e, a copy of phi2 ahead of its line,
+sets the non-overlap} 120 895 0 0 0.2 0.2 {}
 T {pmos sized for the sampling edge
 into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
+T {9 um nmos: phi2's fall sets the gap
+to phi1's rise, 94 ps at typ} 2300 900 0 0 0.2 0.2 {}
+T {80 um pmos lifts the 1 pf phi1 line
+within the non-overlap} 720 480 0 0 0.2 0.2 {}
 T {released clock, not phi1: the ladder switch
 closes as the input switch opens, after phi1eb} 1680 895 0 0 0.2 0.2 {}
 T {long channel, so the delay tracks the corner} 180 1415 0 0 0.2 0.2 {}
@@ -121,11 +126,11 @@ N 3020 280 3020 360 {lab=VSS}
 N 3020 210 3100 210 {lab=clk_int}
 N 100 520 2600 520 {lab=VDD}
 N 100 880 2600 880 {lab=VSS}
-N 100 580 180 580 {lab=PHI2}
-N 140 580 140 860 {lab=PHI2}
-N 140 860 360 860 {lab=PHI2}
-N 360 860 360 800 {lab=PHI2}
-N 360 800 380 800 {lab=PHI2}
+N 100 580 180 580 {lab=phi2e}
+N 140 580 140 860 {lab=phi2e}
+N 140 860 360 860 {lab=phi2e}
+N 360 860 360 800 {lab=phi2e}
+N 360 800 380 800 {lab=phi2e}
 N 100 660 180 660 {lab=clk_int}
 N 180 660 180 800 {lab=clk_int}
 N 220 580 220 520 {lab=VDD}
@@ -191,6 +196,14 @@ N 2380 630 2380 770 {lab=PHI2}
 N 2340 600 2340 800 {lab=phi2_1}
 N 2380 730 2520 730 {lab=PHI2}
 N 2520 730 2600 730 {lab=PHI2}
+N 2600 520 2780 520 {lab=VDD}
+N 2600 880 2780 880 {lab=VSS}
+N 2780 600 2780 520 {lab=VDD}
+N 2780 800 2780 880 {lab=VSS}
+N 2780 630 2780 770 {lab=phi2e}
+N 2740 600 2740 800 {lab=phi2_1}
+N 2700 700 2740 700 {lab=phi2_1}
+N 2780 700 2860 700 {lab=phi2e}
 N 2520 730 2520 760 {lab=PHI2}
 N 2520 820 2520 880 {lab=VSS}
 N 100 1040 2280 1040 {lab=VDD}
@@ -330,7 +343,7 @@ C {lab_pin.sym} 2700 140 0 0 {name=l13 lab=clk_nand}
 C {lab_pin.sym} 3100 210 0 1 {name=l14 lab=clk_int}
 C {lab_pin.sym} 100 520 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 100 880 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 100 580 0 0 {name=l17 lab=PHI2}
+C {lab_pin.sym} 100 580 0 0 {name=l17 lab=phi2e}
 C {lab_pin.sym} 100 660 0 0 {name=l18 lab=clk_int}
 C {lab_wire.sym} 520 730 0 0 {name=l19 lab=phi1_seed}
 C {lab_pin.sym} 1220 730 0 0 {name=l20 lab=phi1_seed}
@@ -373,23 +386,28 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2800 60 0 0 {name=M25 l=0.13u w=8u ng=2 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 280 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 280 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=M34 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M35 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M36 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M37 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M38 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M35 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M36 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M37 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M38 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 580 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 660 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 800 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=M44 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 600 0 0 {name=M81 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2700 700 0 0 {name=l81 lab=phi2_1}
+C {lab_pin.sym} 2860 700 0 1 {name=l82 lab=phi2e}
+C {lab_wire.sym} 2280 730 0 0 {name=l83 lab=phi2_1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=M47 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M48 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
