@@ -24,9 +24,9 @@ xslice vdd 0 vinp vinn tap8 tap8 phi1 phi2 phi1eb stb ib8 pd t slice
 xload t 0 cparasitic C=10f
 
 * the other fourteen slices on the phase lines, and the encoder's clock and clear:
-* each slice's gates (45, 20, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
+* each slice's gates (45, 30, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
 cphi1 phi1 0 1040f
-cphi2 phi2 0 672f
+cphi2 phi2 0 812f
 cphi1eb phi1eb 0 430f
 cstb stb 0 520f
 crclk rclk 0 15f

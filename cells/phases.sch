@@ -15,7 +15,8 @@ sets the non-overlap} 120 895 0 0 0.2 0.2 {}
 T {pmos sized for the sampling edge
 into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
 T {9 um nmos: phi2's fall sets the gap
-to phi1's rise, 94 ps at typ} 2300 900 0 0 0.2 0.2 {}
+to phi1's rise. 48 um pmos: phi2 closes
+the ladder switches before phi1 falls} 2300 900 0 0 0.2 0.2 {}
 T {80 um pmos lifts the 1 pf phi1 line
 within the non-overlap} 720 480 0 0 0.2 0.2 {}
 T {released clock, not phi1: the ladder switch
@@ -408,7 +409,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=3u ng=1 m=1 mode
 C {lab_pin.sym} 2700 700 0 0 {name=l81 lab=phi2_1}
 C {lab_pin.sym} 2860 700 0 1 {name=l82 lab=phi2e}
 C {lab_wire.sym} 2280 730 0 0 {name=l83 lab=phi2_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=M47 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M48 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=M49 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tracking tau under 150 ps at slow} -740 -160 0 0 0.2 0.2 {}
-T {4 um restores the far plate from the
+T {6 um restores the far plate from the
 input switch kick well before STB} -740 140 0 0 0.2 0.2 {}
 T {75 ff with fringe,
 top plate at the gate} -470 125 0 0 0.2 0.2 {}
@@ -74,11 +74,11 @@ C {iopin.sym} 110 0 0 1 {name=p11 lab=GN}
 C {iopin.sym} -110 -200 0 0 {name=p12 lab=DP}
 C {iopin.sym} 110 -200 0 1 {name=p13 lab=DN}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 -60 0 0 {name=M1 l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 2 1 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 2 1 {name=M2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -400 0 1 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -100 0 1 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -60 0 1 {name=M4 l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 2 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 2 0 {name=M5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 400 0 3 1 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -100 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -60 0 1 {name=l1 lab=PHI1}

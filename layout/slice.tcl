@@ -7,7 +7,7 @@ set cin_l 7.0
 set sw_in_w 3.0
 set sw_in_nf 3
 set sw_ref_w 2.0
-set sw_ref_nf 2
+set sw_ref_nf 3
 set sw_az_w 2.0
 set rload_w 1.0
 set rload_l 27.0
@@ -496,8 +496,8 @@ for {set k 0} {$k <= $sw_in_nf} {incr k} {
     lappend in_strips_n [expr {($sw_in_nf - $k) % 2 ? "fn" : "VINN"}]
 }
 wire_mos SINP $lmin [repeat $sw_in_nf PHI1] $in_strips_p $top_gates $s_strips
-wire_mos SREFP $lmin {PHI2 PHI2} {REFP fp REFP} $top_gates $s_strips
-wire_mos SREFN $lmin {PHI2 PHI2} {REFN fn REFN} $top_gates $s_strips
+wire_mos SREFP $lmin {PHI2 PHI2 PHI2} {REFP fp REFP fp} $top_gates $s_strips
+wire_mos SREFN $lmin {PHI2 PHI2 PHI2} {fn REFN fn REFN} $top_gates $s_strips
 wire_mos SINN $lmin [repeat $sw_in_nf PHI1] $in_strips_n $top_gates $s_strips
 bulk SINP VSS [dict get $s_strips VSS]
 bulk SINN VSS [dict get $s_strips VSS] right

@@ -42,9 +42,9 @@ xload8 t8 0 cparasitic C=10f
 xload15 t15 0 cparasitic C=10f
 
 * the other twelve slices on the phase lines, and the encoder's clock and clear:
-* each slice's gates (45, 20, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
+* each slice's gates (45, 30, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
 cphi1 phi1 0 888f
-cphi2 phi2 0 576f
+cphi2 phi2 0 696f
 cphi1eb phi1eb 0 372f
 cstb stb 0 444f
 crclk rclk 0 15f
