@@ -8,7 +8,7 @@ Operation
 
 Fifteen comparators share the differential input and one reference ladder. Comparator k takes ladder tap k on the VINP side and tap 16 - k on the VINN side, so its differential reference is (k - 8) x 37.5 mV and every tap but t8 serves two comparators.
 
-Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB low) the input switches connect the far plate of each 75 fF input capacitor to VINP or VINN, and PMOS switches tie each preamp gate to its own drain. The preamp then sits in unity feedback near 0.9 V and the capacitors store the input plus the preamp's offset. After CLK rises, PHI1EB opens the auto-zero switches first, so the sample is taken at a node of fixed voltage. PHI1 then opens the input switches, and PHI2 moves the far plates to the ladder taps. The preamp gates move by the reference minus the input, scaled by the attenuation Cin/(Cin + Cp), and the stored offset cancels to Vos/(1 + A). STB fires the StrongARM latch once the preamp has settled, and a NOR SR latch holds the decision until the next strobe.
+Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB low) the input switches connect the far plate of each 75 fF input capacitor to VINP or VINN, and PMOS switches tie each preamp gate to its own drain. The preamp then sits in unity feedback near 0.9 V and the capacitors store the input plus the preamp's offset. After CLK rises, PHI1EB opens the auto-zero switches first, so the sample is taken at a node of fixed voltage. PHI2 then closes the ladder switches while PHI1 opens the input switches, so each far plate passes from the input to its tap without floating, and the input switch's channel charge goes into the ladder rather than into the preamp gates. The preamp gates move by the reference minus the input, scaled by the attenuation Cin/(Cin + Cp), and the stored offset cancels to Vos/(1 + A). STB fires the StrongARM latch once the preamp has settled, and a NOR SR latch holds the decision until the next strobe.
 
 The sign chain is as follows. The sampler inverts, the preamp inverts because each gate drives the drain it is tied to in auto-zero, and the latch is wired straight, so T_k is 1 for an input above transition k.
 
@@ -25,13 +25,13 @@ Blocks
      - Contents
      - Main figures (block benches, typical)
    * - ladder
-     - 16 rsil segments of 2 um x 14.5 um, an NMOS power-down switch of 120 um at the VREFN end, 1.35 pF cmim decoupling at both ends
-     - 882 Ohm in all, switch 0.7% of it, taps settled to 0.1 LSB 0.16 ns after EN rises
+     - 16 rsil segments of 2 um x 14.5 um, the top one shortened to 13 um for the 5 Ohm VREFP source and the bottom one to 11.4 um for the 5 Ohm VREFN source and the switch, an NMOS power-down switch of 120 um at the VREFN end, 1.35 pF cmim decoupling at both ends
+     - 0.86 kOhm in all, taps 1 and 15 within 0.6 mV of their ideal levels at every corner with 5 Ohm sources, taps settled to 0.1 LSB 0.16 ns after EN rises (``ladder_wake``)
    * - bias
      - PMOS diode of five 1.25 um / 0.25 um units from VDD, fifteen single-unit outputs of 10 uA, a transmission gate between IBIAS and the gate line, gate line pulled to VDD and pin pulled to VSS in power-down
      - 10.3 uA an output, gate line 71 fF, 95% of the current 0.7 ns after release (0.9 ns at slow)
    * - sampler
-     - per side a 9 um NMOS input switch on PHI1, a 2 um NMOS ladder switch on PHI2, a 75 fF cmim (top plate at the preamp gate) and a 2 um PMOS auto-zero switch on PHI1EB
+     - per side a 9 um NMOS input switch on PHI1, a 6 um NMOS ladder switch in three fingers on PHI2, a 75 fF cmim (top plate at the preamp gate) and a 2 um PMOS auto-zero switch on PHI1EB
      - Cin 75 fF, 1.5 fF of auto-zero switch at the gate (``sampler_cp``)
    * - preamp
      - NMOS pair 9 um / 0.13 um under NMOS cascodes with their gates on VDD, rppd loads of about 7 kOhm, a minimum-length tail mirrored from a local diode whose drain is held near the tail's VDS by a series device, and a power-down clamp on the diode node

@@ -187,3 +187,38 @@ The converter with the drawn slice in all fifteen positions was run whole on a c
      - medium
      - A deck that runs .noise adds ``.option sparse``, which overrides the configuration's KLU. No deck of the converter runs .noise yet.
      - the model's noise bench, when it is built
+
+Review of the settling change
+-----------------------------
+
+The change that lets the ladder switch close as the input switch opens (PHI2 from the released clock, a wider ladder switch, the ladder's shortened end segments) was read against the specification and the plan and run on the extracted converter at the corners and crossings, with the release of power-down swept across the clock's phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - The end-tap bench loaded PHI2 with the gates of the old 2 um ladder switches. With the gates of the wider switch the slice at slow read 1.52 mV against the 1.5 mV row, 1.88 mV at fs_cold_low.
+     - medium
+     - The slice benches load PHI2 with the switch's own gates. The ladder switch grew to 6 um and the PHI2 pull-up to 48 um, which gives 0.59, 0.70 and 0.35 mV at typ, slow and fast.
+     - ``end_tap_error`` in ``signoff/slice.toml``
+   * - E2
+     - The auto-zero switch is off before the ladder switch conducts by a race of gate delays, not by an interlock: from the kit's DC curves applied to the converter's phase waveforms, the margin is 78 ps at slow, 24 ps at typ and about 1 ps at fast. Where the order reverses, the far plate is already moving toward the tap while the preamp is still closed, which scales the stored difference by a fraction and moves no transition.
+     - low
+     - None. An interlock on PHI1EB would put PHI2 after PHI1's fall and undo the settling gain (4.75 mV of end-tap error at typ in the design notes). The measured effect at fast is an end-tap error of 0.35 mV and a gain error within the row.
+     - ``end_tap_error`` and ``gain_error`` at fast
+   * - E3
+     - The ladder's end segments are trimmed for 5 Ohm reference sources, and the datasheet gave no source resistance. The ladder alone moves by about 0.016 LSB of gain error for each ohm on one pin, so a source of 7 to 8 Ohm on each pin would take the gain error past 0.25 LSB.
+     - low
+     - The datasheet states 5 Ohm per reference pin as an operating condition, with the sensitivity.
+     - the datasheet's reference section
+   * - E4
+     - The datasheet, its timing table and the decide bench's phase sources described the old order, PHI1 opening before PHI2 closes.
+     - low
+     - The datasheet's operation text and timing table follow the new order, and ``benches/fixture/slice_drive.spice`` raises PHI2 between PHI1EB and PHI1.
+     - ``decide`` in ``signoff/slice.toml``; reading the datasheet
