@@ -74,10 +74,16 @@ End transitions set by the preamp's settling at the strobe
         - 3.28 mV typ
       * - PHI2 from the released clock, so that it rises 50 ps before PHI1 falls and after PHI1EB, diagnostic
         - 1.76 mV typ, 2.52 mV slow, 1.00 mV fast
-      * - attempt 1, kept: PHI2 from the released clock and a 4 um ladder switch in two fingers, drawn and extracted
+      * - attempt 1: PHI2 from the released clock and a 4 um ladder switch in two fingers, drawn and extracted
         - 0.94 mV typ, 1.17 mV slow, 0.53 mV fast
+      * - attempt 1 with the switch's own gates on the bench's PHI2 load (design review, E1)
+        - 1.17 mV typ, 1.58 mV slow, 0.64 mV fast
+      * - 6 um ladder switch in three fingers, with its gates on the load
+        - 1.17 mV typ, 1.35 mV slow, 0.59 mV fast
+      * - attempt 2, kept: 6 um ladder switch and a 48 um PHI2 pull-up, so PHI2 closes the switches before PHI1 falls at every corner
+        - 0.59 mV typ, 0.70 mV slow, 0.35 mV fast
 
-   The sample is taken when PHI1EB opens the auto-zero switches, and after that the far plate only has to end at the tap, so the input and ladder switches may overlap. The ladder switch then takes over the far plate while the input switch lets go, and the input switch's charge goes into the ladder instead of swinging the preamp gates. The 4 um ladder switch restores the far plate twice as fast and still fits the drawn slice's switch row (2242 um2, drc and lvs pass). Delaying the strobe was not kept, because it would take the 300 MS/s margin.
+   The sample is taken when PHI1EB opens the auto-zero switches, and after that the far plate only has to end at the tap, so the input and ladder switches may overlap. The ladder switch then takes over the far plate while the input switch lets go, and the input switch's charge goes into the ladder instead of swinging the preamp gates. The 6 um ladder switch restores the far plate three times as fast as the 2 um one and still fits the drawn slice's switch row (2242 um2, drc and lvs pass). Delaying the strobe was not kept, because it would take the 300 MS/s margin.
 
 Code 13 read as 14 on a large step at slow
    An input alternating between the centres of codes 2 and 13 read 14 for every code-13 sample at slow. The slice alone keeps no measurable memory of its previous sample: with the slice on the end taps (``make block BENCH=az_memory``, extracted slice), its transition after a full-scale sample on the same side lies within 0.37 mV of the one after a mid-code sample at slow, as it was found. What moved the decision was the next input step, which the benches make 0.4 to 0.5 ns after CLK rises, during the decision. It couples into the far plates through the open input switches, and the slow preamp output still carried it at the strobe: a full-scale step during the decision moved the transition by 13.4 mV at slow, 6.7 mV at typ and 1.7 mV at fast. With the ladder switch closing as the input switch opens (attempt 1 above) the far plate is held by the tap when the step comes. The same bench then gives an auto-zero memory of -0.15, 0 and 0 mV and a step effect of -1.25, -0.51 and -0.66 mV at slow, typ and fast, and the steps bench reads every code at slow (``signoff sim signoff/flash4.toml steps --corner slow``).
@@ -121,6 +127,9 @@ Phases, bias and ladder
 
 First phase generator about twice too slow
    Deep chains of small gates sat behind a heavily loaded NOR, so PHI1EB rose 0.45 ns after CLK. Stages were removed (PHI2 and STB now end directly on the clock NAND's output) and the NAND and drivers were enlarged.
+
+Non-overlap that ate the auto-zero phase
+   On the extracted converter at slow PHI2 fell 0.39 ns after CLK fell, and PHI1 rose only 1.08 ns after it, 0.68 ns of a 2.5 ns track phase (design review, D4). PHI1's interlock took the heavily loaded PHI2 line itself, and two series 8 um PMOS then drove the PHI1EB and PHI1 drivers, whose 8 um and 12 um devices pulled the 0.4 pF and 1 pF lines. The interlock now takes phi2e, a small inverter's copy of PHI2 ahead of its line, the NOR's devices are 24 um and 20 um, the PHI1EB pull-down 16 um, the PHI1 pull-up 80 um with a 16 um pre-driver, and the PHI2 pull-down of 10 um sets the gap. On the column (``make block BENCH=phases_column``, fifteen extracted slices, ladder and bias) PHI1 rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast, and PHI1EB falls 54, 85 and 38 ps after it. The gap is a chain of gate delays, which spread by a factor of 2.4 from fast to slow, so the plan's 80 to 150 ps cannot hold at all three corners at once: it was set within 150 ps at slow, and at fast it is 56 ps. Both switches that overlap there only join the input to a tap at the start of tracking, which the track phase settles. Sweeping the pull-down gave 123 and 50 ps at slow and fast with 9 um, and 162 and 68 ps with 12 um.
 
 Strobe after the 300 MS/s deadline at the slow corner
    STB rose 1.53 ns after CLK at the slow corner, later than 0.2 ns before CLK falls at 300 MS/s. The delay line slows by 1.39 times from typical to slow, more than planned. Its channel length was cut from 0.40 um to 0.36 um, which gives 1.40 ns at slow and 1.00 ns at typical.

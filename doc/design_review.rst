@@ -165,7 +165,7 @@ The converter with the drawn slice in all fifteen positions was run whole on a c
    * - D2
      - The end transitions were set by the settling at the strobe. On ideal references slice 15 transitioned 12.0 mV low and slice 1 10.8 mV high against 0.6 mV for slice 8 at typ (13.9 mV apart at slow). The input switch's charge kicks the far plates by 110 to 145 mV as PHI1 falls, PHI2 restored them late, and the preamp output, with a time constant near 0.34 ns, still carried the excursion at the strobe. With the ladder's 1.8% of series resistance the converter's gain error was -0.6 to -0.96 LSB with mismatch, and the end code centres sat within about 0.05 LSB of their transitions.
      - high
-     - PHI2 is taken from the released clock, so the 4 um ladder switch takes each far plate as the input switch lets go, after PHI1EB has taken the sample. The ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. The end-tap error is 0.94, 1.17 and 0.53 mV at typ, slow and fast, and the gain error -0.10 LSB at typ without mismatch.
+     - PHI2 is taken from the released clock, so a 6 um ladder switch takes each far plate as the input switch lets go, after PHI1EB has taken the sample. The ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. The end-tap error is 0.59, 0.70 and 0.35 mV at typ, slow and fast (``signoff sim signoff/slice.toml end_taps``).
      - ``end_tap_error`` in ``signoff/slice.toml``; ``gain_error`` at every corner in ``signoff/flash4.toml``
    * - D3
      - An input that alternates each cycle between the centres of codes 2 and 13 read 14 for every code-13 sample at slow (10 errors in 18). Transition 14 sat about 0.4 LSB low (D2), and the previous sample's 11 LSB overdrive took the rest of the margin.
@@ -175,7 +175,7 @@ The converter with the drawn slice in all fifteen positions was run whole on a c
    * - D4
      - The non-overlap ate the auto-zero phase. At slow on the converter PHI2 fell 0.39 ns after CLK fell and PHI1 rose 1.08 ns after it, 0.68 ns from the end of compare to the start of tracking against 80 to 150 ps planned. At 300 MS/s at slow the function bench read code 1 for the code-0 sample after code 8.
      - low for the stretch rows, and it shortens the auto-zero phase behind D3
-     - PHI1's interlock is taken ahead of the loaded PHI2 line, which brings the gap back within 80 to 150 ps at every corner.
+     - PHI1's interlock is taken from a copy of PHI2 ahead of its line, with stronger PHI1 and PHI1EB drivers. PHI1 now rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast: within 150 ps at every corner, and under the plan's 80 ps at fast, because a chain of gate delays spreads by 2.4 times between the corners (design notes).
      - ``make block BENCH=phases_column`` at every corner; a function run at 300 MS/s at slow, recorded in the design notes
    * - D5
      - Project files credited runs and schematics to manual work instead of naming what ran and with which command.
