@@ -46,7 +46,7 @@ Blocks
 Timing
 ------
 
-Times after CLK rises, from the phases block bench (``make block BENCH=phases_timing``) with the loads of fifteen slices estimated as capacitors.
+Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on commit f8decd9). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.56 ns before CLK falls at typ and 0.12 ns at slow.
 
 .. list-table::
    :header-rows: 1
@@ -56,29 +56,41 @@ Times after CLK rises, from the phases block bench (``make block BENCH=phases_ti
      - slow
      - fast
    * - PHI1EB rises (sampling instant)
-     - 0.19 ns
-     - 0.30 ns
-     - 0.13 ns
-   * - PHI1 falls
      - 0.23 ns
      - 0.37 ns
      - 0.16 ns
-   * - PHI2 rises
-     - 0.43 ns
-     - 0.68 ns
-     - 0.29 ns
+   * - PHI2 rises (ladder switches close)
+     - 0.25 ns
+     - 0.39 ns
+     - 0.17 ns
+   * - PHI1 falls (input switches open)
+     - 0.34 ns
+     - 0.52 ns
+     - 0.24 ns
    * - STB rises
-     - 1.00 ns
-     - 1.40 ns
-     - 0.81 ns
+     - 1.10 ns
+     - 1.55 ns
+     - 0.88 ns
    * - RCLK rises
-     - 0.22 ns
-     - 0.35 ns
-     - 0.14 ns
+     - 0.27 ns
+     - 0.45 ns
+     - 0.18 ns
    * - STB falls, after CLK falls
-     - 0.21 ns
-     - 0.32 ns
-     - 0.15 ns
+     - 0.25 ns
+     - 0.37 ns
+     - 0.18 ns
+   * - PHI2 falls, after CLK falls
+     - 0.33 ns
+     - 0.49 ns
+     - 0.24 ns
+   * - PHI1EB falls (auto-zero starts), after CLK falls
+     - 0.38 ns
+     - 0.57 ns
+     - 0.28 ns
+   * - PHI1 rises (tracking starts), after CLK falls
+     - 0.41 ns
+     - 0.62 ns
+     - 0.30 ns
 
 D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 

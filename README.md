@@ -25,7 +25,7 @@ Fifteen comparators sample the differential input on their own 75 fF input capac
 
 ## Results
 
-Every converter figure below is simulated with the comparator slice extracted from its layout (`layout/slice.tcl`, wiring capacitance, no wire resistance) in all fifteen positions, and the ladder, bias, phases and the encoder's gate netlist from their schematics; the View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. The simulated slice is signoff's extraction of the drawn slice with the fingers of each transistor merged into one instance (`make pex`). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+Every converter figure below is simulated with the comparator slice extracted from its layout (`layout/slice.tcl`, wiring capacitance, no wire resistance) in all fifteen positions, and the ladder, bias, phases and the encoder's gate netlist from their schematics; the View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. The simulated slice is signoff's own extraction of the drawn slice, unchanged (`make pex` writes the same netlist to build/extracted). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
@@ -88,7 +88,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | leaf cells, drawn in xschem (no script writes them) | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
 | comparator slice layout, drawn in Magic (`make layout`), and its DRC and LVS configuration | `layout/slice.tcl`, `signoff/slice.toml` |
-| comparator slice as the converter simulates it: signoff's extraction of the layout with each transistor's fingers merged (`make pex`) | `layout/merge_fingers.py` |
+| comparator slice as the converter simulates it: signoff's extraction of the layout (`make pex`) | `build/extracted/slice.spice` |
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
