@@ -40,8 +40,8 @@ def view_text(view, bench, drawn):
 
 
 def table(values_path, run_label):
-    rows = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())["spec"]
     config = tomllib.loads((ROOT / "signoff" / "flash4.toml").read_text())
+    rows = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())["spec"] + config.get("spec", [])
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted")]
     pending = {}
     for line in (ROOT / "signoff" / "pending").read_text().splitlines():
@@ -55,8 +55,12 @@ def table(values_path, run_label):
     worst = {}
     for name, found in records.items():
         spec = next(row for row in rows if row["name"] == name)
-        higher_is_worse = "max" in spec or "min" not in spec
-        value, where, view = max(found) if higher_is_worse else min(found)
+        if "max" in spec and "min" in spec:
+            value, where, view = min(found, key=lambda record: min(spec["max"] - record[0], record[0] - spec["min"]))
+        elif "max" in spec or "min" not in spec:
+            value, where, view = max(found)
+        else:
+            value, where, view = min(found)
         if len(found) > 1 and all(other[0] == value for other in found):
             where = ", ".join(other[1] for other in found)
         worst[name] = (value, where, view)
