@@ -45,7 +45,7 @@ Offset after auto-zero of 3.7 mV at fast, 4.2 mV on other seeds
 
    The cascode removes the Miller part of the gate capacitance (16.7 fF with it, 14.4 fF without at fast) and raises the gain to 4.4 at fast, and the longer loads raise it further within the slow corner's headroom. The 100-sample run at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, schematic) gives 2.52 mV. In the clean-clone sign-off run the 30 sign-off seeds give 1.61, 1.85 and 2.24 mV at slow, typ and fast. Power rose from 3.00 to 3.12 mW at typical.
 
-   After the phase drivers and the SR latch were resized and the converter moved to the extracted slice, the same 100-sample command gives 2.47 mV at fast on the extracted slice and 2.48 mV with ``--schematic`` (schematic slice without wire loads), against the 3.2 mV target. The sign-off seeds give 2.07, 2.29 and 2.65 mV at slow, typ and fast on the extracted slice (``signoff run signoff/flash4.toml``).
+   After the phase drivers and the SR latch were resized and the converter moved to signoff's own extraction of the slice, the same 100-sample command gives 2.33 mV at fast (commit 9215422, with the 6 um ladder switch and the new phases), against the 3.2 mV target. Over those samples the attenuation is 0.66 to 0.69 and the gain at the strobe 3.7 to 4.4.
 
 Latch offset bench read the power-up state of its output
    ``latch_offset`` took the first rise of T as the decision, but T rises from its power-up state within the first nanosecond, so the measure at the ramp's start failed and each sample kept the index that ``vector()`` had put in its slot. Its 5.2 mV was such a figure. The search for the rise now starts after the first period, a sample whose measure fails keeps a marker that ends the run with an error, and the ramp spans +/-30 mV. The bench now runs at the fast corner, where the budget is set.
@@ -129,7 +129,7 @@ First phase generator about twice too slow
    Deep chains of small gates sat behind a heavily loaded NOR, so PHI1EB rose 0.45 ns after CLK. Stages were removed (PHI2 and STB now end directly on the clock NAND's output) and the NAND and drivers were enlarged.
 
 Non-overlap that ate the auto-zero phase
-   On the extracted converter at slow PHI2 fell 0.39 ns after CLK fell, and PHI1 rose only 1.08 ns after it, 0.68 ns of a 2.5 ns track phase (design review, D4). PHI1's interlock took the heavily loaded PHI2 line itself, and two series 8 um PMOS then drove the PHI1EB and PHI1 drivers, whose 8 um and 12 um devices pulled the 0.4 pF and 1 pF lines. The interlock now takes phi2e, a small inverter's copy of PHI2 ahead of its line, the NOR's devices are 24 um and 20 um, the PHI1EB pull-down 16 um, the PHI1 pull-up 80 um with a 16 um pre-driver, and the PHI2 pull-down of 10 um sets the gap. On the column (``make block BENCH=phases_column``, fifteen extracted slices, ladder and bias) PHI1 rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast, and PHI1EB falls 54, 85 and 38 ps after it. The gap is a chain of gate delays, which spread by a factor of 2.4 from fast to slow, so the plan's 80 to 150 ps cannot hold at all three corners at once: it was set within 150 ps at slow, and at fast it is 56 ps. Both switches that overlap there only join the input to a tap at the start of tracking, which the track phase settles. Sweeping the pull-down gave 123 and 50 ps at slow and fast with 9 um, and 162 and 68 ps with 12 um.
+   On the extracted converter at slow PHI2 fell 0.39 ns after CLK fell, and PHI1 rose only 1.08 ns after it, 0.68 ns of a 2.5 ns track phase (design review, D4). PHI1's interlock took the heavily loaded PHI2 line itself, and two series 8 um PMOS then drove the PHI1EB and PHI1 drivers, whose 8 um and 12 um devices pulled the 0.4 pF and 1 pF lines. The interlock now takes phi2e, a small inverter's copy of PHI2 ahead of its line, the NOR's devices are 24 um and 20 um, the PHI1EB pull-down 16 um, the PHI1 pull-up 80 um with a 16 um pre-driver, and the PHI2 pull-down of 10 um sets the gap. On the column (``make block BENCH=phases_column``, fifteen extracted slices, ladder and bias) PHI1 rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast, and PHI1EB falls 54, 85 and 38 ps after it. The gap is a chain of gate delays, which spread by a factor of 2.4 from fast to slow, so the plan's 80 to 150 ps cannot hold at all three corners at once: it was set within 150 ps at slow, and at fast it is 56 ps. Both switches that overlap there only join the input to a tap at the start of tracking, which the track phase settles. Sweeping the pull-down gave 123 and 50 ps at slow and fast with 9 um, and 162 and 68 ps with 12 um. At 300 MS/s at slow, outside the specification's corners for that rate, the function bench (``signoff sim signoff/flash4.toml function --corner slow --at fclk=3e8``, commit f8decd9) reads every code after the first, which reads 9 for 8: one error in 18, where before the change it read 1 for the code-0 sample after code 8. The first sample follows the operating point at the start of the run, not a conversion, and the same sample reads correctly at 200 MS/s. The overdrive bench at 300 MS/s at slow read 63 of 64 codes one code toward the previous sample before the change, with the input still 14 mV from its new value when the sample is taken; it was not run again.
 
 Strobe after the 300 MS/s deadline at the slow corner
    STB rose 1.53 ns after CLK at the slow corner, later than 0.2 ns before CLK falls at 300 MS/s. The delay line slows by 1.39 times from typical to slow, more than planned. Its channel length was cut from 0.40 um to 0.36 um, which gives 1.40 ns at slow and 1.00 ns at typical.
