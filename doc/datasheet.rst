@@ -195,7 +195,7 @@ The comparator cells as drawn: sampler, preamp and latch (``make comparator_png`
 Layout
 ------
 
-``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. ``signoff/flash4.toml`` gives the slice its layout, so every converter bench simulates the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions. The netlist simulated is signoff's extraction with the fingers of each transistor merged into one instance and every capacitor kept (``make pex``), which halves the simulation time of the column; the converter's figures in the README's results table come from it. The slice's decision time at slow misses its own row (0.73 ns against 0.5 ns, listed in ``signoff/pending``).
+``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. ``signoff/flash4.toml`` gives the slice its layout, so every converter bench simulates the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions. The netlist simulated is signoff's own extraction, unchanged (``make pex`` writes the same netlist), and the converter's figures in the README's results table come from it. The slice's decision time at slow misses its own row (0.72 ns against 0.5 ns, listed in ``signoff/pending``).
 
 .. image:: slice_layout.png
 
