@@ -94,6 +94,35 @@ Times after CLK rises, at the 50% points on the converter's own column: the phas
 
 D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 
+References and gain
+-------------------
+
+The ladder is designed for reference sources of 5 Ohm on each of VREFP and VREFN, as the converter benches drive them. Its top segment is 5 Ohm short of the others for the VREFP source, and its bottom segment 11 Ohm short for the VREFN source and the 6 Ohm power-down switch, so taps 1 and 15 sit within 0.6 mV of their ideal levels at every corner (``make block BENCH=ladder_wake``). Each ohm of source resistance on one pin changes the gain error by 0.016 LSB, which narrows the span for more resistance and widens it for less. With 15 Ohm on both pins in a copy of the ladder block bench, the span of the comparators' references fell by 11.7 mV (0.31 LSB) against 5 Ohm. From that sensitivity and the fast corner's figure below, the gain-error row holds for equal sources from 0 to 8 Ohm on each pin (by arithmetic).
+
+Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 9215422. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - min
+     - typ
+     - max
+   * - gain error (span of transitions 1 to 15 less 14 LSB)
+     - -0.14 LSB (fast)
+     - -0.08 LSB
+     - -0.05 LSB (slow)
+   * - offset error (centre of transitions 1 and 15)
+     - -0.016 LSB (fast)
+     - 0.000 LSB
+     - 0.016 LSB (slow)
+   * - margin of the end code centres
+     - 0.41 LSB (fast, code 14)
+     - 0.46 LSB
+     - 0.49 LSB (slow, code 14)
+
+The comparator's own part, one slice on ideal reference voltages (``signoff sim signoff/slice.toml end_taps``, extracted), puts slices 1 and 15 within 0.59, 0.70 and 0.35 mV of slice 8 at typ, slow and fast. With mismatch the three linearity samples of the same run give a gain error of -0.12, -0.08 to -0.10 and -0.16 to -0.20 LSB at typ, slow and fast.
+
 Power-down and wake
 -------------------
 
