@@ -192,7 +192,7 @@ The offset after auto-zero, referred to the input, is the latch's offset over th
      - 2.0 fF
    * - attenuation Cin/(Cin + Cp)
      - ``offset`` (attenuation)
-     - 0.74 to 0.78 over 100 samples
+     - 0.74 to 0.78 over 100 samples (schematic); 0.66 to 0.69 on the extracted slice
 
 Measured inside the converter's slice with mismatch kept in one block at a time (30 samples at fast, schematic), the latch gives 1.42 mV, the preamp 1.60 mV and the sampler 0.25 mV, 2.15 mV in quadrature against 2.24 mV with all mismatch on in the sign-off run. The preamp term is larger in place than on its own bench because the minimum-length tail mirror's mismatch moves the preamp's current and gain with it. The latch also shows a systematic offset of -3.4 mV on its own bench, -0.9 mV at the input after the gain and attenuation.
 
@@ -204,18 +204,13 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - typ
      - fast
      - fast, 100 samples
-   * - schematic slice
-     - 1.55 mV
-     - 1.89 mV
-     - 2.30 mV
-     - 2.48 mV
    * - extracted slice
-     - 2.07 mV
-     - 2.29 mV
-     - 2.65 mV
-     - 2.47 mV
+     - 1.38 mV
+     - 1.62 mV
+     - 1.99 mV
+     - 2.33 mV
 
-The 30-sample schematic figures are from the clean-clone CI run of commit 9470d0d, with the schematic slice and its estimated wire loads (2 fF on each preamp input, 3 fF on each output). The 30-sample extracted figures are from the clean-clone CI run of commit 8f68336, whose ``signoff run signoff/flash4.toml`` simulates the extracted slice (merged fingers). The 100-sample figures are from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on this revision, once as it stands (extracted) and once with ``--schematic`` (schematic slice, whose wire loads were removed when the extraction took their place). On 30 seeds the extracted slice reads 15% above the schematic one at fast, but over 100 samples the two agree within 0.5%, so the difference on 30 seeds is in the draws: the merged extraction has other devices than the schematic, so each seed gives each device other values. On the third layout at fast (``signoff sim`` of offset, 30 samples, before the fingers were merged) the attenuation is 0.67 to 0.70 and the gain at the strobe 3.2 to 3.7.
+The 30-sample figures are from the clean-clone CI run of commit 9215422, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on the same revision. Over those 100 samples the attenuation is 0.66 to 0.69 and the gain at the strobe 3.7 to 4.4. The offset terms in the tables above were measured on the schematic before the slice was drawn and have not been measured again on the extraction.
 
 .. image:: comparator.png
 
@@ -236,7 +231,7 @@ The bias outputs vary by about 10% over the corners because the outputs' VDS dif
 Plots
 -----
 
-``doc/plots.py`` draws these from a finished sign-off run. The plots below are from the clean-clone CI run of commit 8f68336, with the slice extracted in all fifteen positions and the other blocks schematic.
+``doc/plots.py`` draws these from a finished sign-off run. The plots below are from the clean-clone CI run of commit 9215422, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
 
 .. image:: transfer.png
 

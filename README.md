@@ -30,17 +30,17 @@ Every converter figure below is simulated with the comparator slice extracted fr
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.653 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| offset_raw | reported | 8.324 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| dnl | at most 0.5 LSB | 0.2337 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| inl | at most 0.5 LSB | 0.1598 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| wake | at most 20 ns | 13.23 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| power | at most 5.0 mW | 3.896 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| pd_current | at most 2.0 uA | 1.342 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| offset_az | at most 4.0 mV | 1.992 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| offset_raw | reported | 7.256 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| dnl | at most 0.5 LSB | 0.1681 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| inl | at most 0.5 LSB | 0.159 LSB | fast sample 1 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| wake | at most 20 ns | 13.34 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| power | at most 5.0 mW | 4.14 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| pd_current | at most 2.0 uA | 1.458 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
 | enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
 | model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
 | encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
@@ -48,25 +48,31 @@ Every converter figure below is simulated with the comparator slice extracted fr
 | encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.0402 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
-| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-23 22:20, clean clone of 8f68336 |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| steps | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| gain_error | -0.25 to 0.25 LSB | -0.1406 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
 <!-- end of results -->
 
 Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.83 ns | 1.33 ns | 0.57 ns | function |
-| wake at the slowest of the four release phases | 12.88 ns | 13.24 ns | 12.83 ns | wake |
-| preamp auto-zero level, 30 samples | 0.81 to 0.91 V | 0.75 to 0.85 V | 0.87 to 0.97 V | offset |
-| preamp tail VDS, 30 samples | 0.27 to 0.38 V | 0.16 to 0.26 V | 0.38 to 0.49 V | offset |
-| attenuation Cin/(Cin + Cp), 30 samples | 0.74 to 0.75 | 0.76 to 0.77 | 0.71 to 0.73 | offset |
-| preamp gain at the strobe, 30 samples | 3.1 to 3.9 | 3.0 to 3.8 | 3.4 to 3.9 | offset |
-| gain error against the ideal end points, 3 samples | -0.52 to -0.70 LSB | -0.56 to -0.68 LSB | -0.48 to -0.66 LSB | linearity |
+| latest settling of D after its clock edge (d_valid_ns) | 0.89 ns | 1.46 ns | 0.62 ns | function |
+| wake at the slowest of the four release phases | 12.95 ns | 13.34 ns | 12.75 ns | wake |
+| preamp auto-zero level, 30 samples | 0.78 to 0.92 V | 0.73 to 0.85 V | 0.84 to 0.99 V | offset |
+| preamp tail VDS, 30 samples | 0.24 to 0.38 V | 0.15 to 0.27 V | 0.36 to 0.50 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.67 to 0.70 | offset |
+| preamp gain at the strobe, 30 samples | 3.6 to 4.8 | 3.7 to 5.0 | 3.7 to 4.4 | offset |
+| gain error against the ideal end points, no mismatch | -0.08 LSB | -0.05 LSB | -0.14 LSB | gain_error |
+| offset error of the end points, no mismatch | 0.00 LSB | 0.02 LSB | -0.02 LSB | gain_error |
+| gain error against the ideal end points, 3 samples | -0.12 LSB | -0.08 to -0.10 LSB | -0.16 to -0.20 LSB | linearity |
 
-The span of the fifteen levels at typical is 3.7 to 5.0% short of the ideal one (the gain error over 14 LSB). The ladder's power-down switch (6 Ohm) and the two 5 Ohm reference sources take 1.8% of the 0.3 V across the ladder (882 Ohm), by arithmetic from the ladder block bench; the rest has not been traced. DNL and INL are taken against the end-point line and do not see it, but the function row does, so the top code centres sit only 0.05 to 0.2 LSB inside their transitions (design notes).
+The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clone run) puts the end transitions of one slice on ideal reference voltages within 0.59, 0.70 and 0.35 mV of the middle one at typ, slow and fast (end_tap_error, at most 1.5 mV), and misses only its decision time row (0.72 ns at slow against 0.5 ns, pending).
 
-Over 100 mismatch samples at fast, run outside CI on the extracted slice (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, commit d547648), the worst DNL and INL are both 0.343 LSB, and offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), beside the sign-off figures in the table above.
+The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. Before these changes the span of the transitions was 4% short and the end code centres sat within 0.05 to 0.2 LSB of their transitions (design notes, "Settling before the strobe").
+
+Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit 9215422, offset_az is 2.33 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 1.99 mV on the 30 sign-off seeds. LINEARITY_100
 
 ## Getting started
 
@@ -128,19 +134,22 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 <!-- cost: written by doc/bench_cost.py -->
 | Bench | Configuration | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |
 |---|---|---|---|---|---|
-| function | flash4 | 3 | 115 | 5.7 | 8 |
-| overdrive | flash4 | 4 | 368 | 24.5 | 32 |
-| wake | flash4 | 3 | 322 | 16.1 | 18 |
-| power | flash4 | 1 | 111 | 1.9 | 3 |
-| pd_current | flash4 | 1 | 17 | 0.3 | 1 |
-| linearity | flash4 | 10 | 242 | 40.3 | 70 |
-| offset | flash4 | 90 | 17 | 25.7 | 20 |
+| function | flash4 | 3 | 191 | 9.6 | 8 |
+| overdrive | flash4 | 4 | 664 | 44.2 | 32 |
+| wake | flash4 | 3 | 551 | 27.6 | 18 |
+| power | flash4 | 1 | 205 | 3.4 | 3 |
+| pd_current | flash4 | 1 | 29 | 0.5 | 1 |
+| linearity | flash4 | 10 | 556 | 92.7 | 70 |
+| offset | flash4 | 90 | 29 | 44.1 | 20 |
 | az_loop | flash4 | 3 | 1 | 0.1 | 1 |
-| decide | slice | 3 | 7 | 0.3 | 1 |
-| planted fault, function | flash4 | 1 | 115 | 1.9 | 15 |
+| steps | flash4 | 3 | 624 | 31.2 |  |
+| gain_error | flash4 | 3 | 222 | 11.1 |  |
+| decide | slice | 3 | 8 | 0.4 | 1 |
+| end_taps | slice | 3 | 47 | 2.3 |  |
+| planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit 8f68336, empty HOME, eight cores), `bash .ci/run` took 20 min 27 s in all: 1102 s for the flash4 spec check, 106 s for its planted fault and about 20 s for `signoff/slice.toml`. The table above was measured on the working copy of the same revision.
+In the clean-clone run of the results table (commit 9215422, empty HOME, eight cores), `bash .ci/run` took 48 min 15 s in all: 2634 s for the flash4 spec check, 190 s for its planted fault and about 70 s for `signoff/slice.toml`. That machine was not idle: two simulations of another run took two of the eight cores throughout, and a 100-sample linearity run at the lowest priority shared it for the last 12 minutes, so the time on an idle machine is shorter but was not measured. The 30-minute aim is not met there. Most of the time goes to the benches that simulate the whole converter on the extracted slice at every corner (overdrive, steps, wake and linearity, in the table above), and the steps and overdrive runs, which are the longest single runs, start late in signoff's order and set the run's tail. The table above was measured on commit fdf666b, whose netlists and benches are those of 9215422, while the machine was loaded as well (the 100-sample run at the lowest priority on all eight cores and the two other simulations). Its figures run high for that reason: function at typ took 191 s of CPU here, against 138 s for one run of it alone on an idle machine earlier on the same extraction. The sign-off adds up to 270 CPU minutes as measured, about 190 at that ratio, which is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine. Linearity (93 CPU minutes as measured), overdrive (44), offset (44), steps (31) and wake (28) take most of it. No bench was shortened yet.
 
 ## Not built yet
 
