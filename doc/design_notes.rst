@@ -86,7 +86,7 @@ End transitions set by the preamp's settling at the strobe
    The sample is taken when PHI1EB opens the auto-zero switches, and after that the far plate only has to end at the tap, so the input and ladder switches may overlap. The ladder switch then takes over the far plate while the input switch lets go, and the input switch's charge goes into the ladder instead of swinging the preamp gates. The 6 um ladder switch restores the far plate three times as fast as the 2 um one and still fits the drawn slice's switch row (2242 um2, drc and lvs pass). Delaying the strobe was not kept, because it would take the 300 MS/s margin.
 
 Code 13 read as 14 on a large step at slow
-   An input alternating between the centres of codes 2 and 13 read 14 for every code-13 sample at slow. The slice alone keeps no measurable memory of its previous sample: with the slice on the end taps (``make block BENCH=az_memory``, extracted slice), its transition after a full-scale sample on the same side lies within 0.37 mV of the one after a mid-code sample at slow, as it was found. What moved the decision was the next input step, which the benches make 0.4 to 0.5 ns after CLK rises, during the decision. It couples into the far plates through the open input switches, and the slow preamp output still carried it at the strobe: a full-scale step during the decision moved the transition by 13.4 mV at slow, 6.7 mV at typ and 1.7 mV at fast. With the ladder switch closing as the input switch opens (attempt 1 above) the far plate is held by the tap when the step comes. The same bench then gives an auto-zero memory of -0.15, 0 and 0 mV and a step effect of -1.25, -0.51 and -0.66 mV at slow, typ and fast, and the steps bench reads every code at slow (``signoff sim signoff/flash4.toml steps --corner slow``).
+   An input alternating between the centres of codes 2 and 13 read 14 for every code-13 sample at slow. The slice alone keeps no measurable memory of its previous sample: with the slice on the end taps (``make block BENCH=az_memory``, extracted slice), its transition after a full-scale sample on the same side lies within 0.37 mV of the one after a mid-code sample at slow, as it was found. What moved the decision was the next input step, which the benches make 0.4 to 0.5 ns after CLK rises, during the decision. It couples into the far plates through the open input switches, and the slow preamp output still carried it at the strobe: a full-scale step during the decision moved the transition by 13.4 mV at slow, 6.7 mV at typ and 1.7 mV at fast. With the ladder switch closing as the input switch opens the far plate is held by the tap when the step comes. On the kept circuit (commit f8decd9) the same bench gives an auto-zero memory of -0.07, -0.07 and 0 mV and a step effect of -3.1, -0.37 and -0.44 mV at slow, typ and fast, and the steps row reads every code at every corner (clean-clone CI run of 9215422). At slow the step effect is larger than with attempt 1 (-1.25 mV), because PHI1 now falls 0.52 ns after CLK and the bench's step at 0.4 to 0.5 ns comes while the input switch is still closing.
 
 Converter span short by the reference sources and the power-down switch
    The 5 Ohm reference sources and the 6 Ohm power-down switch sit in series with the 882 Ohm ladder and shorten its span by 1.8%, 0.25 LSB of gain error on their own. Attempt 2 made the ladder 1.8 kOhm (2 um x 29 um segments) with a 240 um switch, which brought the static span within 0.8% (``make block BENCH=ladder_wake``). The linearity search at typ without mismatch then read a gain error of -0.26 LSB and an INL of 0.10 LSB. The input switches' charge pulls every tap down by up to 69 mV as PHI1 falls, and the doubled ladder resistance doubled the taps' recovery time constant to about 0.23 ns, so the middle taps still sat 3 to 4 mV low at the strobe. That attempt was reverted. Attempt 3, kept: the 882 Ohm ladder with its end segments shortened by the series resistance around them, the top one by the 5 Ohm VREFP source (2 um x 13 um) and the bottom one by the VREFN source and the switch (2 um x 11.4 um). Taps 1 and 15 then sit within 0.6 mV of their ideal levels at every corner (ladder_wake), and the linearity search without mismatch reads a gain error of -0.10 LSB at typ and -0.08 LSB at slow, with an INL of 0.04 LSB (``signoff sim signoff/flash4.toml linearity --corner typ --samples 0 --at fclk=2e8``, extracted slice).
