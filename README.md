@@ -149,7 +149,7 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 | planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit 9215422, empty HOME, eight cores), `bash .ci/run` took 48 min 15 s in all: 2634 s for the flash4 spec check, 190 s for its planted fault and about 70 s for `signoff/slice.toml`. That machine was not idle: two simulations of another run took two of the eight cores throughout, and a 100-sample linearity run at the lowest priority shared it for the last 12 minutes, so the time on an idle machine is shorter but was not measured. The 30-minute aim is not met there. Most of the time goes to the benches that simulate the whole converter on the extracted slice at every corner (overdrive, steps, wake and linearity, in the table above), and the steps and overdrive runs, which are the longest single runs, start late in signoff's order and set the run's tail. The table above was measured on commit fdf666b, whose netlists and benches are those of 9215422, while the machine was loaded as well (the 100-sample run at the lowest priority on all eight cores and the two other simulations). Its figures run high for that reason: function at typ took 191 s of CPU here, against 138 s for one run of it alone on an idle machine earlier on the same extraction. The sign-off adds up to 270 CPU minutes as measured, about 190 at that ratio, which is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine. Linearity (93 CPU minutes as measured), overdrive (44), offset (44), steps (31) and wake (28) take most of it. No bench was shortened yet.
+In the clean-clone run of the results table (commit 9215422, empty HOME, eight cores), `bash .ci/run` took 48 min 15 s in all: 2634 s for the flash4 spec check, 190 s for its planted fault and about 70 s for `signoff/slice.toml`. That machine was not idle: two simulations of another run took two of the eight cores throughout, and a 100-sample linearity run at the lowest priority shared it for the last 12 minutes, so the time on an idle machine is shorter but was not measured. The 30-minute aim is not met there. Most of the time goes to the benches that simulate the whole converter on the extracted slice at every corner (overdrive, steps, wake and linearity, in the table above), and the steps and overdrive runs, which are the longest single runs, start late in signoff's order and set the run's tail. The table above was measured on commit fdf666b, whose netlists and benches are those of 9215422, while the machine was loaded as well (the 100-sample run at the lowest priority on all eight cores and the two other simulations). Its figures run high for that reason: function at typ took 191 s of CPU here, against 138 s for one run of it alone on an idle machine earlier on the same extraction. The sign-off adds up to 270 CPU minutes as measured, about 190 at that ratio, which is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine. Linearity (93 CPU minutes as measured), overdrive (44), offset (44), steps (31) and wake (28) take most of it. No bench was shortened yet. The script runs each bench with `--samples 0`, so the linearity line is timed on its 300 MS/s run, and the nine 200 MS/s runs of a sign-off take about 10% more each.
 
 ## Not built yet
 
