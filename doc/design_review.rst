@@ -160,7 +160,7 @@ The converter with the drawn slice in all fifteen positions was run whole on a c
    * - D1
      - The converter simulated a netlist that was not the extraction. With each transistor's fingers merged into one instance, the kit's PSP model gave the slice at typ an attenuation of 0.748 against 0.720 on ``signoff extract``'s own netlist, and slice 15 on ideal references transitioned 8.2 mV low against 12.3 mV. The same codes at typ did not show it.
      - high
-     - ``layout/merge_fingers.py`` is removed, and every converter bench simulates signoff's extraction unchanged. Every figure that came from the merged netlist was run again.
+     - ``layout/merge_fingers.py`` is removed, and every converter bench simulates signoff's extraction unchanged. Every figure that came from the merged netlist was run again, except the 100-sample linearity run at fast, of which samples 1 to 32 were run (design notes).
      - every converter row; the README's results table and the datasheet
    * - D2
      - The end transitions were set by the settling at the strobe. On ideal references slice 15 transitioned 12.0 mV low and slice 1 10.8 mV high against 0.6 mV for slice 8 at typ (13.9 mV apart at slow). The input switch's charge kicks the far plates by 110 to 145 mV as PHI1 falls, PHI2 restored them late, and the preamp output, with a time constant near 0.34 ns, still carried the excursion at the strobe. With the ladder's 1.8% of series resistance the converter's gain error was -0.6 to -0.96 LSB with mismatch, and the end code centres sat within about 0.05 LSB of their transitions.
