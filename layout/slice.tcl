@@ -495,9 +495,15 @@ for {set k 0} {$k <= $sw_in_nf} {incr k} {
     lappend in_strips_p [expr {$k % 2 ? "fp" : "VINP"}]
     lappend in_strips_n [expr {($sw_in_nf - $k) % 2 ? "fn" : "VINN"}]
 }
+set ref_strips_p {}
+set ref_strips_n {}
+for {set k 0} {$k <= $sw_ref_nf} {incr k} {
+    lappend ref_strips_p [expr {$k % 2 ? "fp" : "REFP"}]
+    lappend ref_strips_n [expr {($sw_ref_nf - $k) % 2 ? "fn" : "REFN"}]
+}
 wire_mos SINP $lmin [repeat $sw_in_nf PHI1] $in_strips_p $top_gates $s_strips
-wire_mos SREFP $lmin {PHI2 PHI2 PHI2} {REFP fp REFP fp} $top_gates $s_strips
-wire_mos SREFN $lmin {PHI2 PHI2 PHI2} {fn REFN fn REFN} $top_gates $s_strips
+wire_mos SREFP $lmin [repeat $sw_ref_nf PHI2] $ref_strips_p $top_gates $s_strips
+wire_mos SREFN $lmin [repeat $sw_ref_nf PHI2] $ref_strips_n $top_gates $s_strips
 wire_mos SINN $lmin [repeat $sw_in_nf PHI1] $in_strips_n $top_gates $s_strips
 bulk SINP VSS [dict get $s_strips VSS]
 bulk SINN VSS [dict get $s_strips VSS] right
