@@ -278,14 +278,15 @@ proc az_switch {name side gate_y outer_net outer_y inner_net inner_y} {
     }
 }
 
-# edge buses: each input and the bias line has only static neighbours, so no phase edge
-# couples into the sample or the tail current; 0.6 um pitch keeps the phase lines' load down
+# edge buses: each input, the bias line and PD have only static neighbours, so no phase
+# edge couples into the sample or the tail current; 0.6 um pitch keeps the phase lines' load down
+# PD is held low only by a logic cell and runs beside IB, so a VSS shield keeps STB off it
 set bus_pitch 0.6
 set bus_x [dict create]
 foreach net {VINP VSS PHI1 PHI2 PHI1EB} k {0 1 2 3 4} {
     dict set bus_x $net [expr {0.35 + $k * $bus_pitch}]
 }
-foreach net {VINN VDD IB PD STB} k {0 1 2 3 4} {
+foreach net {VINN VDD IB PD shield STB} k {0 1 2 3 4 5} {
     dict set bus_x $net [expr {$width - 0.35 - $k * $bus_pitch}]
 }
 set left 3.6
@@ -390,6 +391,13 @@ row [expr {$xc - 5.4}] $row_t_y [list \
 
 # preamp output channel
 set p_strips [channel [expr {[top_of $row_t] + 0.9}] {IB PD PHI1EB VSS DP VSS1 DN VSS2 tail cn cp} 0.6]
+
+# IB and PD drop closer to the row so that a VSS track fits under PHI1EB; 0.46 um is the
+# least pitch that clears a via3 pad beside the next track
+set y_phase [dict get $p_strips PHI1EB]
+dict set p_strips VSS3 [expr {$y_phase - 0.48}]
+dict set p_strips PD [expr {$y_phase - 0.94}]
+dict set p_strips IB [expr {$y_phase - 1.4}]
 set tail_strips {}
 for {set k 0} {$k <= $tail_nf} {incr k} { lappend tail_strips [expr {$k % 2 ? "VSS" : "tail"}] }
 wire_mos PTAIL $lmin [repeat $tail_nf IB] $tail_strips $p_strips $t_strips
@@ -397,6 +405,16 @@ wire_mos PMIR $lmin {IB} {copy VSS} $p_strips $t_strips
 wire_mos PDIO $diode_l {IB} {IB copy} $p_strips $t_strips
 wire_mos PPD $lmin {PD} {IB VSS} $p_strips $t_strips
 bulk PTAIL VSS [dict get $t_strips VSS]
+
+# the IB gate risers are too short for the metal2 area rule, so each runs on below its via1
+set ib_xs $taps([list IB [dict get $p_strips IB]])
+set y_rise [expr {[top_of $row_t] + 0.45}]
+foreach x $ib_xs {
+    rect metal2 [expr {$x - 0.1}] [expr {$y_rise - 0.35}] [expr {$x + 0.1}] $y_rise
+}
+
+# the shield under PHI1EB starts just left of IB, to keep the phase line's load down
+tap VSS3 [dict get $p_strips VSS3] [expr {[tcl::mathfunc::min {*}$ib_xs] - 0.6}]
 
 # preamp pair with cascodes, common centroid, auto-zero switches at its sides
 set row_p_y [expr {[dict get $p_strips cp] + 1.1}]
@@ -536,6 +554,8 @@ set bus_tracks {
     VSS {a_strips VSS b_strips VSS a_gates VSS a_gates VSS1 a_gates VSS2 t_strips VSS
          p_strips VSS p_strips VSS1 p_strips VSS2 g_gates VSS g_gates VSS1 s_strips VSS}
     VDD {c_strips VDD a_gates VDD g_gates VDD}
+    shield {a_gates VSS a_gates VSS1 a_gates VSS2 p_strips VSS p_strips VSS1 p_strips VSS2
+            g_gates VSS g_gates VSS1 p_strips VSS3}
 }
 dict for {net pairs} $bus_tracks {
     set x [dict get $bus_x $net]
@@ -545,11 +565,6 @@ dict for {net pairs} $bus_tracks {
         via 3 $x $y
         tap $key $y $x
     }
-}
-
-# shields run the full span of the nets they guard
-foreach {ch key} {a_gates VSS a_gates VSS1 a_gates VSS2 p_strips VSS p_strips VSS1 p_strips VSS2 g_gates VSS g_gates VSS1} {
-    tap $key [dict get [set $ch] $key] [expr {$width - $left}]
 }
 
 # ports at the edges
