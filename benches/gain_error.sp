@@ -21,7 +21,7 @@ vinn_src vinn_drive 0 pwl(0 {vcm-lev1/2}
 + )
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 xcore vdd 0 vinp vinn vrefp vrefn ibias clk pd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 rclk rstb core
 

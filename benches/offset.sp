@@ -7,7 +7,7 @@ input-referred offset of comparator 8 by bisection
 .param half=0
 .csparam per={1/fclk}
 .csparam vmid={vdd/2}
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 * differential input about vcm, half on each side
 vcommon common 0 {vcm}
@@ -18,9 +18,9 @@ rinn inn_src vinn 50
 
 * the slice with its own ladder, bias and phases
 xladder vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
-xbias vdd 0 ibias pd pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
-xslice vdd 0 vinp vinn tap8 tap8 phi1 phi2 phi1eb stb ib8 pd t slice
+xbias vdd 0 ibias pdc pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
+xslice vdd 0 vinp vinn tap8 tap8 phi1 phi2 phi1eb stb ib8 pdc t slice
 xload t 0 cparasitic C=10f
 
 * the other fourteen slices on the phase lines, and the encoder's clock and clear:

@@ -18,7 +18,7 @@ vinn_src vinn_drive 0 pwl(0 {vcm-full/2} {t1} {vcm-full/2} {t2} {vcm+mid/2} {t1+
 + {t1+2*tp} {vcm+full/2} {t2+2*tp} {vcm-mid/2} {t1+3*tp} {vcm-mid/2} {t2+3*tp} {vcm-full/2} {t1+4*tp} {vcm-full/2}) r={t1}
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 

@@ -13,8 +13,7 @@ vinp_src vinp_drive 0 {vcm+0.1}
 vinn_src vinn_drive 0 {vcm-0.1}
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
-vpd_src pd_drive 0 {vdd}
-rpd pd_drive pd 50
+vpd_in pd_in 0 {vdd}
 
 xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 

@@ -14,7 +14,7 @@ vinp_src vinp_drive 0 sin({vcm} {swing} {fin})
 vinn_src vinn_drive 0 sin({vcm} {-swing} {fin})
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 

@@ -16,8 +16,7 @@ vinp_src vinp_drive 0 {vcm+2.5*lsb/2}
 vinn_src vinn_drive 0 {vcm-2.5*lsb/2}
 rinp vinp_drive vinp 50
 rinn vinn_drive vinn 50
-vpd_src pd_drive 0 pwl(0 {vdd} {release-50p} {vdd} {release+50p} 0)
-rpd pd_drive pd 50
+vpd_in pd_in 0 pwl(0 {vdd} {release-50p} {vdd} {release+50p} 0)
 
 xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 

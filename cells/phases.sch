@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {clk on the nmos next to vss,
-so nothing moves in power-down} 160 375 0 0 0.2 0.2 {}
+T {pdb_int on the nmos next to vss, so the
+clock's swing never reaches its gate} 160 375 0 0 0.2 0.2 {}
 T {reaches the latch after
 the nand has closed it} 980 375 0 0 0.2 0.2 {}
 T {open while clk is low} 1680 375 0 0 0.2 0.2 {}
 T {clocked feedback} 2440 375 0 0 0.2 0.2 {}
 T {phi2e, a copy of phi2 ahead of its line,
-sets the non-overlap} 120 895 0 0 0.2 0.2 {}
+sets the non-overlap. it rises after clk_int,
+so it sits next to the output: the inner node
+is then drained, never left floating at vdd.
+16 um pmos: phi1 rises 85 ps after phi2 falls} 120 895 0 0 0.2 0.2 {}
 T {pmos sized for the sampling edge
 into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
 T {10 um nmos: phi2's fall sets the gap
@@ -22,7 +25,14 @@ within the non-overlap} 720 480 0 0 0.2 0.2 {}
 T {released clock, not phi1: the ladder switch
 closes as the input switch opens, after phi1eb} 1680 895 0 0 0.2 0.2 {}
 T {long channel, so the delay tracks the corner} 180 1415 0 0 0.2 0.2 {}
+T {6 um nmos holds phi2e at vss
+while the phi1 nor's output falls} 2800 860 0 0 0.2 0.2 {}
 T {drives the ladder switch gate} 1080 1935 0 0 0.2 0.2 {}
+T {the pin's only gate, strong enough
+that no clock edge lifts pdb_int} 120 1935 0 0 0.2 0.2 {}
+T {power-down for the column and bias. 1 um nmos:
+a slow fall, so the tail lines are not
+pulled below vss through the bus coupling} 1880 1935 0 0 0.2 0.2 {}
 N 40 0 3100 0 {lab=VDD}
 N 40 360 3100 360 {lab=VSS}
 N 220 80 220 0 {lab=VDD}
@@ -36,8 +46,9 @@ N 220 220 230 220 {lab=VSS}
 N 230 220 230 300 {lab=VSS}
 N 230 300 220 300 {lab=VSS}
 N 100 150 180 150 {lab=pdb_int}
-N 180 80 180 220 {lab=pdb_int}
-N 60 300 180 300 {lab=CLK}
+N 180 80 180 150 {lab=pdb_int}
+N 60 300 140 300 {lab=CLK}
+N 140 220 180 220 {lab=CLK}
 N 140 300 140 20 {lab=CLK}
 N 140 20 360 20 {lab=CLK}
 N 360 20 360 80 {lab=CLK}
@@ -127,13 +138,13 @@ N 3020 280 3020 360 {lab=VSS}
 N 3020 210 3100 210 {lab=clk_int}
 N 100 520 2600 520 {lab=VDD}
 N 100 880 2600 880 {lab=VSS}
-N 100 580 180 580 {lab=phi2e}
-N 140 580 140 860 {lab=phi2e}
-N 140 860 360 860 {lab=phi2e}
-N 360 860 360 800 {lab=phi2e}
-N 360 800 380 800 {lab=phi2e}
-N 100 660 180 660 {lab=clk_int}
-N 180 660 180 800 {lab=clk_int}
+N 100 580 180 580 {lab=clk_int}
+N 140 580 140 860 {lab=clk_int}
+N 140 860 360 860 {lab=clk_int}
+N 360 860 360 800 {lab=clk_int}
+N 360 800 380 800 {lab=clk_int}
+N 100 660 180 660 {lab=phi2e}
+N 180 660 180 800 {lab=phi2e}
 N 220 580 220 520 {lab=VDD}
 N 220 660 230 660 {lab=VDD}
 N 230 660 230 580 {lab=VDD}
@@ -276,8 +287,14 @@ N 2080 1220 2200 1220 {lab=STB}
 N 2200 1220 2280 1220 {lab=STB}
 N 2200 1220 2200 1250 {lab=STB}
 N 2200 1310 2200 1400 {lab=VSS}
-N 100 1560 1720 1560 {lab=VDD}
-N 100 1920 1720 1920 {lab=VSS}
+N 100 1560 2160 1560 {lab=VDD}
+N 100 1920 2160 1920 {lab=VSS}
+N 1920 1740 1980 1740 {lab=pdb_int}
+N 2020 1640 2020 1560 {lab=VDD}
+N 2020 1840 2020 1920 {lab=VSS}
+N 2020 1670 2020 1810 {lab=PDC}
+N 1980 1640 1980 1840 {lab=pdb_int}
+N 2020 1740 2140 1740 {lab=PDC}
 N 100 1740 180 1740 {lab=PD}
 N 220 1640 220 1560 {lab=VDD}
 N 220 1840 220 1920 {lab=VSS}
@@ -328,7 +345,9 @@ C {opin.sym} 1520 730 0 0 {name=p8 lab=PHI1EB}
 C {opin.sym} 2280 1220 0 0 {name=p9 lab=STB}
 C {opin.sym} 1700 1740 0 0 {name=p10 lab=RCLK}
 C {opin.sym} 700 1740 0 0 {name=p11 lab=RSTB}
+C {opin.sym} 2140 1740 0 0 {name=p12 lab=PDC}
 C {lab_pin.sym} 100 150 0 0 {name=l1 lab=pdb_int}
+C {lab_pin.sym} 180 300 0 0 {name=l32 lab=pdb_int}
 C {lab_wire.sym} 520 150 0 0 {name=l2 lab=clk_nand}
 C {lab_pin.sym} 720 180 0 1 {name=l3 lab=clk_nand_b}
 C {lab_pin.sym} 940 180 0 0 {name=l4 lab=pdb_int}
@@ -344,8 +363,8 @@ C {lab_pin.sym} 2700 140 0 0 {name=l13 lab=clk_nand}
 C {lab_pin.sym} 3100 210 0 1 {name=l14 lab=clk_int}
 C {lab_pin.sym} 100 520 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 100 880 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 100 580 0 0 {name=l17 lab=phi2e}
-C {lab_pin.sym} 100 660 0 0 {name=l18 lab=clk_int}
+C {lab_pin.sym} 100 580 0 0 {name=l17 lab=clk_int}
+C {lab_pin.sym} 100 660 0 0 {name=l18 lab=phi2e}
 C {lab_wire.sym} 520 730 0 0 {name=l19 lab=phi1_seed}
 C {lab_pin.sym} 1220 730 0 0 {name=l20 lab=phi1_seed}
 C {lab_pin.sym} 1660 580 0 0 {name=l21 lab=latch_qb}
@@ -359,8 +378,15 @@ C {lab_pin.sym} 100 1920 0 0 {name=l28 lab=VSS}
 C {lab_wire.sym} 320 1740 0 0 {name=l29 lab=pdb_int}
 C {lab_pin.sym} 860 1740 0 0 {name=l30 lab=pdb_int}
 C {lab_pin.sym} 1360 1740 0 0 {name=l31 lab=clk_int}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1640 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 1740 0 0 {name=l33 lab=pdb_int}
+C {lab_wire.sym} 1080 180 0 0 {name=l34 lab=enable_1}
+C {lab_wire.sym} 1240 180 0 0 {name=l35 lab=enable_2}
+C {lab_wire.sym} 1400 180 0 0 {name=l36 lab=enable_3}
+C {lab_wire.sym} 1600 120 0 0 {name=l37 lab=enable_late}
+C {lab_wire.sym} 520 1740 0 0 {name=l38 lab=rstb_1}
+C {lab_wire.sym} 1020 1740 0 0 {name=l39 lab=pdb_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1840 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1640 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -387,10 +413,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2800 60 0 0 {name=M25 l=0.13u w=8u ng=2 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 280 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 280 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=M34 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M35 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -405,7 +431,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=M44 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 600 0 0 {name=M81 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 700 0 0 {name=l81 lab=phi2_1}
 C {lab_pin.sym} 2860 700 0 1 {name=l82 lab=phi2e}
 C {lab_wire.sym} 2280 730 0 0 {name=l83 lab=phi2_1}
@@ -444,6 +470,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 940 1840 0 0 {name=M77 l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1640 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1840 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1640 0 0 {name=M80 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1840 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1640 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 960 790 0 0 {name=Cphi1 model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2520 790 0 0 {name=Cphi2 model=cparasitic C=60f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1440 790 0 0 {name=Cphi1eb model=cparasitic C=60f spiceprefix=X}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -130 -10 130 -10 130 160 -130 160 -130 -10 {}
-T {@symname} -120 165 0 0 0.3 0.3 {}
+P 4 5 -130 -10 130 -10 130 170 -130 170 -130 -10 {}
+T {@symname} -120 175 0 0 0.3 0.3 {}
 T {@name} -120 -30 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=VDD dir=inout}
 L 4 -150 10 -130 10 {}
@@ -43,3 +43,6 @@ T {RCLK} 125 104 0 1 0.2 0.2 {}
 B 5 147.5 127.5 152.5 132.5 {name=RSTB dir=out}
 L 4 130 130 150 130 {}
 T {RSTB} 125 124 0 1 0.2 0.2 {}
+B 5 147.5 147.5 152.5 152.5 {name=PDC dir=out}
+L 4 130 150 150 150 {}
+T {PDC} 125 144 0 1 0.2 0.2 {}

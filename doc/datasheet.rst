@@ -40,13 +40,13 @@ Blocks
      - StrongARM latch with a 20 um / 0.26 um input pair in ten fingers and a 5 um / 0.26 um NMOS cross pair, an inverter on each output, a NOR SR latch and a driver for the encoder input
      - offset sigma 4.1 mV at fast (``latch_offset``)
    * - phases
-     - static NAND2 with CLK on the NMOS next to VSS, a release latch that opens while CLK is low, cross-coupled NOR non-overlap, a long-channel strobe delay line, drivers for fifteen slices
+     - an inverter on the PD pin and a driver (PDC) for the power-down inputs of the column and the bias, a static NAND2 with the inverted power-down on the NMOS next to VSS, a release latch that opens while CLK is low, cross-coupled NOR non-overlap, a long-channel strobe delay line, drivers for fifteen slices
      - see the timing table
 
 Timing
 ------
 
-Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on commit f8decd9). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.56 ns before CLK falls at typ and 0.12 ns at slow.
+Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on commit COMMIT). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
 
 .. list-table::
    :header-rows: 1
@@ -56,41 +56,41 @@ Times after CLK rises, at the 50% points on the converter's own column: the phas
      - slow
      - fast
    * - PHI1EB rises (sampling instant)
-     - 0.23 ns
-     - 0.37 ns
-     - 0.16 ns
+     - 0.21 ns
+     - 0.32 ns
+     - 0.15 ns
    * - PHI2 rises (ladder switches close)
-     - 0.25 ns
-     - 0.39 ns
+     - 0.24 ns
+     - 0.36 ns
      - 0.17 ns
    * - PHI1 falls (input switches open)
-     - 0.34 ns
-     - 0.52 ns
-     - 0.24 ns
+     - 0.31 ns
+     - 0.47 ns
+     - 0.22 ns
    * - STB rises
-     - 1.10 ns
-     - 1.55 ns
-     - 0.88 ns
+     - 1.07 ns
+     - 1.49 ns
+     - 0.87 ns
    * - RCLK rises
-     - 0.27 ns
-     - 0.45 ns
-     - 0.18 ns
+     - 0.24 ns
+     - 0.38 ns
+     - 0.17 ns
    * - STB falls, after CLK falls
-     - 0.25 ns
-     - 0.37 ns
+     - 0.24 ns
+     - 0.36 ns
      - 0.18 ns
    * - PHI2 falls, after CLK falls
-     - 0.33 ns
-     - 0.49 ns
-     - 0.24 ns
+     - 0.32 ns
+     - 0.47 ns
+     - 0.23 ns
    * - PHI1EB falls (auto-zero starts), after CLK falls
-     - 0.38 ns
+     - 0.37 ns
      - 0.57 ns
-     - 0.28 ns
+     - 0.27 ns
    * - PHI1 rises (tracking starts), after CLK falls
-     - 0.41 ns
-     - 0.62 ns
-     - 0.30 ns
+     - 0.40 ns
+     - 0.61 ns
+     - 0.29 ns
 
 D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 
@@ -126,7 +126,7 @@ The comparator's own part, one slice on ideal reference voltages (``signoff sim 
 Power-down and wake
 -------------------
 
-With PD high, the bias transmission gate opens, the gate line is pulled to VDD and the IBIAS pin to VSS, so the external sink starves. Each slice clamps its local diode node to VSS. The ladder switch opens, and the clock stops at a static NAND2 whose CLK input is the transistor next to VSS, so no node inside the macro moves while CLK runs. The release latch behind it holds every phase in the track and auto-zero state and lets the first clock after release through whole. PD also clears the Gray register, so D reads 0.
+The PD pin drives one 2 um / 4 um inverter in the phases cell, and a second inverter inside the macro drives the power-down inputs of the bias and of the fifteen slices, so the pin can be driven from any logic cell of the user's supply. With PD high, the bias transmission gate opens, the gate line is pulled to VDD and the IBIAS pin to VSS, so the external sink starves. Each slice clamps its local diode node to VSS. The ladder switch opens, and the clock stops at a static NAND2 whose power-down input is the transistor next to VSS, so while CLK runs only the node between its two NMOS moves and no current is drawn. The release latch behind it holds every phase in the track and auto-zero state and lets the first clock after release through whole. PD also clears the Gray register, so D reads 0.
 
 The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the time at which D settles on the first code from which it stays correct for eight cycles. The first code that the register takes after release is the state that the SR latches held through power-down (15 in the wake plot), not a conversion, because the latches are not cleared in power-down.
 

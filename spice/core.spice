@@ -2,25 +2,25 @@
 
 * references, bias and clock
 xladder VREFP VREFN PDB VSS tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
-xbias VDD VSS IBIAS PD PDB ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
-xphases VDD VSS CLK PD PDB phi1 phi2 phi1eb stb RCLK RSTB phases
+xbias VDD VSS IBIAS pdc PDB ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
+xphases VDD VSS CLK PD PDB phi1 phi2 phi1eb stb RCLK RSTB pdc phases
 
 * comparator k takes tap k on the VINP side and tap 16-k on the VINN side
-xslice1 VDD VSS VINP VINN tap1 tap15 phi1 phi2 phi1eb stb ib1 PD T1 slice
-xslice2 VDD VSS VINP VINN tap2 tap14 phi1 phi2 phi1eb stb ib2 PD T2 slice
-xslice3 VDD VSS VINP VINN tap3 tap13 phi1 phi2 phi1eb stb ib3 PD T3 slice
-xslice4 VDD VSS VINP VINN tap4 tap12 phi1 phi2 phi1eb stb ib4 PD T4 slice
-xslice5 VDD VSS VINP VINN tap5 tap11 phi1 phi2 phi1eb stb ib5 PD T5 slice
-xslice6 VDD VSS VINP VINN tap6 tap10 phi1 phi2 phi1eb stb ib6 PD T6 slice
-xslice7 VDD VSS VINP VINN tap7 tap9 phi1 phi2 phi1eb stb ib7 PD T7 slice
-xslice8 VDD VSS VINP VINN tap8 tap8 phi1 phi2 phi1eb stb ib8 PD T8 slice
-xslice9 VDD VSS VINP VINN tap9 tap7 phi1 phi2 phi1eb stb ib9 PD T9 slice
-xslice10 VDD VSS VINP VINN tap10 tap6 phi1 phi2 phi1eb stb ib10 PD T10 slice
-xslice11 VDD VSS VINP VINN tap11 tap5 phi1 phi2 phi1eb stb ib11 PD T11 slice
-xslice12 VDD VSS VINP VINN tap12 tap4 phi1 phi2 phi1eb stb ib12 PD T12 slice
-xslice13 VDD VSS VINP VINN tap13 tap3 phi1 phi2 phi1eb stb ib13 PD T13 slice
-xslice14 VDD VSS VINP VINN tap14 tap2 phi1 phi2 phi1eb stb ib14 PD T14 slice
-xslice15 VDD VSS VINP VINN tap15 tap1 phi1 phi2 phi1eb stb ib15 PD T15 slice
+xslice1 VDD VSS VINP VINN tap1 tap15 phi1 phi2 phi1eb stb ib1 pdc T1 slice
+xslice2 VDD VSS VINP VINN tap2 tap14 phi1 phi2 phi1eb stb ib2 pdc T2 slice
+xslice3 VDD VSS VINP VINN tap3 tap13 phi1 phi2 phi1eb stb ib3 pdc T3 slice
+xslice4 VDD VSS VINP VINN tap4 tap12 phi1 phi2 phi1eb stb ib4 pdc T4 slice
+xslice5 VDD VSS VINP VINN tap5 tap11 phi1 phi2 phi1eb stb ib5 pdc T5 slice
+xslice6 VDD VSS VINP VINN tap6 tap10 phi1 phi2 phi1eb stb ib6 pdc T6 slice
+xslice7 VDD VSS VINP VINN tap7 tap9 phi1 phi2 phi1eb stb ib7 pdc T7 slice
+xslice8 VDD VSS VINP VINN tap8 tap8 phi1 phi2 phi1eb stb ib8 pdc T8 slice
+xslice9 VDD VSS VINP VINN tap9 tap7 phi1 phi2 phi1eb stb ib9 pdc T9 slice
+xslice10 VDD VSS VINP VINN tap10 tap6 phi1 phi2 phi1eb stb ib10 pdc T10 slice
+xslice11 VDD VSS VINP VINN tap11 tap5 phi1 phi2 phi1eb stb ib11 pdc T11 slice
+xslice12 VDD VSS VINP VINN tap12 tap4 phi1 phi2 phi1eb stb ib12 pdc T12 slice
+xslice13 VDD VSS VINP VINN tap13 tap3 phi1 phi2 phi1eb stb ib13 pdc T13 slice
+xslice14 VDD VSS VINP VINN tap14 tap2 phi1 phi2 phi1eb stb ib14 pdc T14 slice
+xslice15 VDD VSS VINP VINN tap15 tap1 phi1 phi2 phi1eb stb ib15 pdc T15 slice
 
 * wire loads of the input and tap nets
 xwinp VINP VSS cparasitic C=40f

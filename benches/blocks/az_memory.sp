@@ -16,13 +16,14 @@ auto-zero memory of the extracted slice on the ladder's end taps, transition aft
 .param fclk=200e6 vrefp=0.40 vrefn=0.10 vcm=0.25
 * the first plain newton step of the operating point diverges for some circuits at the slow corner, so gmin stepping starts at once
 .option method=gear reltol=1e-4 noopiter
+.include sg13g2_stdcell.spice
 .include benches/fixture/pins.spice
 .param tp={1/fclk}
 .param prev=0 trial=0 kick=0 after=-0.3
 .csparam per={1/fclk}
 .csparam lsb={(vrefp-vrefn)/8}
 .csparam vmid={vdd/2}
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 * differential input about vcm, half on each side, through 50 ohm: the previous level for the samples at tp and 2 tp,
 * the trial for the sample at 3 tp, and with kick the level after; each step lies 0.4 to 0.5 ns after a clock edge
@@ -34,9 +35,9 @@ rinn inn_src vinn 50
 
 * the slice with its own ladder, bias and phases
 xladder vrefp vrefn pdb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
-xbias vdd 0 ibias pd pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
-xslice vdd 0 vinp vinn tap15 tap1 phi1 phi2 phi1eb stb ib15 pd t slice
+xbias vdd 0 ibias pdc pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
+xslice vdd 0 vinp vinn tap15 tap1 phi1 phi2 phi1eb stb ib15 pdc t slice
 xload t 0 cparasitic C=10f
 
 * the other fourteen slices on the phase lines, and the encoder's clock and clear:

@@ -11,11 +11,11 @@ phases timing table on the column's own loads
 .option method=gear klu reltol=1e-4
 
 * supply, references, bias sink and clock as the converter benches drive them
+.include sg13g2_stdcell.spice
 .include benches/fixture/pins.spice
 
 * power-down released while clk is high, as in phases_timing
-vpd pd_source 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
-rpd pd_source pd 50
+vpd_in pd_in 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
 
 * code 8 centre, held
 vinp_src vinp_drive 0 {vcm+0.5*lsb/2}

@@ -10,7 +10,7 @@ vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
 rclk clk_source clk 50
 vpd pd 0 {vdd}
 
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
 
 * loads
 xcphi1 phi1 0 cparasitic C=100f

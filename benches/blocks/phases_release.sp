@@ -18,7 +18,7 @@ vpd3 pd_source3 0 pwl(0 {vdd} {trel3-50p} {vdd} {trel3+50p} 0)
 .subckt phases_loaded vdd clk_source pd_source stb phi2 phi1
 rclk clk_source clk 50
 rpd pd_source pd 50
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
 xcphi1 phi1 0 cparasitic C=100f
 xcphi2 phi2 0 cparasitic C=100f
 xcphi1eb phi1eb 0 cparasitic C=100f

@@ -12,7 +12,7 @@ rclk clk_source clk 50
 vpd pd_source 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
 rpd pd_source pd 50
 
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
 
 * slice, encoder, ladder and bias loads
 xcphi1 phi1 0 cparasitic C=100f

@@ -10,7 +10,7 @@ comparator slice on ideal reference voltages, transitions at both end taps again
 .csparam per={1/fclk}
 .csparam vmid={vdd/2}
 .csparam lsb={(vrefp-vrefn)/8}
-vpd pd 0 0
+vpd_in pd_in 0 0
 
 * tap k of the ladder as an ideal source
 vtap1 tap1 0 {vrefn+1*lsb/2}
@@ -32,11 +32,11 @@ vhalfn15 common inn15_src dc {half15}
 rinp15 inp15_src vinp15 50
 rinn15 inn15_src vinn15 50
 
-xbias vdd 0 ibias pd pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
-xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb phases
-xslice1 vdd 0 vinp1 vinn1 tap1 tap15 phi1 phi2 phi1eb stb ib1 pd t1 slice
-xslice8 vdd 0 vinp8 vinn8 tap8 tap8 phi1 phi2 phi1eb stb ib8 pd t8 slice
-xslice15 vdd 0 vinp15 vinn15 tap15 tap1 phi1 phi2 phi1eb stb ib15 pd t15 slice
+xbias vdd 0 ibias pdc pdb ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 bias
+xphases vdd 0 clk pd pdb phi1 phi2 phi1eb stb rclk rstb pdc phases
+xslice1 vdd 0 vinp1 vinn1 tap1 tap15 phi1 phi2 phi1eb stb ib1 pdc t1 slice
+xslice8 vdd 0 vinp8 vinn8 tap8 tap8 phi1 phi2 phi1eb stb ib8 pdc t8 slice
+xslice15 vdd 0 vinp15 vinn15 tap15 tap1 phi1 phi2 phi1eb stb ib15 pdc t15 slice
 xload1 t1 0 cparasitic C=10f
 xload8 t8 0 cparasitic C=10f
 xload15 t15 0 cparasitic C=10f

@@ -1,0 +1,3 @@
+.subckt macro a y vdd vss
+xmystery a y vdd vss nokit_inverter
+.ends macro

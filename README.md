@@ -113,7 +113,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | VREFP, VREFN | input | analog | ladder ends, 0.40 V and 0.10 V |
 | IBIAS | input | analog | 50 uA drawn out of the pin by an external sink, through the macro's PMOS diode; pulled to VSS in power-down |
 | CLK | input | VDD | 200 MHz, 50% duty; the rising edge samples |
-| PD | input | VDD | power-down, high active, asynchronous; D reads 0 while it is high |
+| PD | input | VDD | power-down, high active, asynchronous; D reads 0 while it is high. The pin drives one inverter (2 um / 4 um) inside the macro, which buffers it for the column and the bias, so any logic cell can drive it |
 | D[3:0] | output | VDD | offset-binary code of the sample taken one clock earlier, settled within d_valid_ns of the rising edge that follows its sample and held until after the next one |
 
 ## Key parameters
