@@ -130,6 +130,11 @@ The PD pin drives one 2 um / 4 um inverter in the phases cell, and a second inve
 
 The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the time at which D settles on the first code from which it stays correct for eight cycles. The first code that the register takes after release is the state that the SR latches held through power-down (15 in the wake plot), not a conversion, because the latches are not cleared in power-down.
 
+Device voltages
+---------------
+
+The thin-oxide devices are rated for 1.32 V. The device-voltage bench (``device_voltage``, slice extracted, other blocks schematic) runs the converter at fast through a wake, the overdrive pattern and a return to power-down, and reads every transistor of the phases, bias and ladder blocks and of slice 1. While the converter runs, every static control net (PD, PDC, PDB, the inverted power-down line and the release chain) stays within 26 mV of its rail (25 mV at typ and 37 mV at slow, from ``signoff sim`` of the same bench). Switching nodes overshoot their rails for a few tens of picoseconds by the charge that their input edges couple through the driving gate, and the worst voltage across a device is 1.465 V at fast (1.377 V at typ and 1.292 V at slow), on the extracted latch's outputs and the inner nodes of clocked stacks in the phases cell. That figure misses the project's 1.32 V row and is listed in ``signoff/pending``.
+
 Changes from the original
 -------------------------
 

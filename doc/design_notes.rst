@@ -141,11 +141,11 @@ Power-down line carried the strobe into the tail currents
    With PD held low by a kit sg13g2_buf_1 in place of an ideal source, PD swung from -0.33 to +0.43 V at each strobe edge at slow, and every preamp's tail-mirror gate with it, because PD ran between STB and IB in the slice's bus stack (design review, D8). The pin now drives one inverter in the phases cell, a 1 um / 4 um inverter (PDC) drives the column and the bias, and a VSS track separates PD from STB in the slice. Its 1 um NMOS gives PDC a slow fall, so the 12.5 fF a slice from PD to IB pulls the tail lines only 0.04 V below VSS at release, against 0.145 V with the pin on the column. On ``signoff sim signoff/flash4.toml device_voltage --corner slow`` (working copy of this change) the pin stays within 3 mV of VSS while the converter runs, slice 1's tail-mirror gate within 0.726 to 0.734 V and the bias gate line within 0.428 to 0.429 V.
 
 Phase-generator nodes beyond the rails
-   The device-voltage bench (``benches/device_voltage.py``, the converter at fast through a wake, the overdrive pattern and a return to power-down) found 1.819 V across the PD inverter and 1.62 V on pdb_int, which a 0.5 um / 1 um inverter held against the clock NAND's NMOS at the output side (design review, D7). The fix kept puts pdb_int on the NMOS next to VSS, makes the pin's inverter 2 um / 4 um, and takes phi2e next to the PHI1 NOR's output. Every static control net then stays within 25, 37 and FASTSTATIC mV of its rail at typ, slow and fast. The worst device voltage is FASTMAX V at fast, against 1.32 V, after three recorded attempts, and the row stays in ``signoff/pending``:
+   The device-voltage bench (``benches/device_voltage.py``, the converter at fast through a wake, the overdrive pattern and a return to power-down) found 1.819 V across the PD inverter and 1.62 V on pdb_int, which a 0.5 um / 1 um inverter held against the clock NAND's NMOS at the output side (design review, D7). The fix kept puts pdb_int on the NMOS next to VSS, makes the pin's inverter 2 um / 4 um, and takes phi2e next to the PHI1 NOR's output. Every static control net then stays within 25, 37 and 26 mV of its rail at typ, slow and fast. The worst device voltage is 1.465 V at fast, against 1.32 V, after three recorded attempts, and the row stays in ``signoff/pending``:
 
    * Every two-input stack with the later input next to the output: 1.760 V. The late inputs are weakly driven (the delay line's end, the release latch's output), and the stack's output now coupled into them through the device next to it, so net19 went to -0.44 V and latch_qb to -0.36 V.
    * Only the PHI1 NOR reordered: 1.533 V, with phi2e pulled to -0.21 V by the same coupling through its 3 um NMOS.
-   * phi2e's NMOS at 6 um: 1.468 V. That moved PHI1's rise to 39 ps after PHI2's fall at fast, so the NOR's PMOS went from 24 um to 16 um, which gives 85, 140 and 53 ps at typ, slow and fast (``make block BENCH=phases_column``) and FASTMAX V.
+   * phi2e's NMOS at 6 um: 1.468 V. That moved PHI1's rise to 39 ps after PHI2's fall at fast, so the NOR's PMOS went from 24 um to 16 um, which gives 85, 140 and 53 ps at typ, slow and fast (``make block BENCH=phases_column``) and 1.465 V.
 
    What is left cannot be sized away. Every node that switches overshoots its rail by the charge that its input edge couples through the driving stage's gate-drain capacitance: the PHI2 line, pulled up by 48 um, by 15 mV, the strobe delay line's nodes by about 0.1 V, and the extracted latch's outputs by 0.14 V. Where the device next to the supply in a clocked stack turns off last, its channel charge lifts the floating inner node by about 0.14 V. Since the limit equals the supply at fast, any overshoot misses it. At typ and slow the same bench reads 1.377 and 1.292 V.
 
@@ -172,6 +172,9 @@ Offset runs void at the slow corner
 
 Planted fault not caught with one switch crossed
    A first planted fault tied only the VINP-side auto-zero switch to the opposite output. Both preamp gates then settle on the same drain in auto-zero, so the stored differential is still zero and the converter converts every code centre without mismatch (function_typ passed on the patched copy). Its effect is that the preamp's offset is no longer cancelled. The planted fault now crosses both switches, which cross-couples the preamp in auto-zero.
+
+Offset sigma up by a third on the same seeds
+   After the power-down change the 30-sample offset after auto-zero read 2.28, 1.95 and 2.71 mV at typ, slow and fast, against 1.62, 1.38 and 1.99 mV before, and the offset before auto-zero rose by the same ratio at every corner. The cause is the draw, not the comparator: the kit buffer on PD and the two new phases devices come before the slice in the netlist, so each seed now gives the slice's transistors other mismatch values. The per-sample offsets before auto-zero at typ correlate by 0.31 with those of the previous run, and after auto-zero by 0.06. Over 100 samples at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit cd63494) the offset after auto-zero is 2.47 mV, against 2.33 mV over 100 samples before the change.
 
 Corner crossings
 ----------------

@@ -98,7 +98,8 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
-| sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/` |
+| sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/`; `benches/device_voltage.py` runs `benches/device_voltage.sp` with the nodes of every thin-oxide transistor of the phases, bias, ladder and slice 1 saved, and reads the worst voltage across any of them |
+| bench fixture | `benches/fixture/pins.spice`: supplies, 5 Ohm reference sources, the IBIAS sink, CLK through 50 Ohm, and PD from a kit sg13g2_buf_1 on the bench supply |
 | block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`), corner crossings in `benches/blocks/corners/` and `benches/crossings.toml` |
 | slice benches | `benches/slice/*.sp` |
 | sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/pending` |
