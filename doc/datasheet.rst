@@ -46,7 +46,7 @@ Blocks
 Timing
 ------
 
-Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on commit COMMIT). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
+Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit cd63494). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
 
 .. list-table::
    :header-rows: 1
