@@ -75,7 +75,8 @@ while round < 3
     reset
     save v(t1) v(t15)
     let const.ok = 0
-    tran 100p $&tstop
+* tmax of 1 ns, so that the output step does not cap the internal step
+    tran 100p $&tstop 0 1n
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search pass failed"

@@ -3,7 +3,8 @@ input-referred offset of comparator 8 by bisection
 .include spice/slice.spice
 .include benches/fixture/pins.spice
 * the first plain newton step of the operating point diverges for some mismatch samples at the slow corner, so gmin stepping starts at once
-.option reltol=1e-4 noopiter
+* gear and a tight reltol, because the search resolves 0.16 mV
+.option reltol=1e-4 method=gear noopiter
 .param half=0
 .csparam per={1/fclk}
 .csparam vmid={vdd/2}
@@ -37,8 +38,10 @@ crstb rstb 0 15f
 * search state lives in the const plot, results of each run come back as variables
 setplot const
 let ok = 0
-let tstop = 2*per
-let t_read = 2*per - 0.1n
+* the sr latch holds the decision once the strobe has fallen, so it is read 1 ns after clk falls
+let tstop = 1.5*per + 1.1n
+let t_read = 1.5*per + 1n
+let tstop_stored = per + 0.1n
 let t_stored = per
 
 let range = 20m
@@ -56,7 +59,7 @@ while pass <= 2
     alterparam half = $&half
     reset
     let const.ok = 0
-    tran 50p $&tstop
+    tran 50p $&tstop 0 1n
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search run failed"
@@ -101,7 +104,7 @@ while pass <= 2
     alterparam half = $&half
     reset
     let const.ok = 0
-    tran 50p $&tstop
+    tran 50p $&tstop 0 1n
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search run failed"
@@ -119,7 +122,7 @@ while pass <= 2
     alterparam half = $&half
     reset
     let const.ok = 0
-    tran 50p $&tstop
+    tran 50p $&tstop 0 1n
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search run failed"
@@ -148,7 +151,7 @@ if bracketed = 1
   alterparam half = $&half
   reset
   let const.ok = 0
-  tran 50p $&tstop
+  tran 50p $&tstop_stored 0 1n
   let const.ok = length(time)
   if const.ok < 10
     echo "error: a search run failed"

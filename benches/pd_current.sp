@@ -6,6 +6,9 @@ flash4 power-down current with the clock running and the bias sink biased
 .include benches/fixture/pins.spice
 .include benches/fixture/outputs.spice
 
+* gear, because the average supply current at typical is 0.1 uA of switching charge and trap raises it by 60%
+.option method=gear
+
 .csparam tstart={2/fclk}
 .csparam tstop={6/fclk}
 

@@ -9,7 +9,8 @@ flash4 wake from the DC power-down state at four phases of the clock
 .param lsb={(vrefp-vrefn)/8} release=5.2n
 .csparam tper={1/fclk}
 .csparam first_release={1/fclk+0.2n}
-.csparam record={25n+9.5/fclk}
+* eight codes after a wake of up to 25 ns
+.csparam record={25n+8/fclk}
 
 * code 10, neither end of the range nor the cleared code
 vinp_src vinp_drive 0 {vcm+2.5*lsb/2}
@@ -32,7 +33,8 @@ while phase < 4
   alterparam release = $&release_at
   reset
   save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
-  tran 100p $&stop
+* tmax of 1 ns, so that the output step does not cap the internal step
+  tran 100p $&stop 0 1n
   wrdata wake$&phase v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
   echo "release $&phase $&release_at"
   destroy all
