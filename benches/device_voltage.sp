@@ -8,6 +8,9 @@ flash4 largest voltage across a thin-oxide device, wake and full-scale steps, th
 .include benches/fixture/pins.spice
 .include benches/fixture/outputs.spice
 
+* gear, so that no ringing of the integration adds to the overshoot that is read
+.option method=gear
+
 .param lsb={(vrefp-vrefn)/8} tp={1/fclk}
 .param full={vrefp-vrefn} mid={lsb/2}
 .param release={tp+0.2n} sleep={release+8*tp+0.6n}

@@ -4,8 +4,7 @@ core linearity, fifteen transitions found by bisection in one run
 .include benches/fixture/pins.spice
 
 * gear, because trap moved a transition of the 300 MS/s run by two search steps
-* with trtol doubled and a 1 ns tmax no level moves by more than one search step
-.option method=gear trtol=14
+.option method=gear
 
 .param tp={1/fclk}
 .param lev1=0 lev2=0 lev3=0 lev4=0 lev5=0 lev6=0 lev7=0 lev8=0
@@ -101,7 +100,7 @@ while round < 3
     reset
     save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
     let const.ok = 0
-    tran 100p $&tstop 0 1n
+    tran 100p $&tstop
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search pass failed"
