@@ -72,7 +72,7 @@ The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clon
 
 The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. Before these changes the span of the transitions was 4% short and the end code centres sat within 0.05 to 0.2 LSB of their transitions (design notes, "Settling before the strobe").
 
-Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit 9215422, offset_az is 2.33 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 1.99 mV on the 30 sign-off seeds. The 100-sample linearity run at fast (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, same revision) was stopped after samples 1 to 32, because a fast linearity run takes about 10 CPU minutes and the whole run did not fit the time left. Over those 32 samples the worst DNL is 0.256 LSB (sample 12) and the worst INL 0.259 LSB (sample 13), against 0.168 and 0.159 LSB on the three sign-off samples, and the gain error with mismatch spreads from -0.32 to +0.06 LSB. Samples 33 to 100 were not run.
+Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit cd63494, offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 2.71 mV on the 30 sign-off seeds. The 100-sample linearity run at fast (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, same commit) was stopped after samples 1 to 36, because a fast linearity run takes about 10 CPU minutes and the whole run did not fit the time left before the CI run. Over those 36 samples the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (both sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. Samples 37 to 100 were not run.
 
 ## Getting started
 
