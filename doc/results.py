@@ -33,8 +33,8 @@ def status(row, value):
 
 
 def view_text(view, bench, drawn):
-    """signoff names a run schematic while any cell in it is; say which cells were extracted."""
-    if view != "schematic" or not drawn or bench in CELLS_ONLY:
+    """signoff names a run schematic while any cell in it is, and a command bench's run configured; say which cells were extracted."""
+    if view not in ("schematic", "configured") or not drawn or bench in CELLS_ONLY:
         return view
     return f"{', '.join(drawn)} extracted, other blocks schematic"
 
@@ -71,7 +71,10 @@ def table(values_path, run_label):
             value, where, view = worst[name]
             view = view_text(view, row["figure"].partition(".")[0], drawn)
             unit = f" {row['unit']}" if "unit" in row else ""
-            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {view} | {status(row, value)} | {run_label} |")
+            verdict = status(row, value)
+            if verdict.startswith("missed") and f"flash4:spec:{name}" in pending:
+                verdict += ", listed in signoff/pending"
+            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {view} | {verdict} | {run_label} |")
         else:
             reason = pending.get(f"flash4:spec:{name}", "no figure in this run")
             lines.append(f"| {name} | {limit_text(row)} | none | | | not built: {reason} | |")

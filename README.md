@@ -30,17 +30,17 @@ Every converter figure below is simulated with the comparator slice extracted fr
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Where | View | Status | Run |
 |---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 1.992 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| offset_raw | reported | 7.256 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| dnl | at most 0.5 LSB | 0.1681 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| inl | at most 0.5 LSB | 0.159 LSB | fast sample 1 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| wake | at most 20 ns | 13.34 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| power | at most 5.0 mW | 4.14 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| pd_current | at most 2.0 uA | 1.458 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| offset_az | at most 4.0 mV | 2.709 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| offset_raw | reported | 9.93 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| dnl | at most 0.5 LSB | 0.22 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| inl | at most 0.5 LSB | 0.22 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| wake | at most 20 ns | 13.29 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| power | at most 5.0 mW | 4.15 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| pd_current | at most 2.0 uA | 1.455 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
 | enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
 | model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
 | encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
@@ -48,27 +48,29 @@ Every converter figure below is simulated with the comparator slice extracted fr
 | encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
 | encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.0244 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| steps | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
-| gain_error | -0.25 to 0.25 LSB | -0.1406 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 04:17, clean clone of 9215422 |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| steps | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| device_voltage | at most 1.32 V | 1.465 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
 <!-- end of results -->
 
 Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.89 ns | 1.46 ns | 0.62 ns | function |
-| wake at the slowest of the four release phases | 12.95 ns | 13.34 ns | 12.75 ns | wake |
-| preamp auto-zero level, 30 samples | 0.78 to 0.92 V | 0.73 to 0.85 V | 0.84 to 0.99 V | offset |
-| preamp tail VDS, 30 samples | 0.24 to 0.38 V | 0.15 to 0.27 V | 0.36 to 0.50 V | offset |
-| attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.67 to 0.70 | offset |
-| preamp gain at the strobe, 30 samples | 3.6 to 4.8 | 3.7 to 5.0 | 3.7 to 4.4 | offset |
-| gain error against the ideal end points, no mismatch | -0.08 LSB | -0.05 LSB | -0.14 LSB | gain_error |
-| offset error of the end points, no mismatch | 0.00 LSB | 0.02 LSB | -0.02 LSB | gain_error |
-| gain error against the ideal end points, 3 samples | -0.12 LSB | -0.08 to -0.10 LSB | -0.16 to -0.20 LSB | linearity |
+| latest settling of D after its clock edge (d_valid_ns) | 0.86 ns | 1.41 ns | 0.60 ns | function |
+| wake at the slowest of the four release phases | 12.93 ns | 13.29 ns | 11.49 ns | wake |
+| preamp auto-zero level, 30 samples | 0.81 to 0.92 V | 0.75 to 0.85 V | 0.87 to 0.97 V | offset |
+| preamp tail VDS, 30 samples | 0.27 to 0.38 V | 0.16 to 0.26 V | 0.38 to 0.49 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.68 to 0.69 | offset |
+| preamp gain at the strobe, 30 samples | 3.6 to 4.5 | 3.7 to 4.7 | 3.6 to 4.2 | offset |
+| gain error against the ideal end points, no mismatch | -0.05 LSB | -0.03 LSB | -0.11 LSB | gain_error |
+| offset error of the end points, no mismatch | 0.00 LSB | 0.01 LSB | -0.02 LSB | gain_error |
+| gain error against the ideal end points, 3 samples | -0.08 to 0.02 LSB | -0.04 to 0.04 LSB | -0.14 to 0.00 LSB | linearity |
+| largest distance of a static control net from its rail while running | 25 mV | 37 mV | 26 mV | device_voltage (typ and slow from `signoff sim` at commit cd63494) |
 
-The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clone run) puts the end transitions of one slice on ideal reference voltages within 0.59, 0.70 and 0.35 mV of the middle one at typ, slow and fast (end_tap_error, at most 1.5 mV), and misses only its decision time row (0.72 ns at slow against 0.5 ns, pending).
+The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clone run) puts the end transitions of one slice on ideal reference voltages within 0.64, 0.70 and 0.35 mV of the middle one at typ, slow and fast (end_tap_error, at most 1.5 mV), and misses only its decision time row (0.72 ns at slow against 0.5 ns, pending).
 
 The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. Before these changes the span of the transitions was 4% short and the end code centres sat within 0.05 to 0.2 LSB of their transitions (design notes, "Settling before the strobe").
 
@@ -150,7 +152,7 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 | planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit 9215422, empty HOME, eight cores), `bash .ci/run` took 48 min 15 s in all: 2634 s for the flash4 spec check, 190 s for its planted fault and about 70 s for `signoff/slice.toml`. That machine was not idle: two simulations of another run took two of the eight cores throughout, and a 100-sample linearity run at the lowest priority shared it for the last 12 minutes, so the time on an idle machine is shorter but was not measured. The 30-minute aim is not met there. Most of the time goes to the benches that simulate the whole converter on the extracted slice at every corner (overdrive, steps, wake and linearity, in the table above), and the steps and overdrive runs, which are the longest single runs, start late in signoff's order and set the run's tail. The table above was measured on commit fdf666b, whose netlists and benches are those of 9215422, while the machine was loaded as well (the 100-sample run at the lowest priority on all eight cores and the two other simulations). Its figures run high for that reason: function at typ took 191 s of CPU here, against 138 s for one run of it alone on an idle machine earlier on the same extraction. The sign-off adds up to 270 CPU minutes as measured, about 190 at that ratio, which is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine. Linearity (93 CPU minutes as measured), overdrive (44), offset (44), steps (31) and wake (28) take most of it. No bench was shortened yet. The script runs each bench with `--samples 0`, so the linearity line is timed on its 300 MS/s run, and the nine 200 MS/s runs of a sign-off take about 10% more each.
+In the clean-clone run of the results table (commit b052f65, empty HOME, eight cores, no other load), `bash .ci/run` took 34 min 50 s and 243 CPU minutes in all (`time`): 1886 s for the flash4 spec check, 132 s for its planted fault and about 70 s for `signoff/slice.toml`. That is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and over the 30-minute aim on eight cores, and it stands in `signoff/pending`. Function, overdrive, wake, steps and gain_error now run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, and the one setting that made linearity cheaper on gear was a doubled truncation tolerance, which loosens the figure it decides. Linearity (about 90 CPU minutes), overdrive, offset, steps and wake still take most of the time. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
 
 ## Not built yet
 
