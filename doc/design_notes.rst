@@ -147,7 +147,7 @@ Phase-generator nodes beyond the rails
    * Only the PHI1 NOR reordered: 1.533 V, with phi2e pulled to -0.21 V by the same coupling through its 3 um NMOS.
    * phi2e's NMOS at 6 um: 1.468 V. That moved PHI1's rise to 39 ps after PHI2's fall at fast, so the NOR's PMOS went from 24 um to 16 um, which gives 85, 140 and 53 ps at typ, slow and fast (``make block BENCH=phases_column``) and 1.465 V.
 
-   What is left cannot be sized away. Every node that switches overshoots its rail by the charge that its input edge couples through the driving stage's gate-drain capacitance: the PHI2 line, pulled up by 48 um, by 15 mV, the strobe delay line's nodes by about 0.1 V, and the extracted latch's outputs by 0.14 V. Where the device next to the supply in a clocked stack turns off last, its channel charge lifts the floating inner node by about 0.14 V. Since the limit equals the supply at fast, any overshoot misses it. At typ and slow the same bench reads 1.377 and 1.292 V.
+   What is left cannot be sized away. Every node that switches overshoots its rail by the charge that its input edge couples through the driving stage's gate-drain capacitance: the PHI2 line, pulled up by 48 um, by 15 mV, the strobe delay line's nodes by about 0.1 V, and the extracted latch's outputs by 0.14 V. Where the device next to the supply in a clocked stack turns off last, its channel charge lifts the floating inner node by about 0.14 V. Since the limit equals the supply at fast, any overshoot misses it. At typ and slow the same bench reads 1.377 and 1.292 V. The kit's own logic misses it the same way: a chain of ``sg13g2_inv_1`` at a fan-out of three, driven by a 100 ps edge at fast (1.32 V, 70 C, ngspice on a deck outside CI), takes its outputs to 1.350 to 1.356 V and to -0.023 to -0.025 V, so the next stage's gate sees 1.356 V. The row is read at its instantaneous worst, and no CMOS stage with a finite gate-drain capacitance meets it.
 
 Encoder
 -------
