@@ -31,10 +31,10 @@ while phase < 4
   let stop = release_at + record
   alterparam release = $&release_at
   reset
-  save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+  save v(clk) v(pd) v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
 * tmax of 1 ns, so that the output step does not cap the internal step
   tran 100p $&stop 0 1n
-  wrdata wake$&phase v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+  wrdata wake$&phase v(clk) v(pd) v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
   echo "release $&phase $&release_at"
   destroy all
   let phase = phase + 1

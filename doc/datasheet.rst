@@ -3,6 +3,28 @@ tracer-flash datasheet
 
 tracer-flash is a 4-bit, 200 MS/s flash ADC macro on IHP SG13G2 for the read-channel front end of a disk-drive controller. It sleeps between sector bursts and gives a valid code within a few clock cycles of wake. Converter figures come from the sign-off run named in the README's results table, with the comparator slice extracted from its layout in all fifteen positions. Block figures come from the block benches named beside them, on the schematic.
 
+Block diagram
+-------------
+
+::
+
+               VREFP                                   IBIAS      CLK    PD
+                 |                                       |         |      |
+              +--+--+ t15 ... t1  +-------------------+  +--+--+  +-+------+-+
+              |ladder|----------->| slice 1 .. 15     |<-|bias |  | phases   |
+              | rsil |  taps      |  sampler (Cin,    |  |mirror|  | gate,    |
+              | 16 R |            |   3 switch pairs) |  +-----+  | release  |
+              +--+--+    VINP --->|  preamp (rppd)    |<----------| latch,   |
+                 |       VINN --->|  latch + SR latch |  PHI1     | strobe,  |
+               VREFN              +---------+---------+  PHI1EB   | drivers  |
+                                            | T1..T15    PHI2 STB +----+-----+
+                                     +------+-------+             RCLK |
+                                     | encoder (SV) |<-----------------+
+                                     | bubble, Gray,|
+                                     | register, bin|
+                                     +------+-------+
+                                            | D[3:0]
+
 Operation
 ---------
 
@@ -13,6 +35,38 @@ Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB
 The sign chain is as follows. The sampler inverts, the preamp inverts because each gate drives the drain it is tied to in auto-zero, and the latch is wired straight, so T_k is 1 for an input above transition k.
 
 The encoder takes the fifteen SR latch outputs. Each bit is replaced by the majority of itself and its two neighbours, which removes a single bubble. The corrected code is turned into Gray code and registered on RCLK, a copy of the gated clock about 0.2 ns after the next rising edge of CLK. Gray to binary follows the register, so D changes once a cycle and holds the code of the sample taken one clock earlier.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply (1.08 to 1.32 V) and ground
+   * - VINP, VINN
+     - analog input
+     - differential input, each 0.10 to 0.40 V about a 0.25 V common mode (0.6 V peak-to-peak differential); each pin carries fifteen 75 fF sampling capacitors while CLK is low
+   * - VREFP, VREFN
+     - analog input
+     - ladder ends, 0.40 V and 0.10 V, from sources of 5 Ohm; about 0.36 mA flows through the ladder at typ (power bench)
+   * - IBIAS
+     - analog input
+     - 50 uA drawn out of the pin by an external sink, through the macro's PMOS diode; pulled to VSS in power-down
+   * - CLK
+     - input
+     - 200 MHz, 50% duty, VDD levels; the rising edge samples
+   * - PD
+     - input
+     - power-down, active high, asynchronous; drives one 2 um / 4 um inverter, so any logic cell on VDD can drive it
+   * - D[3:0]
+     - output
+     - offset-binary code of the sample taken one clock earlier; 0 while PD is high; each bit drives a flip-flop input and 20 fF
 
 Blocks
 ------
@@ -45,6 +99,11 @@ Blocks
 
 Timing
 ------
+
+.. image:: timing.png
+
+CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``signoff sim signoff/flash4.toml wake --corner typ``, first release phase, slice extracted, other blocks schematic, on the circuits of commit 1d6860f). D reads 0 while PD is high. The first register edge after release takes the SR latches' state held through power-down (15), and the next one the first conversion.
+
 
 Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit cd63494). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
 
@@ -94,12 +153,297 @@ Times after CLK rises, at the 50% points on the converter's own column: the phas
 
 D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 
+Electrical characteristics
+--------------------------
+
+Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2 V, 27 C; fast: ff, 1.32 V, 70 C) at 200 MS/s, with 0.40 V and 0.10 V on the ladder from 5 Ohm sources and 50 uA drawn from IBIAS. Converter figures are from the clean-clone CI run of commit 1d6860f (``signoff run signoff/flash4.toml``), with signoff's extraction of the slice in all fifteen positions and the ladder, bias, phases and the encoder's gate netlist from their schematics. Min and max name the corner that gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Bench
+   * - resolution
+     -
+     - 4 bit
+     -
+     -
+   * - sample rate
+     -
+     - 200 MS/s
+     -
+     - 300 MS/s at typ in ``overdrive_300`` and ``dnl_300``
+   * - LSB, differential
+     -
+     - 37.5 mV
+     -
+     -
+   * - input range, differential
+     -
+     - 0.6 V peak-to-peak about 0.25 V
+     -
+     -
+   * - latency
+     -
+     - 1 clock
+     -
+     -
+   * - power, VDD, VREFP, VREFN and IBIAS
+     -
+     - 4.15 mW
+     -
+     - ``power`` (typ only)
+   * - power-down current, supply and reference pins
+     -
+     -
+     - 1.46 uA (fast)
+     - ``pd_current`` (fast only)
+   * - wake, first valid code after PD falls
+     - 11.49 ns (fast)
+     - 12.93 ns
+     - 13.29 ns (slow)
+     - ``wake``
+   * - D settled after the clock edge that follows its sample
+     - 0.60 ns (fast)
+     - 0.86 ns
+     - 1.41 ns (slow)
+     - ``function`` (d_valid_ns)
+   * - comparator offset sigma after auto-zero, 30 samples
+     - 1.95 mV (slow)
+     - 2.28 mV
+     - 2.71 mV (fast)
+     - ``offset``
+   * - comparator offset sigma before auto-zero, 30 samples
+     - 8.96 mV (slow)
+     - 9.36 mV
+     - 9.93 mV (fast)
+     - ``offset`` (raw_offset_mv)
+   * - largest DNL, 3 samples
+     - 0.16 LSB (slow)
+     - 0.18 LSB
+     - 0.22 LSB (fast)
+     - ``linearity``
+   * - largest INL, 3 samples
+     - 0.13 LSB (slow)
+     - 0.16 LSB
+     - 0.22 LSB (fast)
+     - ``linearity``
+   * - gain error, no mismatch
+     - -0.11 LSB (fast)
+     - -0.05 LSB
+     - -0.03 LSB (slow)
+     - ``gain_error``
+   * - offset error, no mismatch
+     - -0.016 LSB (fast)
+     - 0.000 LSB
+     - 0.008 LSB (slow)
+     - ``gain_error``
+   * - phase margin of the preamp in auto-zero (schematic)
+     - 86.8 deg (slow)
+     - 89.2 deg
+     - 91.1 deg (fast)
+     - ``az_loop``
+   * - largest voltage across a thin-oxide device
+     -
+     -
+     - 1.465 V (fast)
+     - ``device_voltage`` (fast only)
+
+ENOB near Nyquist comes from the model and is given under "Model" below.
+
+Specification
+-------------
+
+Every row of the specification and the project's own rows, with the worst figure over the corners and samples of one sign-off run and its margin to the limit (positive where the row holds). The table is written by ``doc/results.py`` from the run's ``spec/values.csv``.
+
+.. results: written by doc/results.py
+
+Figures of the signoff run of 2026-12-24 10:46, clean clone of 1d6860f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Where
+     - View
+     - Status
+   * - offset_az
+     - at most 4.0 mV
+     - 2.709 mV
+     - 1.29 mV
+     - fast, sigma of 30 samples
+     - slice extracted, other blocks schematic
+     - met
+   * - offset_raw
+     - reported
+     - 9.93 mV
+     -
+     - fast, sigma of 30 samples
+     - slice extracted, other blocks schematic
+     - reported, stretch
+   * - az_stability
+     - at least 60 deg
+     - 86.81 deg
+     - 26.8 deg
+     - slow
+     - schematic
+     - met
+   * - function_typ
+     - at most 0
+     - 0
+     - 0
+     - typ
+     - slice extracted, other blocks schematic
+     - met
+   * - function
+     - at most 0
+     - 0
+     - 0
+     - typ, slow, fast
+     - slice extracted, other blocks schematic
+     - met
+   * - dnl
+     - at most 0.5 LSB
+     - 0.22 LSB
+     - 0.28 LSB
+     - fast sample 3
+     - slice extracted, other blocks schematic
+     - met
+   * - inl
+     - at most 0.5 LSB
+     - 0.22 LSB
+     - 0.28 LSB
+     - fast sample 3
+     - slice extracted, other blocks schematic
+     - met
+   * - wake
+     - at most 20 ns
+     - 13.29 ns
+     - 6.71 ns
+     - slow
+     - slice extracted, other blocks schematic
+     - met
+   * - overdrive
+     - at most 0
+     - 0
+     - 0
+     - typ, slow, fast
+     - slice extracted, other blocks schematic
+     - met
+   * - power
+     - at most 5.0 mW
+     - 4.15 mW
+     - 0.85 mW
+     - typ
+     - slice extracted, other blocks schematic
+     - met
+   * - pd_current
+     - at most 2.0 uA
+     - 1.455 uA
+     - 0.545 uA
+     - fast
+     - slice extracted, other blocks schematic
+     - met
+   * - enob
+     - at least 3.6 bit
+     - none
+     -
+     -
+     -
+     - not built: the real-number model is not built yet, so ENOB near Nyquist has no bench
+   * - model_agreement
+     - at most 0.15 LSB
+     - none
+     -
+     -
+     -
+     - not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors'
+   * - encoder_bench
+     - at most 0
+     - none
+     -
+     -
+     -
+     - not built: the self-checking encoder bench around the model is not built yet
+   * - encoder_reset
+     - at most 0
+     - none
+     -
+     -
+     -
+     - not built: the encoder's reset test in Icarus is not a sign-off bench yet
+   * - encoder_setup
+     - at least 0 ns
+     - none
+     -
+     -
+     -
+     - not built: the encoder has not been through the OpenROAD flow yet
+   * - encoder_hold
+     - at least 0 ns
+     - none
+     -
+     -
+     -
+     - not built: the encoder has not been through the OpenROAD flow yet
+   * - encoder_route
+     - at most 0
+     - none
+     -
+     -
+     -
+     - not built: the encoder has not been through the OpenROAD flow yet
+   * - dnl_300
+     - at most 0.5 LSB
+     - 0.0244 LSB
+     - 0.476 LSB
+     - typ fclk=300000000.0
+     - slice extracted, other blocks schematic
+     - met, stretch
+   * - overdrive_300
+     - at most 0
+     - 0
+     - 0
+     - typ fclk=300000000.0
+     - slice extracted, other blocks schematic
+     - met, stretch
+   * - steps
+     - at most 0
+     - 0
+     - 0
+     - typ, slow, fast
+     - slice extracted, other blocks schematic
+     - met
+   * - gain_error
+     - -0.25 to 0.25 LSB
+     - -0.1094 LSB
+     - 0.141 LSB
+     - fast
+     - slice extracted, other blocks schematic
+     - met
+   * - device_voltage
+     - at most 1.32 V
+     - 1.465 V
+     - -0.145 V
+     - fast
+     - slice extracted, other blocks schematic
+     - missed, listed in signoff/pending
+
+.. end of results
+
 References and gain
 -------------------
 
 The ladder is designed for reference sources of 5 Ohm on each of VREFP and VREFN, as the converter benches drive them. Its top segment is 5 Ohm short of the others for the VREFP source, and its bottom segment 11 Ohm short for the VREFN source and the 6 Ohm power-down switch, so taps 1 and 15 sit within 0.6 mV of their ideal levels at every corner (``make block BENCH=ladder_wake``). Each ohm of source resistance on one pin changes the gain error by 0.016 LSB, which narrows the span for more resistance and widens it for less. With 15 Ohm on both pins in a copy of the ladder block bench, the span of the comparators' references fell by 11.7 mV (0.31 LSB) against 5 Ohm. From that sensitivity and the fast corner's figure below, the gain-error row holds for equal sources from 0 to 8 Ohm on each pin (by arithmetic).
 
-Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 9215422. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
+Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 1d6860f. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
 
 .. list-table::
    :header-rows: 1
@@ -109,19 +453,19 @@ Gain and offset error are taken from the end transitions 1 and 15, found by bise
      - typ
      - max
    * - gain error (span of transitions 1 to 15 less 14 LSB)
-     - -0.14 LSB (fast)
-     - -0.08 LSB
-     - -0.05 LSB (slow)
+     - -0.11 LSB (fast)
+     - -0.05 LSB
+     - -0.03 LSB (slow)
    * - offset error (centre of transitions 1 and 15)
      - -0.016 LSB (fast)
      - 0.000 LSB
-     - 0.016 LSB (slow)
+     - 0.008 LSB (slow)
    * - margin of the end code centres
-     - 0.41 LSB (fast, code 14)
-     - 0.46 LSB
+     - 0.43 LSB (fast, code 14)
+     - 0.48 LSB
      - 0.49 LSB (slow, code 14)
 
-The comparator's own part, one slice on ideal reference voltages (``signoff sim signoff/slice.toml end_taps``, extracted), puts slices 1 and 15 within 0.59, 0.70 and 0.35 mV of slice 8 at typ, slow and fast. With mismatch the three linearity samples of the same run give a gain error of -0.12, -0.08 to -0.10 and -0.16 to -0.20 LSB at typ, slow and fast.
+The comparator's own part, one slice on ideal reference voltages (``end_taps`` in ``signoff run signoff/slice.toml`` of the same run, extracted), puts slices 1 and 15 within 0.64, 0.70 and 0.35 mV of slice 8 at typ, slow and fast. With mismatch the three linearity samples of the same run give a gain error of -0.08 to 0.02, -0.04 to 0.04 and -0.14 to 0.00 LSB at typ, slow and fast.
 
 Power-down and wake
 -------------------
@@ -133,12 +477,53 @@ The wake bench starts from the DC power-down state with the input at code 10, re
 Device voltages
 ---------------
 
-The thin-oxide devices are rated for 1.32 V. The device-voltage bench (``device_voltage``, slice extracted, other blocks schematic) runs the converter at fast through a wake, the overdrive pattern and a return to power-down, and reads every transistor of the phases, bias and ladder blocks and of slice 1. While the converter runs, every static control net (PD, PDC, PDB, the inverted power-down line and the release chain) stays within 26 mV of its rail (25 mV at typ and 37 mV at slow, from ``signoff sim`` of the same bench). Switching nodes overshoot their rails for a few tens of picoseconds by the charge that their input edges couple through the driving gate, and the worst voltage across a device is 1.465 V at fast (1.377 V at typ and 1.292 V at slow), on the extracted latch's outputs and the inner nodes of clocked stacks in the phases cell. That figure misses the project's 1.32 V row and is listed in ``signoff/pending``.
+The thin-oxide devices are rated for 1.32 V. The device-voltage bench (``device_voltage``, slice extracted, other blocks schematic) runs the converter at fast through a wake, the overdrive pattern and a return to power-down, and reads every transistor of the phases, bias and ladder blocks and of slice 1. While the converter runs, every static control net (PD, PDC, PDB, the inverted power-down line and the release chain) stays within 26 mV of its rail (25 mV at typ and 37 mV at slow, from ``signoff sim`` of the same bench). Switching nodes overshoot their rails for a few tens of picoseconds by the charge that their input edges couple through the driving gate, and the worst voltage across a device is 1.465 V at fast (1.377 V at typ and 1.292 V at slow), on the extracted latch's outputs and the inner nodes of clocked stacks in the phases cell. A chain of the kit's own sg13g2_inv_1 at a fan-out of three overshoots the same way at fast (1.356 V, ngspice outside CI), so a limit equal to the fast supply is missed by any CMOS stage with real edges. That figure misses the project's 1.32 V row and is listed in ``signoff/pending``.
 
 Changes from the original
 -------------------------
 
-The original converter is 6 bits at 500 MS/s in 0.35 um CMOS from 3.3 V. tracer-flash keeps its comparator (input-series auto-zero on the comparators' own sampling capacitors, a preamp and a latch) and its distributed sampling without a track-and-hold. The resolution is cut to 4 bits, which relaxes offset and noise. The supply is 1.2 V, which leaves room for one resistively loaded preamp stage, and NMOS input switches work only because the input common mode is 0.25 V. A power-down mode with a fast wake is added for burst operation, with a bias switch that starves the external sink, a static clock gate and a register clear.
+tracer-flash carries the comparator of the read-channel flash described in "A 500-MSample/s, 6-Bit Nyquist-Rate ADC for Disk-Drive Read-Channel Applications" (I. Mehr and D. Dalton, IEEE JSSC, July 1999) to IHP SG13G2. The published figures of the original are from its abstract.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Item
+     - Original
+     - tracer-flash
+   * - process
+     - 0.35 um CMOS
+     - SG13G2 sg13_lv thin-oxide devices, rsil and rppd resistors, cmim capacitors
+   * - supply
+     - 3.3 V
+     - 1.2 V (1.08 to 1.32 V)
+   * - resolution and rate
+     - 6 bits, 500 MS/s
+     - 4 bits, 200 MS/s (300 MS/s at typ as a stretch)
+   * - power
+     - 225 mW at 300 MS/s
+     - 4.15 mW at 200 MS/s, typ
+   * - linearity
+     - DNL under 0.32 LSB, INL under 0.2 LSB
+     - DNL 0.22 LSB, INL 0.22 LSB worst over three mismatch samples at each corner
+
+Process, supply and input range
+   The thin-oxide devices allow 1.2 V, so the input range is 0.6 V peak-to-peak differential about a 0.25 V common mode. The low common mode keeps 0.83 V of gate drive on the NMOS input switches at 1.08 V, so single NMOS switches sample without bootstrapping.
+
+Resolution
+   Four bits give an LSB of 37.5 mV, so an offset sigma of 4 mV after auto-zero is about a tenth of an LSB and the kT/C noise of the 75 fF input capacitors (about 0.6 mV at the input at 70 C, see Known limits) is small against it. Fifteen comparators replace sixty-three, which cuts the input and clock load by four.
+
+Ladder
+   One rsil ladder of sixteen segments (0.86 kOhm) is shared by both sides, each comparator taking tap k on one side and tap 16 - k on the other, so every tap but the middle one serves two comparators. The end segments are shortened by the designed reference source resistance and the power-down switch, which is placed at the VREFN end so that it adds to a known segment.
+
+Comparator
+   The input-series auto-zero is kept: each comparator samples on its own input capacitor, so no track-and-hold is needed. At 1.2 V only one resistively loaded preamp stage fits (gain about 4), with NMOS cascodes that keep the Miller capacitance off the sampling node, followed by a StrongARM latch and an SR latch. The ladder switches close before the input switches open so that the input switch's charge goes into the ladder.
+
+Power-down
+   Added for burst operation between sectors. PD starves the bias mirror, opens the ladder, blocks CLK at a static NAND2 and clears the Gray register, and the first valid code follows within 20 ns (13.3 ns at slow).
+
+Encoder
+   A three-input majority vote removes single bubbles ahead of a Gray encoder, so a metastable or late comparator changes one Gray bit only. The Gray code is registered with an asynchronous clear and converted to binary after the register. The encoder is synthesised onto the kit's standard cells and placed and routed by the kit's OpenROAD flow.
 
 Comparator offset
 -----------------
@@ -210,12 +595,16 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - fast
      - fast, 100 samples
    * - extracted slice
-     - 1.38 mV
-     - 1.62 mV
-     - 1.99 mV
-     - 2.33 mV
+     - 1.95 mV
+     - 2.28 mV
+     - 2.71 mV
+     - 2.47 mV
 
-The 30-sample figures are from the clean-clone CI run of commit 9215422, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI on the same revision. Over those 100 samples the attenuation is 0.66 to 0.69 and the gain at the strobe 3.7 to 4.4. The offset terms in the tables above were measured on the schematic before the slice was drawn and have not been measured again on the extraction.
+The 30-sample figures are from the clean-clone CI run of commit 1d6860f, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI at commit cd63494, whose circuits are those of 1d6860f. Over those 100 samples the offset spreads from -6.5 to 5.7 mV, the attenuation is 0.66 to 0.70 and the gain at the strobe 3.5 to 4.3.
+
+.. image:: offset.png
+
+Offset after auto-zero of the thirty sign-off samples at each corner, from the same CI run. The offset terms in the tables above were measured on the schematic before the slice was drawn and have not been measured again on the extraction.
 
 .. image:: comparator.png
 
@@ -236,7 +625,7 @@ The bias outputs vary by about 10% over the corners because the outputs' VDS dif
 Plots
 -----
 
-``doc/plots.py`` draws these from a finished sign-off run. The plots below are from the clean-clone CI run of commit 9215422, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
+``doc/plots.py`` draws these from a finished sign-off run. The transfer curve and linearity plots are from the clean-clone CI run of commit 1d6860f, and the wake plot from ``signoff sim signoff/flash4.toml wake --corner typ`` on the same circuits, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
 
 .. image:: transfer.png
 

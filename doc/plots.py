@@ -83,12 +83,54 @@ def wake(spec, out):
     plt.close()
 
 
+def timing(spec, out):
+    run = spec / "wake" / "typ"
+    release = next(float(line.split()[2]) for line in (run / "run.log").read_text().splitlines() if line.startswith("release 0 "))
+    table = read_table(run / "wake0")
+    time = (table["time"] - release) * 1e9
+    code = sum(np.where(table[bit] > VDD["typ"] / 2, 1 << (3 - index), 0) for index, bit in enumerate(converter.CODE_BITS))
+    window = (time > -6) & (time < 26)
+    fig, axes = plt.subplots(3, 1, figsize=(6, 3.6), sharex=True, gridspec_kw={"height_ratios": [1, 1, 1.4]})
+    axes[0].plot(time[window], table["v(clk)"][window], color="C0")
+    axes[1].plot(time[window], table["v(pd)"][window], color="C3")
+    axes[2].step(time[window], code[window], where="post", color="C2")
+    for axis, name in zip(axes, ("CLK (V)", "PD (V)", "D")):
+        axis.set_ylabel(name)
+        axis.grid(alpha=0.3)
+    axes[2].set_yticks([0, 5, 10, 15])
+    axes[2].set_xlabel("time after PD falls (ns)")
+    fig.tight_layout()
+    fig.savefig(out / "timing.png", dpi=100)
+    plt.close(fig)
+
+
+def offsets(spec, out):
+    plt.figure(figsize=(5, 3.0))
+    for corner, colour in (("typ", "C0"), ("slow", "C1"), ("fast", "C2")):
+        values = []
+        for sample in sorted((spec / "offset").glob(f"{corner}_sample_*")):
+            found = [line for line in (sample / "run.log").read_text().splitlines() if line.startswith("offset_mv =")]
+            if len(found) != 1:
+                raise SystemExit(f"{sample}: no single offset_mv line")
+            values.append(float(found[0].split("=")[1]))
+        plt.hist(values, bins=np.arange(-8, 8.5, 1.0), histtype="step", color=colour, label=f"{corner}, sigma {np.std(values, ddof=1):.2f} mV")
+    plt.xlabel("offset after auto-zero, referred to the input (mV)")
+    plt.ylabel("slices")
+    plt.legend(fontsize=8)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out / "offset.png", dpi=100)
+    plt.close()
+
+
 def main():
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/flash4/spec")
     out = Path(__file__).resolve().parent
     transfer(spec, out)
     linearity(spec, out)
     wake(spec, out)
+    timing(spec, out)
+    offsets(spec, out)
 
 
 if __name__ == "__main__":

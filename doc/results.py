@@ -1,4 +1,4 @@
-"""Writes the README's results table from a sign-off run's spec/values.csv; the table in README.md is its output."""
+"""Writes the results tables of the README and the datasheet from a sign-off run's spec/values.csv; both tables are its output."""
 
 import csv
 import sys
@@ -8,9 +8,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by doc/results.py -->"
 END = "<!-- end of results -->"
+SHEET_BEGIN = ".. results: written by doc/results.py"
+SHEET_END = ".. end of results"
 
 # benches that wire the slice's schematic cells themselves, so no extracted cell reaches them
 CELLS_ONLY = {"az_loop"}
+
+# command benches whose figure is not a transistor run of the converter
+VIEWS = {
+    "enob": "model, parameters from block simulations with the slice extracted",
+    "agreement": "model against the converter, slice extracted, other blocks schematic",
+    "encoder_bench": "RTL in Icarus",
+    "encoder_reset": "RTL and gate netlist in Icarus",
+    "encoder_flow": "routed encoder, OpenROAD",
+}
 
 
 def limit_text(row):
@@ -34,12 +45,24 @@ def status(row, value):
 
 def view_text(view, bench, drawn):
     """signoff names a run schematic while any cell in it is, and a command bench's run configured; say which cells were extracted."""
+    if bench in VIEWS:
+        return VIEWS[bench]
     if view not in ("schematic", "configured") or not drawn or bench in CELLS_ONLY:
         return view
     return f"{', '.join(drawn)} extracted, other blocks schematic"
 
 
-def table(values_path, run_label):
+def margin(row, value):
+    """Distance from the figure to the nearer limit, positive when the row holds."""
+    sides = []
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if "min" in row:
+        sides.append(value - row["min"])
+    return min(sides) if sides else None
+
+
+def rows_of(values_path, run_label):
     config = tomllib.loads((ROOT / "signoff" / "flash4.toml").read_text())
     rows = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())["spec"] + config.get("spec", [])
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout") or cell.get("extracted")]
@@ -64,7 +87,7 @@ def table(values_path, run_label):
         if len(found) > 1 and all(other[0] == value for other in found):
             where = ", ".join(other[1] for other in found)
         worst[name] = (value, where, view)
-    lines = ["| Row | Limit | Figure | Where | View | Status | Run |", "|---|---|---|---|---|---|---|"]
+    table = []
     for row in rows:
         name = row["name"]
         if name in worst:
@@ -74,10 +97,30 @@ def table(values_path, run_label):
             verdict = status(row, value)
             if verdict.startswith("missed") and f"flash4:spec:{name}" in pending:
                 verdict += ", listed in signoff/pending"
-            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {view} | {verdict} | {run_label} |")
+            spare = margin(row, value)
+            spare = "" if spare is None else f"{spare:.3g}{unit}"
+            table.append([name, limit_text(row), f"{value:.4g}{unit}", spare, where, view, verdict, run_label])
         else:
             reason = pending.get(f"flash4:spec:{name}", "no figure in this run")
-            lines.append(f"| {name} | {limit_text(row)} | none | | | not built: {reason} | |")
+            table.append([name, limit_text(row), "none", "", "", "", f"not built: {reason}", ""])
+    return table
+
+
+HEADER = ["Row", "Limit", "Figure", "Margin", "Where", "View", "Status", "Run"]
+
+
+def markdown(table):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in table]
+    return "\n".join(lines)
+
+
+def list_table(table):
+    """The same table as an RST list-table; the run goes in the text above it."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADER[:-1]] + [cells[:-1] for cells in table]:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
     return "\n".join(lines)
 
 
@@ -93,7 +136,10 @@ def write_between(path, begin, end, body):
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: results.py VALUES_CSV RUN_LABEL")
-    write_between(ROOT / "README.md", BEGIN, END, table(sys.argv[1], sys.argv[2]))
+    table = rows_of(sys.argv[1], sys.argv[2])
+    write_between(ROOT / "README.md", BEGIN, END, markdown(table))
+    sheet = f"Figures of the {sys.argv[2]}.\n\n" + list_table(table) + "\n"
+    write_between(ROOT / "doc" / "datasheet.rst", SHEET_BEGIN, SHEET_END, "\n" + sheet)
 
 
 if __name__ == "__main__":
