@@ -56,9 +56,9 @@ pex: build/extracted/slice.spice
 build/extracted/slice.spice: build/layout/slice.gds build/slice/slice.spice
 	signoff extract signoff/slice.toml slice
 
-encoder: build/encoder/encoder.spice
+encoder: build/encoder/encoder.spice build/encoder/encoder.v
 
-build/encoder/encoder.spice: rtl/encoder.sv synth/encoder.ys synth/encoder_drive.sv synth/write_spice.py
+build/encoder/encoder.spice build/encoder/encoder.v &: rtl/encoder.sv synth/encoder.ys synth/encoder_drive.sv synth/write_spice.py
 	@mkdir -p build/encoder
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/encoder/stdcell.lib
 	yosys -q -l build/encoder/yosys.log -s synth/encoder.ys

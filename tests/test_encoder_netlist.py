@@ -58,3 +58,14 @@ def test_pin_order_of_the_kit():
     assert set(drivers.values()) == {"sg13g2_buf_2"}
     for words in instances:
         assert not any(node.startswith("D") for node in words[2:-3]), f"{words[0]} loads an output"
+
+
+def test_verilog_netlist_for_icarus():
+    build()
+    text = (ROOT / "build" / "encoder" / "encoder.v").read_text()
+    assert re.findall(r"^module (\w+)\((.*)\);", text, flags=re.M) == [("encoder", "t, rclk, rst_n, d")]
+    cells = re.findall(r"^\s+(\w+) \S+ \($", text, flags=re.M)
+    assert len(cells) > 20 and all(cell.startswith("sg13g2_") for cell in cells)
+    flops = re.findall(r"^\s+sg13g2_dfrbp\w* \S+ \(\n\s+\.CLK\(rclk\)", text, flags=re.M)
+    assert len(flops) == 4
+    assert len(re.findall(r"\.RESET_B\(rst_n\)", text)) == 4
