@@ -610,6 +610,34 @@ Offset after auto-zero of the thirty sign-off samples at each corner, from the s
 
 The comparator cells as drawn: sampler, preamp and latch (``make comparator_png``).
 
+Encoder
+-------
+
+The encoder is verified in Icarus on its RTL and on the gate netlist that Yosys maps onto the kit's cells (zero delay, because Icarus skips the cells' timing). Both benches are command benches of ``signoff/flash4.toml`` without corners.
+
+``encoder_bench`` drives every ordered pair of codes, a single bubble at every level of every code, bubbles at levels 1, 2, 14 and 15, and sixteen power-down clears with RCLK running or stopped, and checks D before and after each RCLK edge against a reference model written apart from the RTL (count-based vote, Gray as code XOR code/2, binary by table). Double bubbles, two neighbouring levels flipped, cannot be corrected by a three-input vote and are counted apart with the code error that each gives. ``encoder_reset`` holds rst_n low from time zero with RCLK stopped, starts RCLK, releases rst_n while RCLK runs and T changes, and counts every unknown bit of D from the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL
+     - gate netlist
+   * - checks
+     - 2880
+     - 2880
+   * - failures
+     - 0
+     - 0
+   * - unknown outputs after reset (240 samples)
+     - 0
+     - 0
+   * - double bubbles, of which read a wrong code
+     - 182, 122
+     - same codes as the RTL
+
+A double bubble beside the transition gives a code error of 1 to 3. Two flipped levels far from it can leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0 (the largest error, 15 LSB, seen once in each direction). The figures are from ``signoff sim signoff/flash4.toml encoder_bench`` and ``encoder_reset`` at commit 388695e. The planted fault that writes the vote of level 9 as the AND of its neighbours reads code 9 as 8 and gives 352 failures.
+
 Layout
 ------
 

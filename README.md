@@ -28,31 +28,31 @@ Fifteen comparators sample the differential input on their own 75 fF input capac
 Every converter figure below is simulated with the comparator slice extracted from its layout (`layout/slice.tcl`, wiring capacitance, no wire resistance) in all fifteen positions, and the ladder, bias, phases and the encoder's gate netlist from their schematics; the View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. The simulated slice is signoff's own extraction of the drawn slice, unchanged (`make pex` writes the same netlist to build/extracted). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
-| Row | Limit | Figure | Where | View | Status | Run |
-|---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.709 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| offset_raw | reported | 9.93 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| az_stability | at least 60 deg | 86.81 deg | slow | schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| function_typ | at most 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| function | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| dnl | at most 0.5 LSB | 0.22 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| inl | at most 0.5 LSB | 0.22 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| wake | at most 20 ns | 13.29 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| overdrive | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| power | at most 5.0 mW | 4.15 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| pd_current | at most 2.0 uA | 1.455 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| enob | at least 3.6 bit | none | | | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench | |
-| model_agreement | at most 0.15 LSB | none | | | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' | |
-| encoder_bench | at most 0 | none | | | not built: the self-checking encoder bench around the model is not built yet | |
-| encoder_reset | at most 0 | none | | | not built: the encoder's reset test in Icarus is not a sign-off bench yet | |
-| encoder_setup | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| encoder_hold | at least 0 ns | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| encoder_route | at most 0 | none | | | not built: the encoder has not been through the OpenROAD flow yet | |
-| dnl_300 | at most 0.5 LSB | 0.0244 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| overdrive_300 | at most 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| steps | at most 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
-| device_voltage | at most 1.32 V | 1.465 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 10:01, clean clone of b052f65 |
+| Row | Limit | Figure | Margin | Where | View | Status | Run |
+|---|---|---|---|---|---|---|---|
+| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| wake | at most 20 ns | 13.29 ns | 6.71 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| power | at most 5.0 mW | 4.15 mW | 0.85 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| pd_current | at most 2.0 uA | 1.455 uA | 0.545 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| enob | at least 3.6 bit | none |  |  |  | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench |  |
+| model_agreement | at most 0.15 LSB | none |  |  |  | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' |  |
+| encoder_bench | at most 0 | none |  |  |  | not built: the self-checking encoder bench around the model is not built yet |  |
+| encoder_reset | at most 0 | none |  |  |  | not built: the encoder's reset test in Icarus is not a sign-off bench yet |  |
+| encoder_setup | at least 0 ns | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
+| encoder_hold | at least 0 ns | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
+| encoder_route | at most 0 | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
 <!-- end of results -->
 
 Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
