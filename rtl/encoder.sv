@@ -36,9 +36,20 @@ module encoder #(
     assign gray[i] = |run;
   end
 
-  // gray register
+  // clear release
+  // rst_n rises with power-down, as little as 0.3 ns before an RCLK edge, so the
+  // register's clear is released on RCLK and is timed like any other path.
+  logic clear_n;
+
   always_ff @(posedge rclk or negedge rst_n)
     if (!rst_n)
+      clear_n <= 1'b0;
+    else
+      clear_n <= 1'b1;
+
+  // gray register
+  always_ff @(posedge rclk or negedge clear_n)
+    if (!clear_n)
       gray_q <= '0;
     else
       gray_q <= gray;

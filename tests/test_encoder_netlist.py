@@ -46,11 +46,18 @@ def test_subcircuit_and_nodes():
 def test_pin_order_of_the_kit():
     _, instances = build()
     flops = [words for words in instances if words[-1].startswith("sg13g2_dfrbp")]
-    assert len(flops) == 4
+    assert len(flops) == 5
+    clears = []
     for words in flops:
         # Q CLK D RESET_B for the q-only flip-flop, Q Q_N CLK D RESET_B otherwise
         clock = 2 if words[-1].startswith("sg13g2_dfrbpq") else 3
-        assert words[clock] == "RCLK" and words[clock + 2] == "RSTB"
+        assert words[clock] == "RCLK"
+        clears.append(words[clock + 2])
+
+    # RSTB clears one flip-flop, whose output clears the four of the gray register
+    release = [words for words in flops if words[-1].startswith("sg13g2_dfrbpq") and clears[flops.index(words)] == "RSTB"]
+    assert len(release) == 1 and clears.count("RSTB") == 1
+    assert clears.count(release[0][1]) == 4
 
     # every output comes from the X pin of its own buffer
     drivers = {words[1]: words[-1] for words in instances if words[1].startswith("D")}
@@ -67,5 +74,5 @@ def test_verilog_netlist_for_icarus():
     cells = re.findall(r"^\s+(\w+) \S+ \($", text, flags=re.M)
     assert len(cells) > 20 and all(cell.startswith("sg13g2_") for cell in cells)
     flops = re.findall(r"^\s+sg13g2_dfrbp\w* \S+ \(\n\s+\.CLK\(rclk\)", text, flags=re.M)
-    assert len(flops) == 4
-    assert len(re.findall(r"\.RESET_B\(rst_n\)", text)) == 4
+    assert len(flops) == 5
+    assert len(re.findall(r"\.RESET_B\(rst_n\)", text)) == 1

@@ -71,8 +71,19 @@ module encoder_bench;
   // registered state of the reference, as a gray word; x after a word the vote cannot correct
   logic [BITS-1:0] reference_gray;
 
+  // the register loads from the second RCLK edge after rst_n rises
+  bit reference_loads;
+
   always @(posedge rclk or negedge rst_n)
     if (!rst_n)
+      reference_loads <= 1'b0;
+    else
+      reference_loads <= 1'b1;
+
+  always @(posedge rclk or negedge rst_n)
+    if (!rst_n)
+      reference_gray <= '0;
+    else if (!reference_loads)
       reference_gray <= '0;
     else if (corrected_code(t) < 0)
       reference_gray <= 'x;
