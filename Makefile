@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists render comparator_png encoder layout slice pex layout_png test demo signoff block clean
+.PHONY: all netlists render comparator_png encoder flow encoder_png layout slice pex layout_png test demo signoff block clean
 all: netlists encoder layout slice pex
 
 netlists: $(NETLISTS)
@@ -63,6 +63,14 @@ build/encoder/encoder.spice: rtl/encoder.sv synth/encoder.ys synth/encoder_drive
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/encoder/stdcell.lib
 	yosys -q -l build/encoder/yosys.log -s synth/encoder.ys
 	$(PYTHON) synth/write_spice.py build/encoder/encoder.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# the encoder through the kit's OpenROAD flow, as the encoder_flow bench runs it
+flow:
+	$(PYTHON) benches/encoder_flow.py build/encoder_flow
+
+# the routed encoder's picture in the documentation, from the last make flow
+encoder_png:
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} flow/render.py build/encoder_flow/flow/results/ihp-sg13g2/encoder/base/6_final.gds doc/encoder_layout.png 600
 
 # block benches: make block BENCH=phases_timing CORNER=typ
 CORNER ?= typ

@@ -1,0 +1,44 @@
+# encoder timing as the converter drives it
+# Every delay counts from the rise of RCLK at the encoder's pin. Edges after CLK come from
+# make block BENCH=phases_column (core with the extracted slice, other blocks schematic).
+#   slow: STB 1.494 ns, RCLK 0.384 ns after CLK
+#   fast: STB 0.867 ns, RCLK 0.166 ns after CLK
+
+# the 300 MHz report sets encoder_period to 3.333 before reading this file
+if {![info exists encoder_period]} {
+  set encoder_period 5.0
+}
+
+create_clock -name rclk -period $encoder_period [get_ports rclk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drivers and load
+# T leaves the slice's 2 um / 2.5 um output inverter, RCLK and RSTB a 1 um / 0.5 um one in phases.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {t[*]}]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {rclk rst_n}]
+# a kit flip-flop D pin (1.8 fF at fast) and 20 fF of wire
+set_load 0.0218 [get_ports {d[*]}]
+
+# thermometer inputs
+# T settles when the slice decides after STB: 0.720 ns at slow (signoff sim signoff/slice.toml
+# decide, extracted slice), so 1.494 + 0.720 - 0.384 = 1.830 ns after RCLK.
+# T next changes when the following decision lands. The latch takes 0.30 to 0.57 ns at fast for
+# 0.1 mV (make block BENCH=latch_resolve CORNER=fast, schematic) and less with more overdrive,
+# so the decision time is taken as zero: 0.867 - 0.166 = 0.701 ns after RCLK.
+set_input_delay -clock rclk -max 1.830 [get_ports {t[*]}]
+set_input_delay -clock rclk -min 0.701 [get_ports {t[*]}]
+
+# code outputs
+# The user's register takes D 0.2 ns before the next rise of CLK, which is 0.2 + 0.384 = 0.584 ns
+# before the next RCLK at slow. It takes the previous code 0.2 + 0.166 = 0.366 ns before RCLK at fast
+# and holds it for up to 0.156 ns (sg13g2_dfrbp_1, fast liberty), so D may not change before
+# 0.366 - 0.156 = 0.210 ns ahead of its own RCLK.
+set_output_delay -clock rclk -max 0.584 [get_ports {d[*]}]
+set_output_delay -clock rclk -min 0.210 [get_ports {d[*]}]
+
+# asynchronous clear
+# rst_n follows PD through the release chain and has no fixed phase to RCLK, so only its
+# path to the clear pins is bounded.
+set_max_delay 1.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
