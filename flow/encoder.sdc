@@ -30,15 +30,16 @@ set_input_delay -clock rclk -max 1.830 [get_ports {t[*]}]
 set_input_delay -clock rclk -min 0.701 [get_ports {t[*]}]
 
 # code outputs
-# The user's register takes D 0.2 ns before the next rise of CLK, which is 0.2 + 0.384 = 0.584 ns
-# before the next RCLK at slow. It takes the previous code 0.2 + 0.166 = 0.366 ns before RCLK at fast
-# and holds it for up to 0.156 ns (sg13g2_dfrbp_1, fast liberty), so D may not change before
-# 0.366 - 0.156 = 0.210 ns ahead of its own RCLK.
+# The user's register takes D at the next rise of CLK, and the converter benches read it 0.2 ns
+# before that edge: 0.2 + 0.384 = 0.584 ns before the next RCLK at slow. At fast it takes the
+# previous code 0.166 ns before RCLK and holds it for up to 0.156 ns (sg13g2_dfrbp_1, fast
+# liberty), so D may not change before 0.166 - 0.156 = 0.010 ns ahead of its own RCLK.
 set_output_delay -clock rclk -max 0.584 [get_ports {d[*]}]
-set_output_delay -clock rclk -min 0.210 [get_ports {d[*]}]
+set_output_delay -clock rclk -min 0.010 [get_ports {d[*]}]
 
-# asynchronous clear
-# rst_n follows PD through the release chain and has no fixed phase to RCLK, so only its
-# path to the clear pins is bounded.
-set_max_delay 1.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# power-down release
+# rst_n rises with PD as little as 0.29 ns (fast), 0.42 ns (typ) and 0.69 ns (slow) before an
+# RCLK edge (make block BENCH=phases_rstb, schematic). It clears only the release flip-flop,
+# which frees the gray register on the next RCLK edge, so a recovery miss there delays the
+# first conversion by one clock and no path from rst_n is timed.
+set_false_path -from [get_ports rst_n]
