@@ -34,7 +34,7 @@ Each comparator uses input-series auto-zero. While CLK is low (PHI1 high, PHI1EB
 
 The sign chain is as follows. The sampler inverts, the preamp inverts because each gate drives the drain it is tied to in auto-zero, and the latch is wired straight, so T_k is 1 for an input above transition k.
 
-The encoder takes the fifteen SR latch outputs. Each bit is replaced by the majority of itself and its two neighbours, which removes a single bubble. The corrected code is turned into Gray code and registered on RCLK, a copy of the gated clock about 0.2 ns after the next rising edge of CLK. Gray to binary follows the register, so D changes once a cycle and holds the code of the sample taken one clock earlier.
+The encoder takes the fifteen SR latch outputs. Each bit is replaced by the majority of itself and its two neighbours, which removes a single bubble. The corrected code is turned into Gray code and registered on RCLK, a copy of the gated clock about 0.2 ns after the next rising edge of CLK. The register's asynchronous clear follows PD, and its release is taken on RCLK by one flip-flop. Gray to binary follows the register, so D changes once a cycle and holds the code of the sample taken one clock earlier.
 
 Pins
 ----
@@ -102,7 +102,7 @@ Timing
 
 .. image:: timing.png
 
-CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``signoff sim signoff/flash4.toml wake --corner typ``, first release phase, slice extracted, other blocks schematic, on the circuits of commit 1d6860f). D reads 0 while PD is high. The first register edge after release takes the SR latches' state held through power-down (15), and the next one the first conversion.
+CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``signoff sim signoff/flash4.toml wake --corner typ``, first release phase, slice extracted, other blocks schematic, at commit 767ad55). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
 
 
 Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit cd63494). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
@@ -472,7 +472,7 @@ Power-down and wake
 
 The PD pin drives one 2 um / 4 um inverter in the phases cell, and a second inverter inside the macro drives the power-down inputs of the bias and of the fifteen slices, so the pin can be driven from any logic cell of the user's supply. With PD high, the bias transmission gate opens, the gate line is pulled to VDD and the IBIAS pin to VSS, so the external sink starves. Each slice clamps its local diode node to VSS. The ladder switch opens, and the clock stops at a static NAND2 whose power-down input is the transistor next to VSS, so while CLK runs only the node between its two NMOS moves and no current is drawn. The release latch behind it holds every phase in the track and auto-zero state and lets the first clock after release through whole. PD also clears the Gray register, so D reads 0.
 
-The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the time at which D settles on the first code from which it stays correct for eight cycles. The first code that the register takes after release is the state that the SR latches held through power-down (15 in the wake plot), not a conversion, because the latches are not cleared in power-down.
+The wake bench starts from the DC power-down state with the input at code 10, releases PD at four phases of CLK 1.25 ns apart, and counts from the release to the time at which D settles on the first code from which it stays correct for eight cycles. The Gray register's clear is released by a flip-flop on RCLK, because RSTB can rise as little as 0.29 ns before an RCLK edge (fast, ``make block BENCH=phases_rstb``). The first RCLK edge after release therefore leaves D at 0, and the second registers the first conversion. The SR latches are not cleared in power-down, so the state that they held is never registered.
 
 Device voltages
 ---------------
@@ -610,6 +610,82 @@ Offset after auto-zero of the thirty sign-off samples at each corner, from the s
 
 The comparator cells as drawn: sampler, preamp and latch (``make comparator_png``).
 
+Model
+-----
+
+``model/`` holds a real-number SystemVerilog model of the converter, run in Icarus. Each comparator's sampler tracks the differential input through a first-order time constant TAU while CLK is low and holds it on the rising edge, adding the kT/C noise of its two input capacitors, sqrt(2kT/Cin), from a seeded generator. Comparator k decides on the strobe whether the held input exceeds OFFSET + GAIN x (tap k - tap 16 - k) plus its own offset draw and noise. The fifteen taps are a parameter list, and the thermometer code goes to the encoder RTL of ``rtl/encoder.sv`` unchanged. The number of bits is a parameter, and a 6-bit model runs in the project's tests without change.
+
+The parameters come from block simulations that the same command bench runs at the same corner on signoff's netlists (slice extracted, ladder and phases schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - typ
+     - slow
+     - fast
+   * - taps
+     - ladder DC with the 5 Ohm sources and the power-down switch
+     - tap 1 118.86 mV, tap 15 381.32 mV
+     -
+     -
+   * - tracking time constant TAU
+     - a 20 mV input step at the top of the input range through 50 Ohm, auto-zero phase
+     - 154.9 ps
+     - 243.9 ps
+     - 111.7 ps
+   * - offset OFFSET
+     - one slice's transition at tap 8 (``end_taps``)
+     - 0.088 mV
+     - 0.088 mV
+     - -0.557 mV
+   * - reference gain GAIN
+     - transitions at the end tap against tap 8
+     - 0.99777
+     - 0.99844
+     - 0.99855
+   * - comparator noise, input-referred
+     - .noise of the comparator in its compare state, an estimate from .noise
+     - 238 uV
+     - 222 uV
+     - 277 uV
+   * - kT/C noise of both Cin
+     - from Cin and temperature
+     - 332 uV
+     - 317 uV
+     - 355 uV
+
+The noise figure leaves out the latch's noise while it decides and the noise stored when auto-zero opens. ngspice has no periodic noise analysis, so it stands as an estimate.
+
+``enob`` drives the model with a coherent sine of 511 cycles in 1024 samples (99.8 MHz at 200 MS/s) at -0.5 dBFS, with the comparators' offsets drawn at 4 mV sigma (the specification's limit for offset_az) from a fixed seed, and takes SINAD from the FFT of the codes. ``agreement`` compares the model's fifteen transition levels, without noise or offset draw, with those that a bisection finds on the transistor core without mismatch (±0.16 LSB window, 0.02 LSB step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - ENOB, model (SINAD)
+     - 3.91 bit (25.3 dB)
+     - 3.89 bit (25.2 dB)
+     - 3.92 bit (25.3 dB)
+   * - largest difference of the transition levels, model against transistors
+     - 0.055 LSB
+     - 0.025 LSB
+     - 0.085 LSB
+   * - gain error, model and transistors
+     - -0.03 and -0.06 LSB
+     - -0.04 and -0.04 LSB
+     - -0.02 and -0.08 LSB
+
+The figures are from ``signoff sim signoff/flash4.toml enob`` and ``agreement`` at each corner at commit 0201200. An ideal 4-bit quantiser gives 4.01 bit on the same record (``measure/sinad.py``). With taps t4 and t6 swapped in the ladder schematic (the planted fault), ENOB at typ falls to 3.19 bit.
+
+.. image:: spectrum.png
+
+The model's output spectrum at typ, from the same enob run.
+
 Encoder
 -------
 
@@ -636,7 +712,57 @@ The encoder is verified in Icarus on its RTL and on the gate netlist that Yosys 
      - 182, 122
      - same codes as the RTL
 
-A double bubble beside the transition gives a code error of 1 to 3. Two flipped levels far from it can leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0 (the largest error, 15 LSB, seen once in each direction). The figures are from ``signoff sim signoff/flash4.toml encoder_bench`` and ``encoder_reset`` at commit 388695e. The planted fault that writes the vote of level 9 as the AND of its neighbours reads code 9 as 8 and gives 352 failures.
+A double bubble beside the transition gives a code error of 1 to 3. Two flipped levels far from it can leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0 (the largest error, 15 LSB, seen once in each direction). The figures are from ``signoff sim signoff/flash4.toml encoder_bench`` and ``encoder_reset`` at commit 767ad55. The planted fault that writes the vote of level 9 as the AND of its neighbours reads code 9 as 8 and gives 352 failures (commit 388695e, before the release flip-flop).
+
+The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes through the kit's stock OpenROAD flow (``flow/encoder.mk``, ``flow/encoder.sdc``; ``make flow``). The flow repairs setup at the slow library (1.08 V, 125 C) and hold at the fast one (1.32 V, -40 C), both outside the converter's own corners, with a 5% derate early and late. The SDC takes its delays from the converter, counted from RCLK at the encoder's pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Delay
+     - From
+   * - T, latest settling
+     - 1.830 ns (slow)
+     - STB 1.494 ns and RCLK 0.384 ns after CLK (``make block BENCH=phases_column CORNER=slow``), slice decision 0.720 ns after STB (``decide`` in ``signoff/slice.toml``, extracted)
+   * - T, earliest change
+     - 0.701 ns (fast)
+     - STB 0.867 ns and RCLK 0.166 ns after CLK at fast, decision time taken as zero
+   * - D, required before the next RCLK
+     - 0.584 ns (slow)
+     - RCLK 0.384 ns after CLK and the 0.2 ns before CLK at which the benches read D
+   * - D, earliest change allowed
+     - -0.010 ns (fast)
+     - RCLK 0.166 ns after CLK less the hold time of sg13g2_dfrbp_1 (0.156 ns)
+   * - rst_n
+     - not timed
+     - clears only the release flip-flop
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup slack at 200 MHz, slow
+     - 2.487 ns
+   * - setup slack at 300 MHz, slow (reported)
+     - 0.820 ns
+   * - hold slack, fast
+     - 0.210 ns
+   * - violations after detailed routing and the antenna check
+     - 0
+   * - die area
+     - 2829 um2
+   * - standard-cell area, cells (fill excluded)
+     - 904 um2, 76 cells
+   * - flow run time
+     - 56 s on two threads, 66 CPU s
+
+The figures are from ``signoff sim signoff/flash4.toml encoder_flow`` and ``make flow`` at commit 767ad55. The flow removes the wrapper's output buffers and places its own sg13g2_buf_2 port buffers, so the routed netlist differs from the gate netlist that the converter benches simulate. Slow and fast share one set of extraction rules, and the pins are placed on every side rather than facing the comparator column.
+
+.. image:: encoder_layout.png
+
+The routed encoder (``make encoder_png``).
 
 Layout
 ------
@@ -653,7 +779,7 @@ The bias outputs vary by about 10% over the corners because the outputs' VDS dif
 Plots
 -----
 
-``doc/plots.py`` draws these from a finished sign-off run. The transfer curve and linearity plots are from the clean-clone CI run of commit 1d6860f, and the wake plot from ``signoff sim signoff/flash4.toml wake --corner typ`` on the same circuits, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
+``doc/plots.py`` draws these from a finished sign-off run. The transfer curve and linearity plots are from the clean-clone CI run of commit 1d6860f, and the wake plot from ``signoff sim signoff/flash4.toml wake --corner typ`` at commit 767ad55, whose analog circuits are the same, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
 
 .. image:: transfer.png
 

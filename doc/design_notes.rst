@@ -158,6 +158,39 @@ D0 valid 1.07 ns after RCLK at the typical corner
 Cell pins in the wrong order in the gate netlist
    Yosys's SPICE writer orders a cell's pins by its own view of the library, which differs from the kit's subcircuits (a221oi, dfrbpq). The netlist is now written from Yosys's JSON by pin name, against the kit's own subcircuit lines.
 
+Clear released near an RCLK edge
+   PD releases rst_n asynchronously, and a release swept across one clock period on the phases cell with the column's phase loads (``make block BENCH=phases_rstb``) lets RSTB rise as little as 0.29 ns before the first RCLK edge at fast (0.42 ns at typ, 0.69 ns at slow). That is within the recovery window of the Gray register's flip-flops behind their clear tree, so the first edge after a release could leave the register metastable. The register's clear now comes from a release flip-flop on RCLK, which rst_n clears and the next RCLK edge sets, so only that flip-flop sees the asynchronous edge and a miss there delays the first conversion by one clock. The first edge after release took the SR latches' held state before and now leaves D at 0, so the first conversion still appears on the second edge (wake at typ 12.94 ns against 12.93 ns, ``signoff sim signoff/flash4.toml wake --corner typ``).
+
+Double bubbles far from the transition
+   Two neighbouring levels flipped at levels 7 and 8 or 8 and 9 leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0. A three-input vote cannot remove a double bubble, so the encoder bench reports them apart with the code error of each (122 of 182 give a wrong code, the worst by 15 LSB), and those beside the transition give 1 to 3 LSB.
+
+Icarus and the kit's cell models
+   Icarus prints 68 notices that it does not support ifnone with an edge-sensitive path in the kit's cell models and exits 0, and the gate netlist then simulates at zero delay. A compile piped into another command lost its exit status and made a missing output look like a compile error, so the encoder benches write the compiler's output to a log and judge its exit code.
+
+Restarting RCLK in the encoder bench
+   Enabling the gated RCLK on the same timestep as a falling clock edge raced into a false rising edge in Icarus. The benches change the enable only after the falling edge.
+
+Power grid of the routed encoder
+   The platform's grid rings the core on TopMetal1 and TopMetal2 and needs a core about 80 um wide (PDN-0185 at 46.6 um). The encoder has its own grid in ``flow/pdn.tcl``: Metal1 rails and Metal4 stripes, which are also its supply pins.
+
+300 MHz report read at 200 MHz
+   The flow runs the report hook inside a procedure, so the 300 MHz period was set as a local variable while the SDC is read at global level, and the report came back with an empty clock group. The period is now a global variable, and the report parser fails on an empty path group.
+
+Model
+-----
+
+Tap list as a string parameter
+   Icarus 13 takes neither packed nor unpacked array parameters and passes no string-typed parameter down the hierarchy. The ladder taps are an untyped string parameter in volts, tap 1 first, read with ``$sscanf``, and a missing or extra tap stops the run.
+
+Noise operating point with the auto-zero switches open
+   With the switches open, leakage set the preamp gates to 0.56 V instead of the 0.86 V auto-zero level at typ. Holding PHI1EB at VDD/2 kept the switches weakly on, but at fast they conducted and the gain read 0.064. The noise deck now finds the auto-zero level with the switches half on and then sets PHI1EB 50 mV below it (about 1e8 ohm), so the gates sit within 0.1 mV of the preamp output and the gain at fast reads 2.99. Noise is integrated from fclk/2 upward, because auto-zero cancels slower noise. The figure leaves out the latch's noise while it decides and the noise stored when auto-zero opens, and it is an estimate from .noise.
+
+Plot names in ngspice
+   ngspice numbers its plots for each run (ac2, noise3), so ``setplot noise2`` picked the wrong one. The noise deck reads the current plot and passes the gain on through a shell variable.
+
+Agreement search cost
+   On gear, the four passes of the agreement search took 450 CPU s at typ. With trap and a 1 ns step limit, as in gain_error, they take 331 s; six of the fifteen levels moved by one 0.02 LSB step and the largest difference went from 0.065 to 0.055 LSB.
+
 Benches
 -------
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import converter
 from measure.linearity import figures
+from measure.sinad import read_record, sinad
 from measure.waves import read_table
 
 FCLK = 2e8
@@ -123,6 +124,24 @@ def offsets(spec, out):
     plt.close()
 
 
+def spectrum(spec, out, samples=1024, cycles=511):
+    codes, _ = read_record(spec / "enob" / "typ" / "model_sine" / "codes.txt", samples)
+    result = sinad(codes, cycles)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(samples + 1) // 2] *= 2
+    frequency = np.arange(power.size) * FCLK / samples
+    plt.figure(figsize=(5, 3.0))
+    plt.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / power[cycles]), color="C0", lw=0.8)
+    plt.xlabel("frequency (MHz)")
+    plt.ylabel("dB relative to the tone")
+    plt.title(f"model at typ, {FCLK * cycles / samples / 1e6:.1f} MHz at -0.5 dBFS: "
+              f"SINAD {result['sinad_db']:.1f} dB, ENOB {result['enob_bits']:.2f}", fontsize=8)
+    plt.grid(alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(out / "spectrum.png", dpi=100)
+    plt.close()
+
+
 def main():
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/flash4/spec")
     out = Path(__file__).resolve().parent
@@ -131,6 +150,7 @@ def main():
     wake(spec, out)
     timing(spec, out)
     offsets(spec, out)
+    spectrum(spec, out)
 
 
 if __name__ == "__main__":

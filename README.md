@@ -87,7 +87,7 @@ make test    # builds every netlist from source and runs the project's tests
 
 `signoff` is the project's sign-off tool and must be installed. It runs the benches at every corner with fixed-seed mismatch and judges each figure against the specification (`signoff run signoff/flash4.toml`, which `.ci/run` calls after `make test`). Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, Python 3.11 with numpy and pytest, and signoff. `doc/plots.py` also needs matplotlib. `make render` draws every leaf cell to build/render with xschem and rsvg-convert (Debian librsvg2-bin, installed by the target when missing).
+Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with numpy and pytest, and signoff. `doc/plots.py` also needs matplotlib. `make render` draws every leaf cell to build/render with xschem and rsvg-convert (Debian librsvg2-bin, installed by the target when missing).
 
 ## Views
 
@@ -100,6 +100,11 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
+| encoder through the kit's OpenROAD flow (`make flow`, `make encoder_png`) | `flow/encoder.mk`, `flow/encoder.sdc` |
+| real-number model of the converter (Icarus) | `model/flash.sv`, `sampler.sv`, `comparator.sv`, `ladder.sv`, `bench.sv` |
+| model benches: block simulations for the model's parameters, ENOB and agreement | `benches/model_blocks.py`, `benches/model/*.sp`, `benches/enob.py`, `benches/agreement.py`, `benches/agreement.sp` |
+| encoder benches (Icarus, RTL and gate netlist) and the flow bench | `benches/encoder/*.sv`, `benches/encoder_bench.py`, `benches/encoder_reset.py`, `benches/encoder_flow.py` |
+| planted faults, each a patch applied to a copy by `signoff run` | `tests/faults/*.patch` |
 | sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/`; `benches/device_voltage.py` runs `benches/device_voltage.sp` with the nodes of every thin-oxide transistor of the phases, bias, ladder and slice 1 saved, and reads the worst voltage across any of them |
 | bench fixture | `benches/fixture/pins.spice`: supplies, 5 Ohm reference sources, the IBIAS sink, CLK through 50 Ohm, and PD from a kit sg13g2_buf_1 on the bench supply |
 | block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`), corner crossings in `benches/blocks/corners/` and `benches/crossings.toml` |
@@ -129,6 +134,9 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang
 | supply | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 70 | C |
 | latency | | 1 | | clock |
+| ENOB near Nyquist, model | 3.89 | 3.91 | 3.92 | bit |
+| power at 200 MS/s | | 4.15 | | mW |
+| first valid code after PD falls | 11.5 | 12.9 | 13.3 | ns |
 
 ## Bench cost
 
@@ -154,6 +162,6 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 
 In the clean-clone run of the results table (commit b052f65, empty HOME, eight cores, no other load), `bash .ci/run` took 34 min 50 s and 243 CPU minutes in all (`time`): 1886 s for the flash4 spec check, 132 s for its planted fault and about 70 s for `signoff/slice.toml`. That is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and over the 30-minute aim on eight cores, and it stands in `signoff/pending`. Function, overdrive, wake, steps and gain_error now run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, and the one setting that made linearity cheaper on gear was a doubled truncation tolerance, which loosens the figure it decides. Linearity (about 90 CPU minutes), overdrive, offset, steps and wake still take most of the time. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
 
-## Not built yet
+## Open items
 
-The real-number model (and with it enob and model_agreement), the encoder's own benches and its OpenROAD flow, and the two planted faults that wait for those parts are listed in `signoff/pending`, with the slice's decision time and the sampler's tracking time constant. The corner crossings are in `doc/crossings.rst`.
+Every block, bench, model and planted fault of the specification is built. `signoff/pending` lists what is still missed, each with its best figure: the project's device-voltage row (1.465 V at fast against 1.32 V, after three recorded attempts), the slice's decision time (0.72 ns at slow against 0.5 ns), the plan's 150 ps tracking time constant of the sampler, and the CI time. The corner crossings are in `doc/crossings.rst`.
