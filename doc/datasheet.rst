@@ -774,7 +774,7 @@ Layout
 Known limits
 ------------
 
-The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's, and the minimum-length preamp tail copies its diode by its own VDS rather than by its width (81, 97 and 116 uA at slow, typ and fast for 10 uA in). At the slow corner the tail runs at 0.15 to 0.28 V of VDS over mismatch, partly in triode. The preamp's output time constant into the latch is 0.21 to 0.25 ns on the schematic block bench and near 0.34 ns in the extracted slice at typ, so an excursion of the preamp gates shortly before the strobe is still seen by the latch. The ladder switches therefore close before the input switches open (design notes, "Settling before the strobe"). Noise has been estimated from kT/C only (0.6 mV at the input for the 75 fF capacitors at 70 C).
+The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's, and the minimum-length preamp tail copies its diode by its own VDS rather than by its width (81, 97 and 116 uA at slow, typ and fast for 10 uA in). At the slow corner the tail runs at 0.15 to 0.28 V of VDS over mismatch, partly in triode. The preamp's output time constant into the latch is 0.21 to 0.25 ns on the schematic block bench and near 0.34 ns in the extracted slice at typ, so an excursion of the preamp gates shortly before the strobe is still seen by the latch. The ladder switches therefore close before the input switches open (design notes, "Settling before the strobe"). Noise is an estimate: kT/C of the input capacitors and .noise of the comparator in its compare state, both in the model's parameters (Model section), without the latch's noise while it decides.
 
 Plots
 -----
