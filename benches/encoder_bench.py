@@ -1,26 +1,15 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.icarus import SimulationError, read_bench_log, simulate, views  # noqa: E402
+from measure.icarus import read_bench_log, run_views  # noqa: E402
 
 BENCH = "benches/encoder/encoder_bench.sv"
 
 
 def main():
-    root = Path.cwd()
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("SIGNOFF_DIR is not set")
-    run = Path(os.environ["SIGNOFF_DIR"])
-
-    results = {}
-    try:
-        for view, sources in views(root).items():
-            results[view] = read_bench_log(simulate(root / BENCH, sources, run, f"encoder_bench_{view}"))
-    except (SimulationError, ValueError, OSError) as error:
-        sys.exit(f"encoder_bench: {error}")
+    results = run_views(BENCH, read_bench_log, "encoder_bench")
 
     rtl, gates = results["rtl"], results["gates"]
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -53,6 +54,18 @@ def _simulate(bench, sources, run, name):
     if result.returncode != 0:
         raise SimulationError(f"vvp failed on {name}, see {run / f'{name}.log'}")
     return (run / f"{name}.log").read_text()
+
+
+def run_views(bench, read, name):
+    """Each view's figures from bench in $SIGNOFF_DIR; a failed run or log ends the command with no figure."""
+    root = Path.cwd()
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("SIGNOFF_DIR is not set")
+    run = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        return {view: read(simulate(root / bench, sources, run, f"{name}_{view}")) for view, sources in views(root).items()}
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"{name}: {error}")
 
 
 def _matches(pattern, lines):
