@@ -96,13 +96,16 @@ Blocks
    * - phases
      - an inverter on the PD pin and a driver (PDC) for the power-down inputs of the column and the bias, a static NAND2 with the inverted power-down on the NMOS next to VSS, a release latch that opens while CLK is low, cross-coupled NOR non-overlap, a long-channel strobe delay line, drivers for fifteen slices
      - see the timing table
+   * - encoder
+     - three-input bubble vote, thermometer to Gray, a release flip-flop on RCLK for the clear, the Gray register with asynchronous clear, Gray to binary and an sg13g2_buf_2 on each output, synthesised by Yosys onto the kit's cells
+     - 76 cells in 2829 um2 routed by the OpenROAD flow, setup slack 2.49 ns at slow (see Encoder)
 
 Timing
 ------
 
 .. image:: timing.png
 
-CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``signoff sim signoff/flash4.toml wake --corner typ``, first release phase, slice extracted, other blocks schematic, at commit 767ad55). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
+CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``wake`` bench at typ, first release phase, in the clean-clone CI run of commit 0fcd6b8, slice extracted, other blocks schematic). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
 
 
 Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit cd63494). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
@@ -156,7 +159,7 @@ D changes once a cycle, after RCLK, and holds until after the next rising edge o
 Electrical characteristics
 --------------------------
 
-Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2 V, 27 C; fast: ff, 1.32 V, 70 C) at 200 MS/s, with 0.40 V and 0.10 V on the ladder from 5 Ohm sources and 50 uA drawn from IBIAS. Converter figures are from the clean-clone CI run of commit 1d6860f (``signoff run signoff/flash4.toml``), with signoff's extraction of the slice in all fifteen positions and the ladder, bias, phases and the encoder's gate netlist from their schematics. Min and max name the corner that gives them.
+Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2 V, 27 C; fast: ff, 1.32 V, 70 C) at 200 MS/s, with 0.40 V and 0.10 V on the ladder from 5 Ohm sources and 50 uA drawn from IBIAS. Converter figures are from the clean-clone CI run of commit 0fcd6b8 (``signoff run signoff/flash4.toml``), with signoff's extraction of the slice in all fifteen positions and the ladder, bias, phases and the encoder's gate netlist from their schematics. Min and max name the corner that gives them.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +197,7 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
      -
    * - power, VDD, VREFP, VREFN and IBIAS
      -
-     - 4.15 mW
+     - 4.16 mW
      -
      - ``power`` (typ only)
    * - power-down current, supply and reference pins
@@ -203,14 +206,14 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
      - 1.46 uA (fast)
      - ``pd_current`` (fast only)
    * - wake, first valid code after PD falls
-     - 11.49 ns (fast)
-     - 12.93 ns
-     - 13.29 ns (slow)
+     - 11.50 ns (fast)
+     - 12.94 ns
+     - 13.32 ns (slow)
      - ``wake``
    * - D settled after the clock edge that follows its sample
-     - 0.60 ns (fast)
-     - 0.86 ns
-     - 1.41 ns (slow)
+     - 0.62 ns (fast)
+     - 0.88 ns
+     - 1.43 ns (slow)
      - ``function`` (d_valid_ns)
    * - comparator offset sigma after auto-zero, 30 samples
      - 1.95 mV (slow)
@@ -262,7 +265,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. results: written by doc/results.py
 
-Figures of the signoff run of 2026-12-24 10:46, clean clone of 1d6860f.
+Figures of the signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8.
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +328,8 @@ Figures of the signoff run of 2026-12-24 10:46, clean clone of 1d6860f.
      - met
    * - wake
      - at most 20 ns
-     - 13.29 ns
-     - 6.71 ns
+     - 13.32 ns
+     - 6.68 ns
      - slow
      - slice extracted, other blocks schematic
      - met
@@ -339,67 +342,67 @@ Figures of the signoff run of 2026-12-24 10:46, clean clone of 1d6860f.
      - met
    * - power
      - at most 5.0 mW
-     - 4.15 mW
-     - 0.85 mW
+     - 4.157 mW
+     - 0.843 mW
      - typ
      - slice extracted, other blocks schematic
      - met
    * - pd_current
      - at most 2.0 uA
-     - 1.455 uA
-     - 0.545 uA
+     - 1.463 uA
+     - 0.537 uA
      - fast
      - slice extracted, other blocks schematic
      - met
    * - enob
      - at least 3.6 bit
-     - none
-     -
-     -
-     -
-     - not built: the real-number model is not built yet, so ENOB near Nyquist has no bench
+     - 3.887 bit
+     - 0.287 bit
+     - slow
+     - model, parameters from block simulations with the slice extracted
+     - met
    * - model_agreement
      - at most 0.15 LSB
-     - none
-     -
-     -
-     -
-     - not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors'
+     - 0.085 LSB
+     - 0.065 LSB
+     - fast
+     - model against the converter, slice extracted, other blocks schematic
+     - met
    * - encoder_bench
      - at most 0
-     - none
-     -
-     -
-     -
-     - not built: the self-checking encoder bench around the model is not built yet
+     - 0
+     - 0
+     - typ
+     - RTL in Icarus
+     - met
    * - encoder_reset
      - at most 0
-     - none
-     -
-     -
-     -
-     - not built: the encoder's reset test in Icarus is not a sign-off bench yet
+     - 0
+     - 0
+     - typ
+     - RTL and gate netlist in Icarus
+     - met
    * - encoder_setup
      - at least 0 ns
-     - none
-     -
-     -
-     -
-     - not built: the encoder has not been through the OpenROAD flow yet
+     - 2.487 ns
+     - 2.49 ns
+     - typ
+     - routed encoder, OpenROAD
+     - met
    * - encoder_hold
      - at least 0 ns
-     - none
-     -
-     -
-     -
-     - not built: the encoder has not been through the OpenROAD flow yet
+     - 0.2095 ns
+     - 0.209 ns
+     - typ
+     - routed encoder, OpenROAD
+     - met
    * - encoder_route
      - at most 0
-     - none
-     -
-     -
-     -
-     - not built: the encoder has not been through the OpenROAD flow yet
+     - 0
+     - 0
+     - typ
+     - routed encoder, OpenROAD
+     - met
    * - dnl_300
      - at most 0.5 LSB
      - 0.0244 LSB
@@ -443,7 +446,7 @@ References and gain
 
 The ladder is designed for reference sources of 5 Ohm on each of VREFP and VREFN, as the converter benches drive them. Its top segment is 5 Ohm short of the others for the VREFP source, and its bottom segment 11 Ohm short for the VREFN source and the 6 Ohm power-down switch, so taps 1 and 15 sit within 0.6 mV of their ideal levels at every corner (``make block BENCH=ladder_wake``). Each ohm of source resistance on one pin changes the gain error by 0.016 LSB, which narrows the span for more resistance and widens it for less. With 15 Ohm on both pins in a copy of the ladder block bench, the span of the comparators' references fell by 11.7 mV (0.31 LSB) against 5 Ohm. From that sensitivity and the fast corner's figure below, the gain-error row holds for equal sources from 0 to 8 Ohm on each pin (by arithmetic).
 
-Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 1d6860f. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
+Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 0fcd6b8. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +505,7 @@ tracer-flash carries the comparator of the read-channel flash described in "A 50
      - 4 bits, 200 MS/s (300 MS/s at typ as a stretch)
    * - power
      - 225 mW at 300 MS/s
-     - 4.15 mW at 200 MS/s, typ
+     - 4.16 mW at 200 MS/s, typ
    * - linearity
      - DNL under 0.32 LSB, INL under 0.2 LSB
      - DNL 0.22 LSB, INL 0.22 LSB worst over three mismatch samples at each corner
@@ -600,7 +603,7 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - 2.71 mV
      - 2.47 mV
 
-The 30-sample figures are from the clean-clone CI run of commit 1d6860f, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI at commit cd63494, whose circuits are those of 1d6860f. Over those 100 samples the offset spreads from -6.5 to 5.7 mV, the attenuation is 0.66 to 0.70 and the gain at the strobe 3.5 to 4.3.
+The 30-sample figures are from the clean-clone CI run of commit 0fcd6b8, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI at commit cd63494, whose analog circuits are those of 0fcd6b8. Over those 100 samples the offset spreads from -6.5 to 5.7 mV, the attenuation is 0.66 to 0.70 and the gain at the strobe 3.5 to 4.3.
 
 .. image:: offset.png
 
@@ -680,11 +683,11 @@ The noise figure leaves out the latch's noise while it decides and the noise sto
      - -0.04 and -0.04 LSB
      - -0.02 and -0.08 LSB
 
-The figures are from ``signoff sim signoff/flash4.toml enob`` and ``agreement`` at each corner at commit 0201200. An ideal 4-bit quantiser gives 4.01 bit on the same record (``measure/sinad.py``). With taps t4 and t6 swapped in the ladder schematic (the planted fault), ENOB at typ falls to 3.19 bit.
+The figures are from the clean-clone CI run of commit 0fcd6b8 (the same as ``signoff sim signoff/flash4.toml enob`` and ``agreement`` at each corner at commit 0201200). An ideal 4-bit quantiser gives 4.01 bit on the same record (``measure/sinad.py``). With taps t4 and t6 swapped in the ladder schematic (the planted fault), ENOB at typ falls to 3.19 bit.
 
 .. image:: spectrum.png
 
-The model's output spectrum at typ, from the same enob run.
+The model's output spectrum at typ, from the enob run of the same CI run.
 
 Encoder
 -------
@@ -712,7 +715,7 @@ The encoder is verified in Icarus on its RTL and on the gate netlist that Yosys 
      - 182, 122
      - same codes as the RTL
 
-A double bubble beside the transition gives a code error of 1 to 3. Two flipped levels far from it can leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0 (the largest error, 15 LSB, seen once in each direction). The figures are from ``signoff sim signoff/flash4.toml encoder_bench`` and ``encoder_reset`` at commit 767ad55. The planted fault that writes the vote of level 9 as the AND of its neighbours reads code 9 as 8 and gives 352 failures (commit 388695e, before the release flip-flop).
+A double bubble beside the transition gives a code error of 1 to 3. Two flipped levels far from it can leave a run that sets the Gray MSB, so code 0 reads as 15 and code 15 as 0 (the largest error, 15 LSB, seen once in each direction). The figures are from the clean-clone CI run of commit 0fcd6b8 and from ``signoff sim signoff/flash4.toml encoder_bench`` and ``encoder_reset`` at commit 767ad55, which read the same. The planted fault that writes the vote of level 9 as the AND of its neighbours reads code 9 as 8 and gives 352 failures (commit 388695e, before the release flip-flop).
 
 The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes through the kit's stock OpenROAD flow (``flow/encoder.mk``, ``flow/encoder.sdc``; ``make flow``). The flow repairs setup at the slow library (1.08 V, 125 C) and hold at the fast one (1.32 V, -40 C), both outside the converter's own corners, with a 5% derate early and late. The SDC takes its delays from the converter, counted from RCLK at the encoder's pin:
 
@@ -758,7 +761,7 @@ The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes throug
    * - flow run time
      - 56 s on two threads, 66 CPU s
 
-The figures are from ``signoff sim signoff/flash4.toml encoder_flow`` and ``make flow`` at commit 767ad55. The flow removes the wrapper's output buffers and places its own sg13g2_buf_2 port buffers, so the routed netlist differs from the gate netlist that the converter benches simulate. Slow and fast share one set of extraction rules, and the pins are placed on every side rather than facing the comparator column.
+The figures are from the clean-clone CI run of commit 0fcd6b8, and ``signoff sim signoff/flash4.toml encoder_flow`` and ``make flow`` at commit 767ad55 read the same. The flow removes the wrapper's output buffers and places its own sg13g2_buf_2 port buffers, so the routed netlist differs from the gate netlist that the converter benches simulate. Slow and fast share one set of extraction rules, and the pins are placed on every side rather than facing the comparator column.
 
 .. image:: encoder_layout.png
 
@@ -779,7 +782,7 @@ The bias outputs vary by about 10% over the corners because the outputs' VDS dif
 Plots
 -----
 
-``doc/plots.py`` draws these from a finished sign-off run. The transfer curve and linearity plots are from the clean-clone CI run of commit 1d6860f, and the wake plot from ``signoff sim signoff/flash4.toml wake --corner typ`` at commit 767ad55, whose analog circuits are the same, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
+``doc/plots.py`` draws these and the other plots of this datasheet (timing, offset histogram, model spectrum) from a finished sign-off run. They are from the clean-clone CI run of commit 0fcd6b8, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
 
 .. image:: transfer.png
 

@@ -30,37 +30,37 @@ Every converter figure below is simulated with the comparator slice extracted fr
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Margin | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| wake | at most 20 ns | 13.29 ns | 6.71 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| power | at most 5.0 mW | 4.15 mW | 0.85 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| pd_current | at most 2.0 uA | 1.455 uA | 0.545 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| enob | at least 3.6 bit | none |  |  |  | not built: the real-number model is not built yet, so ENOB near Nyquist has no bench |  |
-| model_agreement | at most 0.15 LSB | none |  |  |  | not built: the real-number model is not built yet, so its transition levels cannot be compared with the transistors' |  |
-| encoder_bench | at most 0 | none |  |  |  | not built: the self-checking encoder bench around the model is not built yet |  |
-| encoder_reset | at most 0 | none |  |  |  | not built: the encoder's reset test in Icarus is not a sign-off bench yet |  |
-| encoder_setup | at least 0 ns | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
-| encoder_hold | at least 0 ns | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
-| encoder_route | at most 0 | none |  |  |  | not built: the encoder has not been through the OpenROAD flow yet |  |
-| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
-| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 10:46, clean clone of 1d6860f |
+| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| wake | at most 20 ns | 13.32 ns | 6.68 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| power | at most 5.0 mW | 4.157 mW | 0.843 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| pd_current | at most 2.0 uA | 1.463 uA | 0.537 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| enob | at least 3.6 bit | 3.887 bit | 0.287 bit | slow | model, parameters from block simulations with the slice extracted | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| model_agreement | at most 0.15 LSB | 0.085 LSB | 0.065 LSB | fast | model against the converter, slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| encoder_bench | at most 0 | 0 | 0 | typ | RTL in Icarus | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| encoder_reset | at most 0 | 0 | 0 | typ | RTL and gate netlist in Icarus | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| encoder_setup | at least 0 ns | 2.487 ns | 2.49 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| encoder_hold | at least 0 ns | 0.2095 ns | 0.209 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| encoder_route | at most 0 | 0 | 0 | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
 <!-- end of results -->
 
 Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.86 ns | 1.41 ns | 0.60 ns | function |
-| wake at the slowest of the four release phases | 12.93 ns | 13.29 ns | 11.49 ns | wake |
+| latest settling of D after its clock edge (d_valid_ns) | 0.88 ns | 1.43 ns | 0.62 ns | function |
+| wake at the slowest of the four release phases | 12.94 ns | 13.32 ns | 11.50 ns | wake |
 | preamp auto-zero level, 30 samples | 0.81 to 0.92 V | 0.75 to 0.85 V | 0.87 to 0.97 V | offset |
 | preamp tail VDS, 30 samples | 0.27 to 0.38 V | 0.16 to 0.26 V | 0.38 to 0.49 V | offset |
 | attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.68 to 0.69 | offset |
@@ -135,7 +135,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | temperature | 0 | 27 | 70 | C |
 | latency | | 1 | | clock |
 | ENOB near Nyquist, model | 3.89 | 3.91 | 3.92 | bit |
-| power at 200 MS/s | | 4.15 | | mW |
+| power at 200 MS/s | | 4.16 | | mW |
 | first valid code after PD falls | 11.5 | 12.9 | 13.3 | ns |
 
 ## Bench cost
@@ -160,7 +160,7 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 | planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit b052f65, empty HOME, eight cores, no other load), `bash .ci/run` took 34 min 50 s and 243 CPU minutes in all (`time`): 1886 s for the flash4 spec check, 132 s for its planted fault and about 70 s for `signoff/slice.toml`. That is over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and over the 30-minute aim on eight cores, and it stands in `signoff/pending`. Function, overdrive, wake, steps and gain_error now run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, and the one setting that made linearity cheaper on gear was a doubled truncation tolerance, which loosens the figure it decides. Linearity (about 90 CPU minutes), overdrive, offset, steps and wake still take most of the time. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
+In the clean-clone run of the results table (commit 0fcd6b8, empty HOME, eight cores, no other load), `bash .ci/run` took 35 min 35 s and 256 CPU minutes in all (`time`): 1933 s for the flash4 spec check, 121 s for its three planted faults and about 70 s for `signoff/slice.toml`. Linearity took about 106 CPU minutes of it, overdrive and offset 31 each, steps 21, wake and agreement 17 each, and the model, encoder and flow benches 5 together (from the run folders' file times). That is over the 30 minutes aimed at on eight cores and over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and it stands in `signoff/pending`. Function, overdrive, wake, steps, gain_error and agreement run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, the 1 ns step alone made linearity no faster on gear, and the one setting that made it cheaper was a doubled truncation tolerance, which loosens the figure it decides. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
 
 ## Open items
 
