@@ -207,7 +207,7 @@ Planted fault not caught with one switch crossed
    A first planted fault tied only the VINP-side auto-zero switch to the opposite output. Both preamp gates then settle on the same drain in auto-zero, so the stored differential is still zero and the converter converts every code centre without mismatch (function_typ passed on the patched copy). Its effect is that the preamp's offset is no longer cancelled. The planted fault now crosses both switches, which cross-couples the preamp in auto-zero.
 
 Sign-off over the two-core CPU budget
-   A whole sign-off took about 246 CPU minutes as timed bench by bench on a loaded machine, against the 180 minutes that keep CI within two hours on two cores. The benches that decide by codes or by a settled level ran on gear with their 100 ps output step capping ngspice's internal step. Function, overdrive, wake, steps and gain_error now run on trap with a 1 ns step limit, and wake records eight codes after 25 ns: every code is unchanged at typ, slow and fast, wake moves by at most 0.01 ns, gain_error's fast level 15 by one search step, and d_valid_ns at slow reads 0.04 ns later (1.455 to 1.499 ns, run side by side with the previous benches). Trap raised the power-down current by 60% at typ and 9% at fast, so pd_current, offset and linearity stay on gear. On gear, a doubled trtol with a 1 ns step cut linearity by a third, but it loosens the tolerance of the figure it decides and was not kept, and the 1 ns step alone made it no faster. The clean-clone run of commit b052f65 took 243 CPU minutes, still over the budget (``signoff/pending``).
+   A whole sign-off took about 246 CPU minutes as timed bench by bench on a loaded machine, against the 180 minutes that keep CI within two hours on two cores. The benches that decide by codes or by a settled level ran on gear with their 100 ps output step capping ngspice's internal step. Function, overdrive, wake, steps and gain_error now run on trap with a 1 ns step limit, and wake records eight codes after 25 ns: every code is unchanged at typ, slow and fast, wake moves by at most 0.01 ns, gain_error's fast level 15 by one search step, and d_valid_ns at slow reads 0.04 ns later (1.455 to 1.499 ns, run side by side with the previous benches). Trap raised the power-down current by 60% at typ and 9% at fast, so pd_current, offset and linearity stay on gear. On gear, a doubled trtol with a 1 ns step cut linearity by a third, but it loosens the tolerance of the figure it decides and was not kept, and the 1 ns step alone made it no faster. The clean-clone run of commit b052f65 took 243 CPU minutes, still over the budget (``signoff/pending``). With the model, encoder and flow benches, the clean-clone run of commit 0fcd6b8 took 256 CPU minutes and 35 min 35 s on eight cores, of which linearity took about 106 CPU minutes; the agreement search, a bisection like linearity's, runs on trap with a 1 ns step and a ±0.16 LSB window in four passes, because it has no mismatch.
 
 Offset sigma up by a third on the same seeds
    After the power-down change the 30-sample offset after auto-zero read 2.28, 1.95 and 2.71 mV at typ, slow and fast, against 1.62, 1.38 and 1.99 mV before, and the offset before auto-zero rose by the same ratio at every corner. The cause is the draw, not the comparator: the kit buffer on PD and the two new phases devices come before the slice in the netlist, so each seed now gives the slice's transistors other mismatch values. The per-sample offsets before auto-zero at typ correlate by 0.31 with those of the previous run, and after auto-zero by 0.06. Over 100 samples at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit cd63494) the offset after auto-zero is 2.47 mV, against 2.33 mV over 100 samples before the change.
