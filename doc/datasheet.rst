@@ -258,6 +258,8 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
 
 ENOB near Nyquist comes from the model and is given under "Model" below.
 
+Over 100 mismatch samples at fast, run outside CI in two parts on the same core netlists (README, Results), the largest DNL is 0.29 LSB and the largest INL 0.29 LSB, and the offset sigma after auto-zero is 2.47 mV.
+
 Specification
 -------------
 

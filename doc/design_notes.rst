@@ -92,7 +92,7 @@ Converter span short by the reference sources and the power-down switch
    The 5 Ohm reference sources and the 6 Ohm power-down switch sit in series with the 882 Ohm ladder and shorten its span by 1.8%, 0.25 LSB of gain error on their own. Attempt 2 made the ladder 1.8 kOhm (2 um x 29 um segments) with a 240 um switch, which brought the static span within 0.8% (``make block BENCH=ladder_wake``). The linearity search at typ without mismatch then read a gain error of -0.26 LSB and an INL of 0.10 LSB. The input switches' charge pulls every tap down by up to 69 mV as PHI1 falls, and the doubled ladder resistance doubled the taps' recovery time constant to about 0.23 ns, so the middle taps still sat 3 to 4 mV low at the strobe. That attempt was reverted. Attempt 3, kept: the 882 Ohm ladder with its end segments shortened by the series resistance around them, the top one by the 5 Ohm VREFP source (2 um x 13 um) and the bottom one by the VREFN source and the switch (2 um x 11.4 um). Taps 1 and 15 then sit within 0.6 mV of their ideal levels at every corner (ladder_wake), and the linearity search without mismatch reads a gain error of -0.10 LSB at typ and -0.08 LSB at slow, with an INL of 0.04 LSB (``signoff sim signoff/flash4.toml linearity --corner typ --samples 0 --at fclk=2e8``, extracted slice).
 
 Linearity over 100 samples not finished
-   ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` was stopped twice. On commit 9215422 it ran samples 1 to 32 (worst DNL 0.256 LSB, worst INL 0.259 LSB). On commit cd63494, after the power-down change, which also changed the mismatch that each seed draws for the slice, it ran samples 1 to 36: the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. A linearity run at fast takes about 10 CPU minutes on signoff's extraction, so the 100 samples need about two hours on eight cores. Samples 37 to 100 are still to be run.
+   ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` was stopped twice. On commit 9215422 it ran samples 1 to 32 (worst DNL 0.256 LSB, worst INL 0.259 LSB). On commit cd63494, after the power-down change, which also changed the mismatch that each seed draws for the slice, it ran samples 1 to 36: the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. A linearity run at fast takes about 10 CPU minutes on signoff's extraction, so the 100 samples need about two hours on eight cores. The remaining 64 samples were run at commit dd7074c with another draw, because ``signoff sim`` takes no range of seeds (``signoff sim signoff/flash4.toml linearity --corner fast --samples 64 --seed 1``, seeds 10001 to 10064, on the same core netlists): worst DNL 0.284 LSB (seed 10019) and worst INL 0.290 LSB (seed 10052). Over the 100 samples the worst DNL is 0.291 LSB and the worst INL 0.290 LSB, with mean 0.17 and 0.17 LSB and standard deviation 0.044 and 0.047 LSB, and the gain error spreads from -0.34 to +0.10 LSB. The same run gave DNL 0.032 LSB at 300 MS/s at fast.
 
 Slice layout
 ------------

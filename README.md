@@ -74,7 +74,7 @@ The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clon
 
 The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. Before these changes the span of the transitions was 4% short and the end code centres sat within 0.05 to 0.2 LSB of their transitions (design notes, "Settling before the strobe").
 
-Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit cd63494, offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 2.71 mV on the 30 sign-off seeds. The 100-sample linearity run at fast (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, same commit) was stopped after samples 1 to 36, because a fast linearity run takes about 10 CPU minutes and the whole run did not fit the time left before the CI run. Over those 36 samples the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (both sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. Samples 37 to 100 were not run.
+Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit cd63494, offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 2.71 mV on the 30 sign-off seeds. The 100-sample linearity run at fast was made in two parts outside CI, on the same core netlists: samples 1 to 36 at commit cd63494 (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, stopped after sample 36) and 64 samples of another draw at commit dd7074c (`--samples 64 --seed 1`, seeds 10001 to 10064), because `signoff sim` takes no range of seeds. Over the 100 samples the worst DNL is 0.291 LSB (seed 12) and the worst INL 0.290 LSB (seed 10052), against the 0.5 LSB limit and 0.22 LSB on the three sign-off samples, and the gain error with mismatch spreads from -0.34 to +0.10 LSB.
 
 ## Getting started
 
