@@ -16,6 +16,22 @@ from model_blocks import BenchError, Run, parameters, run_model, simulate  # noq
 STEP_LSB = 0.01
 SPAN_LSB = 7.6
 
+# the linearity search, narrowed for the core without mismatch: a window of +/-0.16 LSB about each
+# ideal level, so four passes resolve the same 0.02 LSB as its six, on trap with a 1 ns step limit
+SEARCH = "benches/linearity.sp"
+NARROWED = {
+    "* gear, because trap moved a transition of the 300 MS/s run by two search steps\n.option method=gear\n":
+        "* trap with a 1 ns step limit, as the gain_error search\n",
+    "let lo = ideal - 0.64*lsb": "let lo = ideal - 0.16*lsb",
+    "let hi = ideal + 0.64*lsb": "let hi = ideal + 0.16*lsb",
+    "* six passes resolve 0.02 LSB; a search that never saw one end is widened by 1.28 LSB on that side":
+        "* four passes resolve 0.02 LSB; a search that never saw one end is widened by 0.32 LSB on that side",
+    "while pass < 6": "while pass < 4",
+    "tran 100p $&tstop\n": "tran 100p $&tstop 0 1n\n",
+    "1.28*lsb": "0.32*lsb",
+    "within 3.2 LSB": "within 0.75 LSB",
+}
+
 
 def main():
     try:
@@ -28,7 +44,7 @@ def main():
         codes, inputs = read_record(record, samples)
         model = staircase_levels(inputs, codes)
 
-        simulate(run, "benches/agreement.sp", "search")
+        simulate(run, SEARCH, "search", replace=NARROWED)
         core = read_levels(run.folder / "search" / "run.log")
         model_ends = end_point_errors(model[0], model[-1], run.lsb)
         core_ends = end_point_errors(core[0], core[-1], run.lsb)

@@ -1,10 +1,10 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from measure.ngspice import run_ngspice  # noqa: E402
 from measure.device_voltage import devices, excursion, nodes_of, read_subcircuits, worst  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
@@ -47,15 +47,8 @@ def main():
         deck.append(line)
     (run / "run.sp").write_text("\n".join(deck) + "\n")
 
-    init = [line.replace("$PDK_ROOT/$PDK", str(kit)).replace("'", "")
-            for line in (kit / "libs.tech/ngspice/.spiceinit").read_text().splitlines()
-            if line.startswith("osdi")]
-    (run / ".spiceinit").write_text("\n".join(init + ["set num_threads=1"]) + "\n")
-
-    with open(run / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (run / "run.log").read_text()
-    if result.returncode != 0 or "error" in log_text.lower():
+    returncode, log_text = run_ngspice(run, kit)
+    if returncode != 0 or "error" in log_text.lower():
         sys.exit(f"ngspice failed on {run / 'run.sp'}, see run.log")
 
     window = [line.split() for line in log_text.splitlines() if line.startswith("quiet window from")]

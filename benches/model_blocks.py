@@ -10,6 +10,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure.ngspice import run_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ["rtl/encoder.sv", "model/sampler.sv", "model/ladder.sv", "model/comparator.sv",
          "model/flash.sv", "model/bench.sv"]
@@ -50,12 +52,6 @@ class Run:
         self.lsb = 2 * (self.vrefp - self.vrefn) / 2**BITS
         self.stdcells = self.kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-    def spiceinit(self):
-        lines = [line.replace("$PDK_ROOT/$PDK", str(self.kit)).replace("'", "")
-                 for line in (self.kit / "libs.tech/ngspice/.spiceinit").read_text().splitlines()
-                 if line.startswith("osdi")]
-        return "\n".join(lines + ["set num_threads=1"]) + "\n"
-
 
 def subcircuits(text):
     return {line.split()[1].lower() for line in text.splitlines()
@@ -93,13 +89,10 @@ def simulate(run, deck, name, replace=None):
             raise BenchError(f"{deck} holds no {old!r} to replace")
         text = text.replace(old, new)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(run.spiceinit())
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text()
+    returncode, log_text = run_ngspice(folder, run.kit)
     failed = [line for line in log_text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {folder / 'run.sp'}: {failed[0] if failed else result.returncode}")
+    if returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {folder / 'run.sp'}: {failed[0] if failed else returncode}")
     return log_text
 
 

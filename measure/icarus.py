@@ -76,6 +76,14 @@ def _lines_starting(lines, word):
     return [line for line in lines if line.strip().split()[:1] == [word]]
 
 
+def _summary(lines, pattern):
+    summaries = _lines_starting(lines, "summary")
+    matches = _matches(pattern, summaries)
+    if len(summaries) != 1 or len(matches) != 1:
+        raise ValueError(f"expected one summary line, found {len(summaries)} of which {len(matches)} read")
+    return [int(value) for value in matches[0].groups()]
+
+
 @dataclass
 class BenchResult:
     checks: int
@@ -90,11 +98,7 @@ def read_bench_log(text):
     """Figures of encoder_bench.sv's log; a missing, repeated or inconsistent line raises ValueError."""
     lines = text.splitlines()
 
-    summaries = _lines_starting(lines, "summary")
-    matches = _matches(BENCH_SUMMARY, summaries)
-    if len(summaries) != 1 or len(matches) != 1:
-        raise ValueError(f"expected one summary line, found {len(summaries)} of which {len(matches)} read")
-    checks, failures, double_bubbles = (int(value) for value in matches[0].groups())
+    checks, failures, double_bubbles = _summary(lines, BENCH_SUMMARY)
     if checks == 0:
         raise ValueError("the bench made no checks")
 
@@ -144,11 +148,7 @@ class ResetResult:
 def read_reset_log(text):
     """Figures of encoder_reset.sv's log; a missing, repeated or garbled summary raises ValueError."""
     lines = text.splitlines()
-    summaries = _lines_starting(lines, "summary")
-    matches = _matches(RESET_SUMMARY, summaries)
-    if len(summaries) != 1 or len(matches) != 1:
-        raise ValueError(f"expected one summary line, found {len(summaries)} of which {len(matches)} read")
-    samples, unknown = (int(value) for value in matches[0].groups())
+    samples, unknown = _summary(lines, RESET_SUMMARY)
     if samples == 0:
         raise ValueError("the bench took no samples")
     if unknown > 4 * samples:

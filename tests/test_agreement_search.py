@@ -1,10 +1,26 @@
-"""The agreement deck's search, run in ngspice against ideal comparators with known levels."""
+"""The agreement bench's narrowed linearity search, run in ngspice against ideal comparators with known levels."""
+
+import sys
+from pathlib import Path
 
 import pytest
 
 from ideal_comparators import LSB, ideal, run_search
 
-DECK = "benches/agreement.sp"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from agreement import NARROWED, SEARCH  # noqa: E402
+
+
+def narrowed():
+    deck = open(SEARCH).read()
+    for old, new in NARROWED.items():
+        assert old in deck, old
+        deck = deck.replace(old, new)
+    return deck
+
+
+DECK = narrowed()
 
 
 def test_search_finds_levels_inside_and_outside_its_first_window(tmp_path):

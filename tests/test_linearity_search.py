@@ -4,7 +4,7 @@ import pytest
 
 from ideal_comparators import LSB, ideal, run_search
 
-DECK = "benches/linearity.sp"
+DECK = open("benches/linearity.sp").read()
 
 
 def test_search_finds_levels_inside_and_outside_its_first_window(tmp_path):

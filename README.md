@@ -102,7 +102,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
 | encoder through the kit's OpenROAD flow (`make flow`, `make encoder_png`) | `flow/encoder.mk`, `flow/encoder.sdc` |
 | real-number model of the converter (Icarus) | `model/flash.sv`, `sampler.sv`, `comparator.sv`, `ladder.sv`, `bench.sv` |
-| model benches: block simulations for the model's parameters, ENOB and agreement | `benches/model_blocks.py`, `benches/model/*.sp`, `benches/enob.py`, `benches/agreement.py`, `benches/agreement.sp` |
+| model benches: block simulations for the model's parameters, ENOB and agreement | `benches/model_blocks.py`, `benches/model/*.sp`, `benches/enob.py`, `benches/agreement.py` (the linearity search, narrowed) |
 | encoder benches (Icarus, RTL and gate netlist) and the flow bench | `benches/encoder/*.sv`, `benches/encoder_bench.py`, `benches/encoder_reset.py`, `benches/encoder_flow.py` |
 | planted faults, each a patch applied to a copy by `signoff run` | `tests/faults/*.patch` |
 | sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/`; `benches/device_voltage.py` runs `benches/device_voltage.sp` with the nodes of every thin-oxide transistor of the phases, bias, ladder and slice 1 saved, and reads the worst voltage across any of them |
@@ -137,6 +137,8 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | ENOB near Nyquist, model | 3.89 | 3.91 | 3.92 | bit |
 | power at 200 MS/s | | 4.16 | | mW |
 | first valid code after PD falls | 11.5 | 12.9 | 13.3 | ns |
+
+Min and max are over the slow, typ and fast corners of the clean-clone CI run of commit 0fcd6b8: ENOB from the model with its parameters from block simulations, power and wake from the converter with the slice extracted and the other blocks schematic.
 
 ## Bench cost
 
