@@ -267,7 +267,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. results: written by doc/results.py
 
-Figures of the signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8.
+Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
 
 .. list-table::
    :header-rows: 1

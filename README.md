@@ -30,29 +30,29 @@ Every converter figure below is simulated with the comparator slice extracted fr
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Margin | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| wake | at most 20 ns | 13.32 ns | 6.68 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| power | at most 5.0 mW | 4.157 mW | 0.843 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| pd_current | at most 2.0 uA | 1.463 uA | 0.537 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| enob | at least 3.6 bit | 3.887 bit | 0.287 bit | slow | model, parameters from block simulations with the slice extracted | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| model_agreement | at most 0.15 LSB | 0.085 LSB | 0.065 LSB | fast | model against the converter, slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| encoder_bench | at most 0 | 0 | 0 | typ | RTL in Icarus | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| encoder_reset | at most 0 | 0 | 0 | typ | RTL and gate netlist in Icarus | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| encoder_setup | at least 0 ns | 2.487 ns | 2.49 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| encoder_hold | at least 0 ns | 0.2095 ns | 0.209 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| encoder_route | at most 0 | 0 | 0 | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
-| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 15:31, clean clone of 0fcd6b8 |
+| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| wake | at most 20 ns | 13.32 ns | 6.68 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| power | at most 5.0 mW | 4.157 mW | 0.843 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| pd_current | at most 2.0 uA | 1.463 uA | 0.537 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| enob | at least 3.6 bit | 3.887 bit | 0.287 bit | slow | model, parameters from block simulations with the slice extracted | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| model_agreement | at most 0.15 LSB | 0.085 LSB | 0.065 LSB | fast | model against the converter, slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| encoder_bench | at most 0 | 0 | 0 | typ | RTL in Icarus | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| encoder_reset | at most 0 | 0 | 0 | typ | RTL and gate netlist in Icarus | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| encoder_setup | at least 0 ns | 2.487 ns | 2.49 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| encoder_hold | at least 0 ns | 0.2095 ns | 0.209 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| encoder_route | at most 0 | 0 | 0 | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
 <!-- end of results -->
 
 Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
@@ -162,7 +162,7 @@ CPU seconds of one run of each bench at the typical corner, without mismatch, me
 | planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit 0fcd6b8, empty HOME, eight cores, no other load), `bash .ci/run` took 35 min 35 s and 256 CPU minutes in all (`time`): 1933 s for the flash4 spec check, 121 s for its three planted faults and about 70 s for `signoff/slice.toml`. Linearity took about 106 CPU minutes of it, overdrive and offset 31 each, steps 21, wake and agreement 17 each, and the model, encoder and flow benches 5 together (from the run folders' file times). That is over the 30 minutes aimed at on eight cores and over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and it stands in `signoff/pending`. Function, overdrive, wake, steps, gain_error and agreement run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, the 1 ns step alone made linearity no faster on gear, and the one setting that made it cheaper was a doubled truncation tolerance, which loosens the figure it decides. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
+In the clean-clone run of the results table (commit 4adb6c7, empty HOME, eight cores, no other load), `bash .ci/run` took 32 min 36 s and 234 CPU minutes in all (`time`): 1776 s for the flash4 spec check, 116 s for its three planted faults and about 70 s for `signoff/slice.toml`. In the run of commit 0fcd6b8 (35 min 35 s, 256 CPU minutes, the same benches) linearity took about 106 CPU minutes, overdrive and offset 31 each, steps 21, wake and agreement 17 each, and the model, encoder and flow benches 5 together (from the run folders' file times). That is over the 30 minutes aimed at on eight cores and over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and it stands in `signoff/pending`. Function, overdrive, wake, steps, gain_error and agreement run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, the 1 ns step alone made linearity no faster on gear, and the one setting that made it cheaper was a doubled truncation tolerance, which loosens the figure it decides. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
 
 ## Open items
 
