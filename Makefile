@@ -32,17 +32,20 @@ render:
 comparator_png: render
 	$(PYTHON) doc/comparator_figure.py build/render doc/comparator.png 1600
 
-# comparator slice: drawn layout and its schematic for lvs
-layout: build/layout/slice.gds
+# drawn cells, one magic script each
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/slice.gds: layout/slice.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/slice_magic.gds $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; exit 1; }
+	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/$*_magic.gds $@
 
-# the picture in the documentation, redrawn with make layout_png after a layout change
-layout_png: build/layout/slice.gds
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/render.py $< doc/slice_layout.png 1000
+# the pictures in the documentation, redrawn with make layout_png after a layout change
+layout_png: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KIT)/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png 1000 || exit 1; \
+	done
 
 slice: build/slice/slice.spice
 
@@ -50,11 +53,14 @@ build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xsch
 	@mkdir -p build/slice
 	cat $^ > $@
 
-# signoff's extraction of the drawn slice, which the converter's benches simulate unchanged
-pex: build/extracted/slice.spice
+# signoff's extraction of each drawn cell, which the converter's benches simulate unchanged
+pex: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/slice.spice: build/layout/slice.gds build/slice/slice.spice
 	signoff extract signoff/slice.toml slice
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
 
 encoder: build/encoder/encoder.spice build/encoder/encoder.v
 

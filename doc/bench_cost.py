@@ -38,23 +38,31 @@ def runs_in_signoff(config, limits):
     return {bench: len(found) for bench, found in runs.items()}, faults
 
 
-def time_benches(config_path, benches, out):
+def run_folders(out):
+    """Run folders of one signoff sim: a deck leaves run.sp, a command bench command.log.cmd."""
+    return [folder for folder in out.glob("spec/*/*")
+            if (folder / "run.sp").exists() or (folder / "command.log.cmd").exists()]
+
+
+def time_benches(config_path, benches, out, jobs):
     out.mkdir(parents=True, exist_ok=True)
+    waiting = list(benches)
     children = {}
-    for bench in benches:
-        command = ["signoff", "sim", config_path, bench, "--corner", "typ", "--samples", "0", "-j", "1",
-                   "--out", str(out / bench)]
-        log = open(out / f"{bench}.log", "w")
-        children[subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).pid] = bench
     seconds = {}
-    while children:
+    while waiting or children:
+        while waiting and len(children) < jobs:
+            bench = waiting.pop(0)
+            command = ["signoff", "sim", config_path, bench, "--corner", "typ", "--samples", "0", "-j", "1",
+                       "--out", str(out / bench)]
+            log = open(out / f"{bench}.log", "w")
+            children[subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).pid] = bench
         pid, status, usage = os.wait4(-1, 0)
         bench = children.pop(pid, None)
         if bench is None:
             continue
         if os.waitstatus_to_exitcode(status) != 0:
             raise SystemExit(f"signoff sim of {bench} failed, see {out / bench}.log")
-        count = len(list((out / bench).glob("spec/*/*/run.sp")))
+        count = len(run_folders(out / bench))
         if count == 0:
             raise SystemExit(f"signoff sim of {bench} left no run")
         seconds[bench] = (usage.ru_utime + usage.ru_stime) / count
@@ -75,7 +83,7 @@ def main():
         own_limits = limits if name == "flash4" else config
         benches = [bench["name"] for bench in config.get("bench", [])]
         runs, faults = runs_in_signoff(config, own_limits)
-        seconds = time_benches(f"signoff/{name}.toml", benches, out / name)
+        seconds = time_benches(f"signoff/{name}.toml", benches, out / name, os.cpu_count())
         for bench in benches:
             total = runs.get(bench, 0) * seconds[bench] / 60
             lines.append(f"| {bench} | {name} | {runs.get(bench, 0)} | {seconds[bench]:.0f} | {total:.1f} | {BUDGET.get(bench, '')} |")
