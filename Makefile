@@ -41,6 +41,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl > build/layout/$*.magic.log 2>&1 || { tail -20 build/layout/$*.magic.log; exit 1; }
 	$${PYTHON_EXE:-$(PYTHON)} layout/extblock.py build/layout/$*_magic.gds $@
 
+# the row of three slices reads the slice's own GDS
+build/layout/slice_row.gds: build/layout/slice.gds
+
 # the pictures in the documentation, redrawn with make layout_png after a layout change
 layout_png: $(DRAWN:%=build/layout/%.gds)
 	for cell in $(DRAWN); do \
@@ -54,7 +57,7 @@ build/slice/slice.spice: spice/slice.spice build/xschem/sampler.spice build/xsch
 	cat $^ > $@
 
 # signoff's extraction of each drawn cell, which the converter's benches simulate unchanged
-pex: $(DRAWN:%=build/extracted/%.spice)
+pex: $(patsubst %,build/extracted/%.spice,$(filter-out slice_row,$(DRAWN)))
 
 build/extracted/slice.spice: build/layout/slice.gds build/slice/slice.spice
 	signoff extract signoff/slice.toml slice

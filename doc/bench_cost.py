@@ -60,7 +60,9 @@ def time_benches(config_path, benches, out, jobs):
         bench = children.pop(pid, None)
         if bench is None:
             continue
-        if os.waitstatus_to_exitcode(status) != 0:
+        # a row missed at typ still leaves a complete run, which signoff sim closes with "Not a sign-off"
+        lines = (out / f"{bench}.log").read_text().splitlines()
+        if os.waitstatus_to_exitcode(status) != 0 and not (lines and lines[-1].startswith("Not a sign-off")):
             raise SystemExit(f"signoff sim of {bench} failed, see {out / bench}.log")
         count = len(run_folders(out / bench))
         if count == 0:

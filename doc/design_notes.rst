@@ -125,6 +125,83 @@ Slice decision time row set below the schematic's own figure
 
    The remaining time is four gate stages after the StrongARM, kept so that the latch outputs see equal loads whatever the stored state. The row stays as set and stands in ``signoff/pending`` with 0.73 ns.
 
+Core floorplan
+--------------
+
+The drawn slice was not a tile
+   Every bus of the first drawn slice, VDD and VSS included, was one Metal4 line about 0.2 um wide over its 94.2 um height (41 Ohm a slice at 88 mOhm/sq). IB ran through the slice, so stacked slices would have shorted ib1 to ib15, and REFP and REFN left at one height on opposite edges, so slices side by side would have shorted each REFN to the next slice's REFP (design review, F1). With 41.4 Ohm a slice in series in the converter's supplies, fed from slice 1's end at typ, 13 of 18 codes were wrong.
+   The core was planned first, as below, and the slice was redrawn as a tile of it. The fifteen slices stand side by side in one row, so every shared line crosses each slice from edge to edge at its own height and abuts the neighbour's. Comparator k takes tap k on its REFP side and tap 16 - k on its REFN side, so comparators k and 16 - k stand side by side and the ladder above them carries both of their taps (folded order, slice 8 at the right end). Every tap line is then about one slice pitch long instead of up to the row's length. The phases block stands at the row's left end and drives the phase lines into it, the inputs enter at the right end, and the bias and the encoder stand below the row.
+
+   ::
+
+        x = -28        0                                                          357 um
+          +-----------+----------------------------------------------------------+
+          | switch,   |  ladder: t1,t15 | t2,t14 | t3,t13 | ...   | t7,t9 | t8    |  <= 20 um
+          | decoupling|  tap pins straight above the slices' REFP and REFN pins  |
+          +-----------+----+----+----+----+----+----+-- ... --+----+----+----+---+
+          |           |    |    |    |    |    |    |         |    |    |    |   |
+   CLK -->|  phases   |  1 | 15 |  2 | 14 |  3 | 13 |   ...   |  7 |  9 |  8 |   |  94.21 um
+   PD  -->|  drivers ->  shared lines cross every slice edge to edge          <-- VINP, VINN
+          |           |    |    |    |    |    |    |         |    |    |    |   |
+          +-----------+----+----+----+----+----+----+-- ... --+----+----+----+---+
+                        IB channel: bias outputs in position order to each IB pin
+                                   +------+  +------------------+
+                                   | bias |  | encoder          |  <-- IBIAS, D[3:0]
+                                   +------+  +------------------+
+
+   Lines through the tile, each at its own height and abutting at both edges:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line
+        - Layer
+        - Centre height
+        - Width
+        - Resistance a slice pitch (typical)
+      * - VDD
+        - TopMetal2
+        - 4.0 um
+        - 6.0 um
+        - 0.044 Ohm
+      * - VSS
+        - TopMetal2
+        - 22.5 um
+        - 6.0 um
+        - 0.044 Ohm
+      * - STB
+        - TopMetal1
+        - 37.54 um
+        - 1.64 um
+        - 0.26 Ohm
+      * - PD
+        - Metal5
+        - 55.2 um
+        - 1.0 um
+        - 2.1 Ohm
+      * - PHI1EB
+        - TopMetal1
+        - 60.3 um
+        - 1.64 um
+        - 0.26 Ohm
+      * - VINP, VINN
+        - Metal5
+        - 85.6 and 87.6 um
+        - 1.5 um
+        - 1.4 Ohm
+      * - VSS shield
+        - Metal5
+        - 89.15 um
+        - 0.6 um
+        -
+      * - PHI1, PHI2
+        - Metal5
+        - 90.7 and 92.7 um
+        - 1.5 um
+        - 1.4 Ohm
+
+   REFP and REFN leave at the top edge (x = 3.3 and 20.5 um), T and IB at the bottom edge (x = 12.6 and 22.25 um), all on Metal4, so no per-slice pin reaches a neighbour. Inside the slice each net rises on its own Metal4 column to its line, as the buses did before; the supplies reach the latch's tracks through two stacks of 2 x 2 cuts each. ``signoff/slice.toml`` checks the tile as three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``). The tile also halved the wiring on each phase line (PHI1 29.3 to 11.6 fF a slice, PHI1EB 22.4 to 9.9 fF, STB 20.9 to 12.1 fF) and on IB (29.9 to 16.8 fF), because the lines no longer run beside each other for the slice's height.
+
 Phases, bias and ladder
 -----------------------
 

@@ -211,20 +211,26 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 
 # via stack at one point from metal lo up to metal hi (1 to 7, metal6 and metal7 being the top metals);
-# the pads meet the area rule of the lower metals and the width rules of the top ones
-proc stack {x y lo hi} {
+# the pads meet the area rule of the lower metals and the width rules of the top ones, and cuts
+# above 1 draws that many by that many cuts in each via up to via5, for a supply's current
+proc stack {x y lo hi {cuts 1}} {
     for {set n $lo} {$n < $hi} {incr n} {
         if {$n <= 4} {
-            set lower [expr {$n == $lo ? 0.26 : 0.21}]
+            set v [expr {0.1 + ($cuts - 1) * 0.21}]
+            set pad [expr {$v + 0.11}]
+            set lower [expr {$n == $lo ? max($pad, 0.26) : $pad}]
             rect metal$n [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
-            rect metal[expr {$n + 1}] [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-            rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect metal[expr {$n + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+            rect via$n [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
         } elseif {$n == 5} {
-            rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            set v [expr {0.31 + ($cuts - 1) * 0.42}]
+            set top [expr {max($v + 0.32, 0.82)}]
+            rect metal5 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+            rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+            rect via5 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
         } else {
-            rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            set top [expr {$cuts > 1 ? max(1.0, 0.31 + ($cuts - 1) * 0.42 + 0.32) : 1.0}]
+            rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
             rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
             rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
         }

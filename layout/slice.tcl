@@ -75,8 +75,8 @@ proc az_switch {name side gate_y outer_net outer_y inner_net inner_y} {
     }
 }
 
-# edge buses: each input, the bias line and PD have only static neighbours, so no phase
-# edge couples into the sample or the tail current; 0.6 um pitch keeps the phase lines' load down
+# riser columns at the edges: each input, the bias line and PD have only static neighbours, so no
+# phase edge couples into the sample or the tail current
 # PD is held low only by a logic cell and runs beside IB, so a VSS shield keeps STB off it
 set bus_pitch 0.6
 set bus_x [dict create]
@@ -337,14 +337,35 @@ set links {
 }
 set link_x [expr {$left + 1.0}]
 foreach {net channels} $links {
+    if {$net eq "T"} { set t_link $link_x }
     set ys {}
     foreach ch $channels { lappend ys [dict get [set $ch] $net] }
     riser $net $link_x $ys
     set link_x [expr {$link_x + 1.0}]
 }
 
-# buses through the slice
+# lines across the slice, abutting the neighbours' at both edges: supplies on topmetal2 for the
+# row's latch current, the sampling edge and the strobe on topmetal1, the rest on metal5
 set height [expr {[dict get $top_gates PHI2] + 0.8}]
+set lines {
+    VDD    {metal7 4.0 6.0}
+    VSS    {metal7 22.5 6.0}
+    STB    {metal6 37.54 1.64}
+    PD     {metal5 55.2 1.0}
+    PHI1EB {metal6 60.3 1.64}
+    VINP   {metal5 85.6 1.5}
+    VINN   {metal5 87.6 1.5}
+    shield {metal5 89.15 0.6}
+    PHI1   {metal5 90.7 1.5}
+    PHI2   {metal5 92.7 1.5}
+}
+dict for {net line} $lines {
+    lassign $line layer y w
+    rect $layer 0 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+}
+
+# inputs and phases keep a VSS line between them, so no phase edge reaches one input alone
+# risers from each net's tracks up or down to its line; IB leaves at the bottom edge
 set bus_tracks {
     VINP {s_strips VINP} VINN {s_strips VINN} PHI1 {top_gates PHI1} PHI2 {top_gates PHI2}
     PHI1EB {p_strips PHI1EB} STB {a_gates STB c_gates STB} IB {p_strips IB t_strips IB} PD {p_strips PD}
@@ -354,34 +375,63 @@ set bus_tracks {
     shield {a_gates VSS a_gates VSS1 a_gates VSS2 p_strips VSS p_strips VSS1 p_strips VSS2
             g_gates VSS g_gates VSS1 p_strips VSS3}
 }
+set riser_line {VINP VINP VINN VINN PHI1 PHI1 PHI2 PHI2 PHI1EB PHI1EB STB STB PD PD VSS shield}
 dict for {net pairs} $bus_tracks {
     set x [dict get $bus_x $net]
-    vwire metal4 $x 0.1 [expr {$height - 0.1}]
+    set ys {}
     foreach {ch key} $pairs {
         set y [dict get [set $ch] $key]
+        lappend ys $y
         via 3 $x $y
         tap $key $y $x
     }
+    if {$net eq "IB"} { lappend ys 0.1 }
+    # the shield runs on down between STB and IB, which leaves the slice at its bottom edge
+    if {$net eq "shield"} { lappend ys [dict get $c_gates STB] }
+    if {[dict exists $riser_line $net]} {
+        lassign [dict get $lines [dict get $riser_line $net]] layer y
+        lappend ys $y
+        if {$layer eq "metal5"} { via 4 $x $y } else { stack $x $y 4 6 }
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
-# ports at the edges
-tap REFP [dict get $s_strips REFP] 0.1
-tap REFN [dict get $s_strips REFN] [expr {$width - 0.1}]
-tap T [dict get $b_strips T] [expr {$width - 0.1}]
+# supply straps reach the latch's own tracks through short risers clear of the edge
+foreach x {14.5 18.5} {
+    set y_vdd [dict get $c_strips VDD]
+    vwire metal4 $x $y_vdd 4.0
+    via 3 $x $y_vdd
+    tap VDD $y_vdd $x
+    stack $x 4.0 4 7 2
+    set y_vss [dict get $b_strips VSS]
+    vwire metal4 $x $y_vss 22.5
+    via 3 $x $y_vss
+    tap VSS $y_vss $x
+    stack $x 22.5 4 7 2
+}
+
+# per-slice pins on the top and bottom edges, away from the neighbours
+set pins [dict create REFP {3.3 top} REFN {20.5 top} T [list $t_link bottom] IB [list [dict get $bus_x IB] bottom]]
+foreach net {REFP REFN} {
+    set x [lindex [dict get $pins $net] 0]
+    set y [dict get $s_strips $net]
+    vwire metal4 $x $y [expr {$height - 0.1}]
+    via 3 $x $y
+    tap $net $y $x
+}
+vwire metal4 $t_link 0.1 [dict get $c_strips T]
 
 draw_tracks
 
 set index 1
 foreach net {VDD VSS VINP VINN REFP REFN PHI1 PHI2 PHI1EB STB IB PD T} {
-    if {[dict exists $bus_x $net]} {
-        set x [dict get $bus_x $net]
-        port_label $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2 $index
-    } elseif {$net eq "REFP"} {
-        set y [dict get $s_strips REFP]
-        port_label $net metal3 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}] $index
+    if {[dict exists $pins $net]} {
+        lassign [dict get $pins $net] x edge
+        set y [expr {$edge eq "top" ? $height : 0.2}]
+        port_label $net metal4 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y $index
     } else {
-        set y [expr {$net eq "REFN" ? [dict get $s_strips REFN] : [dict get $b_strips T]}]
-        port_label $net metal3 [expr {$width - 0.2}] [expr {$y - 0.1}] $width [expr {$y + 0.1}] $index
+        lassign [dict get $lines $net] layer y
+        port_label $net $layer 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}] $index
     }
     incr index
 }
