@@ -10,7 +10,6 @@ T {opens the diode in power-down} -460 80 0 0 0.2 0.2 {}
 T {gate line to vdd} -340 -60 0 0 0.2 0.2 {}
 T {pin to vss, so the sink starves} 80 110 0 0 0.2 0.2 {}
 T {10 ua into the slice diode} 240 95 0 0 0.2 0.2 {}
-T {gate line wire} 2415 80 0 0 0.2 0.2 {}
 N -560 -200 -380 -200 {lab=VDD}
 N -380 -200 -90 -200 {lab=VDD}
 N -90 -200 20 -200 {lab=VDD}
@@ -31,7 +30,6 @@ N 2000 -200 2140 -200 {lab=VDD}
 N 2140 -200 2280 -200 {lab=VDD}
 N -560 200 -250 200 {lab=VSS}
 N -250 200 -20 200 {lab=VSS}
-N -20 200 2400 200 {lab=VSS}
 N -380 -130 -380 -200 {lab=VDD}
 N -380 -100 -380 -130 {lab=VDD}
 N 20 -130 20 -200 {lab=VDD}
@@ -42,7 +40,6 @@ N -260 10 -250 10 {lab=VSS}
 N -250 10 -250 200 {lab=VSS}
 N -20 120 -20 150 {lab=VSS}
 N -20 150 -20 200 {lab=VSS}
-N 2400 70 2400 200 {lab=VSS}
 N -560 -100 -480 -100 {lab=PDB}
 N -480 -100 -420 -100 {lab=PDB}
 N -480 -100 -480 10 {lab=PDB}
@@ -80,8 +77,6 @@ N 1680 -20 1820 -20 {lab=gate}
 N 1820 -20 1960 -20 {lab=gate}
 N 1960 -20 2100 -20 {lab=gate}
 N 2100 -20 2240 -20 {lab=gate}
-N 2240 -20 2400 -20 {lab=gate}
-N 2400 -20 2400 10 {lab=gate}
 N 280 -100 280 -20 {lab=gate}
 N 320 -130 320 -200 {lab=VDD}
 N 320 -100 320 -130 {lab=VDD}
@@ -198,4 +193,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -100 0 0 {name=M17 l=0.25u w=1.25u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -100 0 0 {name=M18 l=0.25u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -100 0 0 {name=M19 l=0.25u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -100 0 0 {name=M20 l=0.25u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2400 40 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
