@@ -2,9 +2,6 @@ flash4 largest voltage across a thin-oxide device, wake and full-scale steps, th
 .include spice/core.spice
 .include build/encoder/encoder.spice
 .include spice/flash4.spice
-.include build/xschem/ladder.spice
-.include build/xschem/bias.spice
-.include build/xschem/phases.spice
 .include benches/fixture/pins.spice
 .include benches/fixture/outputs.spice
 
