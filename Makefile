@@ -8,7 +8,7 @@ ROOT := $(CURDIR)
 CELLS := ladder bias sampler preamp latch phases
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists render comparator_png encoder flow encoder_png layout slice pex layout_png test demo signoff block clean
+.PHONY: all netlists render comparator_png encoder flow encoder_png layout slice pex layout_png records test demo signoff block clean
 all: netlists encoder layout slice pex
 
 netlists: $(NETLISTS)
@@ -97,6 +97,18 @@ block:
 demo: all
 	signoff sim signoff/flash4.toml function --corner typ
 	@cat build/signoff/flash4.sim.function/spec/function/typ/post.log
+
+# runs outside the sign-off, each in its own folder under build/records: a larger input source,
+# a sine near Nyquist, and power-down released in 25 ps steps through a clock edge
+records: all
+	for corner in typ fast; do \
+	  for source in 50 200; do \
+	    signoff sim signoff/flash4.toml function sine --corner $$corner --at rsource=$$source -j 2 --out build/records/source$$source-$$corner || echo "records: a row missed or a run failed at $$corner, $$source ohm"; \
+	  done; \
+	done
+	for corner in slow fast; do \
+	  signoff sim signoff/flash4.toml wake --corner $$corner --at edge_sweep=1 -j 1 --out build/records/wake_edge-$$corner || echo "records: a row missed or a run failed at $$corner"; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -50,18 +50,20 @@ vinn_src vinn_drive 0 pwl(0 {vn(8)}
 + {16*tp+0.4n} {vn(13)} {16*tp+0.5n} {vn(14)}
 + {17*tp+0.4n} {vn(14)} {17*tp+0.5n} {vn(15)}
 + )
-rinp vinp_drive vinp 50
-rinn vinn_drive vinn 50
+* the benches drive each input through 50 ohm; make records runs it with rsource=200 as well
+.param rsource=50
+rinp vinp_drive vinp {rsource}
+rinn vinn_drive vinn {rsource}
 vpd_in pd_in 0 0
 
 xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 
 .control
-save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+save v(vinp_drive) v(vinn_drive) v(vinp) v(vinn) v(d3) v(d2) v(d1) v(d0)
 * tmax of 1 ns, so that the output step does not cap the internal step
 tran 100p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+wrdata codes.txt v(vinp_drive) v(vinn_drive) v(vinp) v(vinn) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -141,11 +141,11 @@ xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 
 .control
 set num_threads=1
-save v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+save v(vinp_drive) v(vinn_drive) v(vinp) v(vinn) v(d3) v(d2) v(d1) v(d0)
 * tmax of 1 ns, so that the output step does not cap the internal step
 tran 100p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(vinp_drive) v(vinn_drive) v(d3) v(d2) v(d1) v(d0)
+wrdata codes.txt v(vinp_drive) v(vinn_drive) v(vinp) v(vinn) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -8,7 +8,13 @@ flash4 wake from the DC power-down state at four phases of the clock
 
 .param lsb={(vrefp-vrefn)/8} release=5.2n
 .csparam tper={1/fclk}
-.csparam first_release={1/fclk+0.2n}
+
+* four releases 1.25 ns apart after the first rising edge; with edge_sweep=1 (make records), thirteen
+* releases 25 ps apart through the second rising edge, 150 ps either side of it at the pin
+.param edge_sweep=0
+.csparam first_release={edge_sweep ? 2/fclk-150p : 1/fclk+0.2n}
+.csparam release_step={edge_sweep ? 25p : 1.25n}
+.csparam releases={edge_sweep ? 13 : 4}
 * eight codes after a wake of up to 25 ns
 .csparam record={25n+8/fclk}
 
@@ -25,9 +31,10 @@ xdut vdd 0 vinp vinn vrefp vrefn ibias clk pd d3 d2 d1 d0 flash4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo "releases $&releases"
 let phase = 0
-while phase < 4
-  let release_at = first_release + phase*1.25n
+while phase < releases
+  let release_at = first_release + phase*release_step
   let stop = release_at + record
   alterparam release = $&release_at
   reset

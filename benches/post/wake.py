@@ -1,4 +1,4 @@
-"""Wake time of each power-down release; the figure is the slowest of the four phases."""
+"""Wake time of each power-down release; the figure is the slowest release."""
 
 import os
 import re
@@ -10,18 +10,23 @@ from measure import converter
 from measure.wake import wake_time
 from measure.waves import read_table
 
-PHASES = 4
-
 
 def releases(log_path):
+    """Release times, one for each phase that the deck announced with 'releases N'."""
     found = {}
+    count = None
     for line in open(log_path).read().splitlines():
         match = re.fullmatch(r"release (\d+) (\S+)", line.strip())
         if match:
             found[int(match.group(1))] = float(match.group(2))
-    if sorted(found) != list(range(PHASES)):
-        raise ValueError(f"releases logged: {sorted(found)}, expected {PHASES}")
-    return [found[phase] for phase in range(PHASES)]
+        match = re.fullmatch(r"releases (\d+)", line.strip())
+        if match:
+            count = int(match.group(1))
+    if count is None or count < 1:
+        raise ValueError("the log does not say how many releases the deck makes")
+    if sorted(found) != list(range(count)):
+        raise ValueError(f"releases logged: {sorted(found)}, expected {count}")
+    return [found[phase] for phase in range(count)]
 
 
 def main():
