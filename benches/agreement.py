@@ -17,11 +17,9 @@ STEP_LSB = 0.01
 SPAN_LSB = 7.6
 
 # the linearity search, narrowed for the core without mismatch: a window of +/-0.16 LSB about each
-# ideal level, so four passes resolve the same 0.02 LSB as its six, on trap with a 1 ns step limit
+# ideal level, so four passes resolve the same 0.02 LSB as its six, with a 1 ns step limit
 SEARCH = "benches/linearity.sp"
 NARROWED = {
-    "* gear, because trap moved a transition of the 300 MS/s run by two search steps\n.option method=gear\n":
-        "* trap with a 1 ns step limit, as the gain_error search\n",
     "let lo = ideal - 0.64*lsb": "let lo = ideal - 0.16*lsb",
     "let hi = ideal + 0.64*lsb": "let hi = ideal + 0.16*lsb",
     "* six passes resolve 0.02 LSB; a search that never saw one end is widened by 1.28 LSB on that side":
