@@ -114,5 +114,5 @@ C {sg13g2_pr/rsil.sym} 0 1300 0 0 {name=R14 w=2u l=14.5u model=rsil body=VSS spi
 C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R15 w=2u l=14.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 1500 0 0 {name=R16 w=2u l=11.4u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1600 0 0 {name=M1 l=0.13u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -160 -40 0 0 {name=C1 model=cap_cmim w=25u l=18u m=2 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C2 model=cap_cmim w=25u l=18u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 -40 0 0 {name=C1 model=cap_cmim w=30u l=6u m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C2 model=cap_cmim w=30u l=6u m=5 spiceprefix=X}

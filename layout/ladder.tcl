@@ -12,10 +12,15 @@ set bottom_l 11.4
 set switch_w 15.0
 set switch_nf 8
 
-# decoupling, 900 um2 at each end as in the schematic, in two 25 um x 18 um units each:
-# 18 um fits the strip, and the generator's largest side is 30 um
-set cap_w 25.0
-set cap_l 18.0
+# decoupling, 900 um2 at each end as in the schematic, in five 30 um x 6 um units each:
+# 6 um fits the strip over the string with room to the sense lines, and the generator's
+# largest side is 30 um
+set cap_w 30.0
+set cap_l 6.0
+set cap_units 5
+
+# left edge of the cell, over the 33 um wide phases block
+set edge -33.0
 
 # units run along x at one pitch with a dummy at each end; the right dummy ends inside the row
 set pitch 20.6
@@ -213,7 +218,6 @@ lassign $fixed(MSW) sx0 sy0 sx1 sy1
 set sxc [expr {($sx0 + $sx1) / 2.0}]
 set syc [expr {($sy0 + $sy1) / 2.0}]
 set y_source 12.0
-set y_cap 2.3
 set y_vss 8.0
 for {set k 0} {$k <= $switch_nf} {incr k} {
     set x [expr {$sxc + ($k - $switch_nf / 2.0) * $strip_pitch}]
@@ -248,53 +252,63 @@ pad metal3 $x_en $y_gate 0.25
 via 3 $x_en $y_gate
 rect metal4 [expr {$x_en - $pin_w / 2.0}] 0 [expr {$x_en + $pin_w / 2.0}] [expr {$y_gate + 0.25}]
 
-# decoupling: C2 on the string's foot next to the switch, C1 on VREFP at the left edge;
-# the bottom plates and the metal5 between them form one VSS plate
+# decoupling in one row of units over the string, C2's five from the string's left end and C1's
+# five after them, so the left end holds only the switch and the pins. The plates cover no tap wire,
+# and they stand 4.2 um above the metal5 sense lines because the extraction still couples the sense
+# lines and joins below a plate to it: at most 0.43 fF on each of taps 9 to 15 and none on taps 1
+# to 8, against 0.76 fF on taps 11 to 15 with four 7.5 um units 2.7 um above the lines.
+set cap_y 12.7
 set cap_gap 1.0
-set cap_y 0.4
 set plate_w [expr {$cap_w + 1.2}]
 set cap_top [expr {$cap_y + $cap_l + 1.2}]
-set c2_x1 [expr {$x_en - 1.3}]
-set x $c2_x1
-foreach name {C2B C2A C1B C1A} {
-    set x [expr {$x - $plate_w}]
-    box $x $cap_y $x $cap_y
-    magic::gencell sg13g2::cap_cmim $name w $cap_w l $cap_l
-    if {[string index $name end] eq "A"} {
-        # top plates of the two units joined over their seam
-        set seam [expr {$x + $plate_w}]
-        rect metal6 [expr {$seam - 0.8}] [expr {$cap_y + 0.8}] [expr {$seam + 0.8}] [expr {$cap_top - 0.8}]
+set x $string_left
+foreach group {C2 C1} {
+    set cap_x0($group) $x
+    for {set k 0} {$k < $cap_units} {incr k} {
+        box $x $cap_y $x $cap_y
+        magic::gencell sg13g2::cap_cmim $group[string index ABCDE $k] w $cap_w l $cap_l
+        if {$k > 0} {
+            # top plates of neighbouring units joined over their seam
+            rect metal6 [expr {$x - 0.8}] [expr {$cap_y + 0.8}] [expr {$x + 0.8}] [expr {$cap_top - 0.8}]
+        }
+        set x [expr {$x + $plate_w}]
     }
-    if {$name eq "C2A"} {
-        set c2_x0 $x
-        set x [expr {$x - $cap_gap}]
-    }
+    set cap_x1($group) $x
+    set x [expr {$x + $cap_gap}]
 }
-set c1_x0 $x
-rect metal5 [expr {$c2_x0 - $cap_gap}] $cap_y $c2_x0 $cap_top
+rect metal5 $cap_x1(C2) $cap_y $cap_x0(C1) $cap_top
 
-# C2's top plate over the switch to the string's foot
-power_stack $sxc $y_cap 6
-rect metal6 [expr {$c2_x1 - 0.8}] [expr {$y_cap - 1.47}] [expr {$sxc + 1.47}] [expr {$y_cap + 1.47}]
+# C2's top plates straight down to the string's foot, left of the first sense line
+power_stack $foot $yc 6
+rect metal6 [expr {$foot - 1.47}] [expr {$yc - 1.47}] [expr {$foot + 1.47}] [expr {$cap_y + 2.0}]
 
-# VSS: switch ring to the plates
+# VSS: switch ring up to a metal5 band along the top of the left end, which the plates continue
 stack [expr {$sx0 - 0.2}] $y_vss 1 5
-rect metal5 $c2_x1 [expr {$y_vss - 0.4}] [expr {$sx0 - 0.2}] [expr {$y_vss + 0.4}]
+rect metal5 [expr {$sx0 - 0.6}] [expr {$y_vss - 0.4}] [expr {$sx0 + 0.2}] 15.4
+rect metal5 $edge 15.0 $string_left $cap_top
 
 # references on TopMetal2 from the left edge, 4.8 um wide, because they carry the string's current
 power_stack $sxc $y_source 7
-rect metal7 $c1_x0 [expr {$y_source - 2.4}] [expr {$sxc + 1.93}] [expr {$y_source + 2.4}]
+rect metal7 $edge [expr {$y_source - 2.4}] [expr {$sxc + 1.93}] [expr {$y_source + 2.4}]
 set top [dict get $heads VREFP]
 head $top $yc
 power_stack $top $yc 7
-rect metal7 $c1_x0 [expr {$yc - 2.4}] [expr {$top + 1.93}] [expr {$yc + 2.4}]
-cuts via6 [expr {$c1_x0 + 12.0}] $yc 4 1
+rect metal7 $edge [expr {$yc - 2.4}] [expr {$top + 1.93}] [expr {$yc + 2.4}]
+
+# VREFP rises left of the sense lines to a TopMetal2 lane over the plates, which reaches C1's units
+set lane_y [expr {($cap_y + $cap_top) / 2.0}]
+set riser_x [expr {$string_left + 4.0}]
+rect metal7 [expr {$riser_x - 2.5}] $yc [expr {$riser_x + 2.5}] [expr {$lane_y + 2.5}]
+rect metal7 [expr {$riser_x - 2.5}] [expr {$lane_y - 2.5}] [expr {$cap_x1(C1) - 0.8}] [expr {$lane_y + 2.5}]
+for {set k 0} {$k < $cap_units} {incr k} {
+    cuts via6 [expr {$cap_x0(C1) + ($k + 0.5) * $plate_w}] $lane_y 12 2
+}
 
 # ports
-port_label VREFP metal7 $c1_x0 [expr {$yc - 2.4}] [expr {$c1_x0 + 1.0}] [expr {$yc + 2.4}] 1
-port_label VREFN metal7 $c1_x0 [expr {$y_source - 2.4}] [expr {$c1_x0 + 1.0}] [expr {$y_source + 2.4}] 2
+port_label VREFP metal7 $edge [expr {$yc - 2.4}] [expr {$edge + 1.0}] [expr {$yc + 2.4}] 1
+port_label VREFN metal7 $edge [expr {$y_source - 2.4}] [expr {$edge + 1.0}] [expr {$y_source + 2.4}] 2
 port_label EN metal4 [expr {$x_en - $pin_w / 2.0}] 0 [expr {$x_en + $pin_w / 2.0}] 0.3 3
-port_label VSS metal5 $c1_x0 15.0 [expr {$c1_x0 + 0.5}] 19.0 4
+port_label VSS metal5 $edge 15.0 [expr {$edge + 0.5}] 19.0 4
 dict for {t xs} $pins {
     foreach x $xs {
         port_label T$t metal4 [expr {$x - $pin_w / 2.0}] 0 [expr {$x + $pin_w / 2.0}] 0.3 [expr {$t + 4}]
