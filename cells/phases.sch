@@ -166,19 +166,13 @@ N 820 600 820 520 {lab=VDD}
 N 820 800 820 880 {lab=VSS}
 N 820 630 820 770 {lab=PHI1}
 N 780 600 780 800 {lab=phi1_1}
-N 820 730 960 730 {lab=PHI1}
-N 960 730 1040 730 {lab=PHI1}
-N 960 730 960 760 {lab=PHI1}
-N 960 820 960 880 {lab=VSS}
+N 820 730 1040 730 {lab=PHI1}
 N 1220 730 1300 730 {lab=phi1_seed}
 N 1340 600 1340 520 {lab=VDD}
 N 1340 800 1340 880 {lab=VSS}
 N 1340 630 1340 770 {lab=PHI1EB}
 N 1300 600 1300 800 {lab=phi1_seed}
-N 1340 730 1440 730 {lab=PHI1EB}
-N 1440 730 1520 730 {lab=PHI1EB}
-N 1440 730 1440 760 {lab=PHI1EB}
-N 1440 820 1440 880 {lab=VSS}
+N 1340 730 1520 730 {lab=PHI1EB}
 N 1660 580 1740 580 {lab=latch_qb}
 N 1700 580 1700 860 {lab=latch_qb}
 N 1700 860 1920 860 {lab=latch_qb}
@@ -206,8 +200,7 @@ N 2380 600 2380 520 {lab=VDD}
 N 2380 800 2380 880 {lab=VSS}
 N 2380 630 2380 770 {lab=PHI2}
 N 2340 600 2340 800 {lab=phi2_1}
-N 2380 730 2520 730 {lab=PHI2}
-N 2520 730 2600 730 {lab=PHI2}
+N 2380 730 2600 730 {lab=PHI2}
 N 2600 520 2780 520 {lab=VDD}
 N 2600 880 2780 880 {lab=VSS}
 N 2780 600 2780 520 {lab=VDD}
@@ -216,8 +209,6 @@ N 2780 630 2780 770 {lab=phi2e}
 N 2740 600 2740 800 {lab=phi2_1}
 N 2700 700 2740 700 {lab=phi2_1}
 N 2780 700 2860 700 {lab=phi2e}
-N 2520 730 2520 760 {lab=PHI2}
-N 2520 820 2520 880 {lab=VSS}
 N 100 1040 2280 1040 {lab=VDD}
 N 100 1400 2280 1400 {lab=VSS}
 N 100 1220 180 1220 {lab=clk_int}
@@ -283,10 +274,7 @@ N 2080 1120 2080 1040 {lab=VDD}
 N 2080 1320 2080 1400 {lab=VSS}
 N 2080 1150 2080 1290 {lab=STB}
 N 2040 1120 2040 1320 {lab=stb_1}
-N 2080 1220 2200 1220 {lab=STB}
-N 2200 1220 2280 1220 {lab=STB}
-N 2200 1220 2200 1250 {lab=STB}
-N 2200 1310 2200 1400 {lab=VSS}
+N 2080 1220 2280 1220 {lab=STB}
 N 100 1560 2160 1560 {lab=VDD}
 N 100 1920 2160 1920 {lab=VSS}
 N 1920 1740 1980 1740 {lab=pdb_int}
@@ -390,7 +378,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 1640 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 280 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 80 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 280 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -409,33 +397,33 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2500 50 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 130 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 230 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 310 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 60 0 0 {name=M25 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 60 0 0 {name=M25 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 280 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 280 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=M34 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M35 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M36 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M37 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M38 l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=M34 l=0.13u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M35 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 600 0 0 {name=M36 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M37 l=0.13u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M38 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 580 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 660 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 800 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=M44 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 600 0 0 {name=M81 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=M44 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 600 0 0 {name=M81 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 800 0 0 {name=M82 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 700 0 0 {name=l81 lab=phi2_1}
 C {lab_pin.sym} 2860 700 0 1 {name=l82 lab=phi2e}
 C {lab_wire.sym} 2280 730 0 0 {name=l83 lab=phi2_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=M47 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M48 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=M49 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -454,10 +442,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1100 0 0 {name=M61 l=0.13u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1180 0 0 {name=M62 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1320 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1320 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1320 0 0 {name=M65 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1120 0 0 {name=M66 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1320 0 0 {name=M67 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1120 0 0 {name=M68 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1320 0 0 {name=M65 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1120 0 0 {name=M66 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1320 0 0 {name=M67 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1120 0 0 {name=M68 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1840 0 0 {name=M69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1640 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1840 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -472,7 +460,3 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1840 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1640 0 0 {name=M80 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1840 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1640 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 960 790 0 0 {name=Cphi1 model=cparasitic C=60f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2520 790 0 0 {name=Cphi2 model=cparasitic C=60f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1440 790 0 0 {name=Cphi1eb model=cparasitic C=60f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2200 1280 0 0 {name=Cstb model=cparasitic C=60f spiceprefix=X}
