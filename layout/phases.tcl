@@ -317,13 +317,16 @@ proc build_row {names y gy sy} {
     }
 }
 
-# one well over each row's pmos, so that devices of different heights leave no notch
+# one well over the first group of a row's pmos, so that devices of different heights leave no notch
 proc row_well {names y} {
     global plan
     set x0 {}
     foreach name $names {
         lassign $plan($name) x w l nf gates strips type
-        if {$type ne "pmos"} { continue }
+        if {$type ne "pmos"} {
+            if {$x0 ne ""} { break }
+            continue
+        }
         if {$x0 eq ""} { set x0 $x }
         set x1 [expr {$x + $nf * ($l + 0.38) + 1.02}]
     }
@@ -374,31 +377,72 @@ set row2 [plan_row 0.8 {
     {P21 pmos 0.3 0.13 1 {latch_qb} {net2 VDD}}
 }]
 
-# strobe delay line in inverter pairs, and the encoder's clock
-set row3 [plan_row 0.8 {
-    {N4749 nmos 0.3 0.36 2 {clk_int net9} {net9 VSS net10}}
-    {N5153 nmos 0.3 0.36 2 {net10 net11} {net11 VSS net12}}
-    {N5557 nmos 0.3 0.36 2 {net12 net13} {net13 VSS net14}}
-    {N59 nmos 0.3 0.36 1 {net14} {net15 VSS}}
-    {N6971 nmos 0.5 0.13 2 {clk_int net19} {net19 VSS RCLK}}
-    {P4850 pmos 0.6 0.36 2 {clk_int net9} {net9 VDD net10}}
-    {P5254 pmos 0.6 0.36 2 {net10 net11} {net11 VDD net12}}
-    {P5658 pmos 0.6 0.36 2 {net12 net13} {net13 VDD net14}}
-    {P60 pmos 0.6 0.36 1 {net14} {net15 VDD}}
-    {P7072 pmos 1.0 0.13 2 {clk_int net19} {net19 VDD RCLK}}
-}]
+# strobe delay line: seven inverters, each a pmos over its nmos with the gates joined in the gap
+# and the drains joined by metal2, every stage wired to the next inside the gap, because the
+# long-channel stages are weak and a channel track would double their load. It runs from right to left.
+set delay_pitch 2.36
+set delay_x0 [expr {10.2 + 6 * $delay_pitch}]
+set x_clk_int 26.7
+set x_net15 9.8
+proc delay_claims {} {
+    global delay_x0 delay_pitch
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$delay_x0 - $k * $delay_pitch}]
+        claim ch2s VSS [expr {$x + 1.25}]
+        claim ch3g VDD [expr {$x + 1.25}]
+    }
+    claim ch3g VDD [expr {$delay_x0 - 6 * $delay_pitch}]
+}
+proc delay_line {y} {
+    global delay_x0 delay_pitch fixed h x_clk_int x_net15 ldelay
+    set y_mid [expr {$y + 2.25}]
+    set nets {clk_int net9 net10 net11 net12 net13 net14 net15}
+    for {set k 0} {$k < 7} {incr k} {
+        set x [expr {$delay_x0 - $k * $delay_pitch}]
+        mos D${k}n sg13_lv_nmos $x $y 0.3 $ldelay 1
+        mos D${k}p sg13_lv_pmos $x [expr {$y + 3.0}] 0.6 $ldelay 1
+        # gates joined through the gap, landing beside the source strip
+        rect metal1 [expr {$x + 0.75}] [expr {$y + 1.03}] [expr {$x + 1.01}] [expr {$y + 3.45}]
+        rect metal1 [expr {$x + 0.75}] [expr {$y_mid - 0.145}] [expr {$x + 1.23}] [expr {$y_mid + 0.145}]
+        via 1 [expr {$x + 1.1}] $y_mid
+        # the unused outer gate contacts are stretched over the bare ring for the metal1 area
+        rect metal1 [expr {$x + 0.75}] $y [expr {$x + 1.01}] [expr {$y + 0.45}]
+        rect metal1 [expr {$x + 0.75}] [expr {$y + 4.33}] [expr {$x + 1.01}] [expr {$y + 4.78}]
+        # drains on the left strip, sources on the right one
+        rect metal2 [expr {$x + 0.41}] [expr {$y + 0.595}] [expr {$x + 0.61}] [expr {$y + 4.16}]
+        set xs [expr {$x + 1.25}]
+        vwire metal2 $xs [expr {$y + 0.74}] [dict get $h(ch2s) VSS]
+        via 2 $xs [dict get $h(ch2s) VSS]
+        tap VSS [dict get $h(ch2s) VSS] $xs
+        vwire metal2 $xs [expr {$y + 3.89}] [dict get $h(ch3g) VDD]
+        via 2 $xs [dict get $h(ch3g) VDD]
+        tap VDD [dict get $h(ch3g) VDD] $xs
+        # output to the next stage's gate
+        set x_to [expr {$k < 6 ? $x - $delay_pitch + 1.1 : $x_net15}]
+        hwire metal2 $y_mid [expr {$x + 0.51}] $x_to
+    }
+    hwire metal2 $y_mid $x_clk_int [expr {$delay_x0 + 1.1}]
+    stack $x_clk_int $y_mid 2 4
+    stack $x_net15 $y_mid 2 4
+    set x_end [expr {$delay_x0 - 6 * $delay_pitch}]
+    rect nwell [expr {$x_end - 0.46}] [expr {$y + 2.54}] [expr {$delay_x0 + 2.22}] [expr {$y + 5.24}]
+    bulk D6p VDD [dict get $h(ch3g) VDD]
+    return $y_mid
+}
 
 # released clock, phi1 seed, phi2 and strobe gates
 set row4 [plan_row 0.8 {
-    {N6364 nmos 2.0 0.13 2 {net15 clk_nand} {net17 VSS net17}}
     {N31 nmos 5.0 0.13 4 {clk_int clk_int clk_int clk_int} {phi1_seed VSS phi1_seed VSS phi1_seed}}
     {N32 nmos 6.0 0.13 1 {phi2e} {phi1_seed VSS}}
     {N2728 nmos 3.0 0.13 2 {latch_qb clk_nand} {clk_int VSS clk_int}}
     {N4142 nmos 2.0 0.13 2 {latch_qb clk_nand} {net8 VSS net8}}
+    {N6364 nmos 2.0 0.13 2 {net15 clk_nand} {net17 VSS net17}}
     {P6162 pmos 4.0 0.13 2 {net15 clk_nand} {VDD - net17}}
     {P2930 pmos 8.0 0.13 4 {clk_int phi2e phi2e clk_int} {VDD net5 phi1_seed net5 VDD}}
     {P2526 pmos 8.0 0.13 2 {latch_qb clk_nand} {VDD - clk_int}}
     {P3940 pmos 4.0 0.13 2 {latch_qb clk_nand} {VDD - net8}}
+    {N6971 nmos 0.5 0.13 2 {clk_int net19} {net19 VSS RCLK}}
+    {P7072 pmos 1.0 0.13 2 {clk_int net19} {net19 VDD RCLK}}
 }]
 
 # channels from the bottom up: ch0 under row 1, then each row's gates and the next row's strips
@@ -406,12 +450,12 @@ set channels {ch0 ch1g ch1s ch2g ch2s ch3g ch3s ch4g}
 foreach ch $channels { set claims($ch) [dict create] }
 claim_row $row1 ch1g ch0
 claim_row $row2 ch2g ch1s
-claim_row $row3 ch3g ch2s
+delay_claims
 claim_row $row4 ch4g ch3s
 
 # wells: one tie for each row's nmos and one for its pmos
-set wells {N1 P2 N911 P1012 N6971 P4850 N6364 P6162}
-set well_ch {ch0 ch0 ch1s ch1s ch2s ch2s ch3s ch3s}
+set wells {N1 P2 N911 P1012 N31 P6162 P7072}
+set well_ch {ch0 ch0 ch1s ch1s ch3s ch3s ch3s}
 foreach name $wells ch $well_ch {
     claim $ch [expr {[lindex $plan($name) 6] eq "nmos" ? "VSS" : "VDD"}] [lindex $plan($name) 0]
 }
@@ -425,29 +469,24 @@ set links {
     latch_qb 13.6 {ch1s ch2g ch4g}
     pdb_int 10.2 {ch0 ch1g ch2g}
     clk_nand_b 14.2 {ch0 ch2g}
-    net15 12.2 {ch2s ch4g}
-    clk_int 15.0 {ch3s ch3g ch4g}
     pdb_1 15.6 {ch0 ch1g}
     rstb_1 16.2 {ch0 ch1g}
     enable_1 2.3 {ch1s ch2g}
     enable_2 3.0 {ch1s ch2g}
     enable_3 5.3 {ch1s ch2g}
     latch_q 9.2 {ch1s ch2g}
-    net9 5.9 {ch2s ch3g}
-    net10 6.5 {ch2s ch3g}
-    net11 5.3 {ch2s ch3g}
-    net12 9.2 {ch2s ch3g}
-    net13 9.8 {ch2s ch3g}
-    net14 10.8 {ch2s ch3g}
-    net19 16.8 {ch2s ch3g}
+    net19 27.2 {ch3s ch4g}
 }
 foreach {net x chs} $links {
     foreach ch $chs { claim $ch $net $x }
 }
-foreach ch {ch0 ch1s ch2s ch3s} {
-    claim $ch VDD $x_vdd_bus
-    claim $ch VSS $x_vss_bus
+foreach {net x} [list clk_int $x_clk_int net15 $x_net15] {
+    foreach ch {ch3s ch4g} { claim $ch $net $x }
 }
+set vdd_chs {ch0 ch1s ch3g ch3s}
+set vss_chs {ch0 ch1s ch2s ch3s}
+foreach ch $vdd_chs { claim $ch VDD $x_vdd_bus }
+foreach ch $vss_chs { claim $ch VSS $x_vss_bus }
 
 # lines leaving the logic: pins at the left and bottom edges, inputs of the driver row
 claim ch1g PD 0.1
@@ -458,7 +497,7 @@ set x_rclk 31.0
 set x_pdc 32.2
 set x_phi2e 29.2
 claim ch0 RSTB $x_rstb
-claim ch2s RCLK $x_rclk
+claim ch3s RCLK $x_rclk
 claim ch0 PDC $x_pdc
 claim ch3s net17 $in_net17
 claim ch3s phi1_seed $in_phi1_seed
@@ -468,9 +507,9 @@ claim ch4g phi2e $x_phi2e
 # heights
 lassign [pack ch0 0.6] h(ch0) next
 set row_y(1) [expr {$next - $track + 1.1}]
-set rows {1 row1 ch1g ch1s 2 row2 ch2g ch2s 3 row3 ch3g ch3s 4 row4 ch4g -}
+set rows {1 row1 ch1g ch1s 2 row2 ch2g ch2s 3 - ch3g ch3s 4 row4 ch4g -}
 foreach {k names gch sch} $rows {
-    set top [expr {$row_y($k) + [row_height [set $names]]}]
+    set top [expr {$row_y($k) + ($k == 3 ? 4.78 : [row_height [set $names]])}]
     lassign [pack $gch [expr {$top + 0.9}]] h($gch) next
     if {$sch ne "-"} {
         lassign [pack $sch $next] h($sch) next
@@ -481,7 +520,7 @@ puts "LOGIC top track [expr {$next - $track}]"
 
 build_row $row1 $row_y(1) $h(ch1g) $h(ch0)
 build_row $row2 $row_y(2) $h(ch2g) $h(ch1s)
-build_row $row3 $row_y(3) $h(ch3g) $h(ch2s)
+set y_delay [delay_line $row_y(3)]
 build_row $row4 $row_y(4) $h(ch4g) $h(ch3s)
 foreach k {1 4} { row_well [set row$k] $row_y($k) }
 foreach name $wells ch $well_ch {
@@ -494,10 +533,15 @@ foreach {net x chs} $links {
     riser $net $x $ys
 }
 
+foreach {net x} [list clk_int $x_clk_int net15 $x_net15] {
+    riser $net $x [list [dict get $h(ch3s) $net] [dict get $h(ch4g) $net]]
+    vwire metal4 $x $y_delay [dict get $h(ch3s) $net]
+}
+
 # supply buses of the logic, tied to the straps above them
 foreach {net x top} [list VDD $x_vdd_bus 6 VSS $x_vss_bus 7] {
     set ys {}
-    foreach ch {ch0 ch1s ch2s ch3s} { lappend ys [dict get $h($ch) $net] }
+    foreach ch [expr {$net eq "VDD" ? $vdd_chs : $vss_chs}] { lappend ys [dict get $h($ch) $net] }
     riser $net $x $ys
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
@@ -521,7 +565,7 @@ riser phi2e $x_phi2e [list $y]
 vwire metal4 $x_phi2e $y [expr {$ycp - 0.3}] 0.4
 
 # pins at the bottom edge, and the power-down lines
-foreach {net x ch} [list PDB $x_pdb ch0 RSTB $x_rstb ch0 RCLK $x_rclk ch2s PDC $x_pdc ch0] {
+foreach {net x ch} [list PDB $x_pdb ch0 RSTB $x_rstb ch0 RCLK $x_rclk ch3s PDC $x_pdc ch0] {
     set y [dict get $h($ch) $net]
     riser $net $x [list $y]
     vwire metal4 $x 0.1 $y
