@@ -424,20 +424,20 @@ C {lab_pin.sym} 2700 700 0 0 {name=l81 lab=phi2_1}
 C {lab_pin.sym} 2860 700 0 1 {name=l82 lab=phi2e}
 C {lab_wire.sym} 2280 730 0 0 {name=l83 lab=phi2_1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 600 0 0 {name=M46 l=0.13u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=M47 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M48 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=M49 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1120 0 0 {name=M50 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=M51 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M52 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=M53 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1120 0 0 {name=M54 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1320 0 0 {name=M55 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1120 0 0 {name=M56 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=M57 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1120 0 0 {name=M58 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1320 0 0 {name=M59 l=0.36u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1120 0 0 {name=M60 l=0.36u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1320 0 0 {name=M47 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1120 0 0 {name=M48 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=M49 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1120 0 0 {name=M50 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=M51 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1120 0 0 {name=M52 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=M53 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1120 0 0 {name=M54 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1320 0 0 {name=M55 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1120 0 0 {name=M56 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=M57 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1120 0 0 {name=M58 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1320 0 0 {name=M59 l=0.28u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1120 0 0 {name=M60 l=0.28u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1100 0 0 {name=M61 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1180 0 0 {name=M62 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1320 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -446,10 +446,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1320 0 0 {name=M65 l=0.13u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1120 0 0 {name=M66 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1320 0 0 {name=M67 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 1120 0 0 {name=M68 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1840 0 0 {name=M69 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1640 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1840 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1640 0 0 {name=M72 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1840 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1640 0 0 {name=M70 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1840 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1640 0 0 {name=M72 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 1840 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 1640 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1840 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -2,7 +2,7 @@
 # run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/phases.tcl
 
 set lmin 0.13
-set ldelay 0.36
+set ldelay 0.28
 set track 0.5
 set width 33.0
 set height 94.21
@@ -380,37 +380,39 @@ set row2 [plan_row 0.8 {
 # strobe delay line: seven inverters, each a pmos over its nmos with the gates joined in the gap
 # and the drains joined by metal2, every stage wired to the next inside the gap, because the
 # long-channel stages are weak and a channel track would double their load. It runs from right to left.
-set delay_pitch 2.36
+set delay_step [expr {$ldelay + 0.38}]
+set delay_pitch [expr {$delay_step + 1.02 + 0.6}]
 set delay_x0 [expr {10.2 + 6 * $delay_pitch}]
 set x_clk_int 26.7
 set x_net15 9.8
 proc delay_claims {} {
-    global delay_x0 delay_pitch
+    global delay_x0 delay_pitch delay_step
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$delay_x0 - $k * $delay_pitch}]
-        claim ch2s VSS [expr {$x + 1.25}]
-        claim ch3g VDD [expr {$x + 1.25}]
+        claim ch2s VSS [expr {$x + 0.51 + $delay_step}]
+        claim ch3g VDD [expr {$x + 0.51 + $delay_step}]
     }
     claim ch3g VDD [expr {$delay_x0 - 6 * $delay_pitch}]
 }
 proc delay_line {y} {
-    global delay_x0 delay_pitch fixed h x_clk_int x_net15 ldelay
+    global delay_x0 delay_pitch delay_step fixed h x_clk_int x_net15 ldelay
     set y_mid [expr {$y + 2.25}]
-    set nets {clk_int net9 net10 net11 net12 net13 net14 net15}
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$delay_x0 - $k * $delay_pitch}]
+        set xd [expr {$x + 0.51}]
+        set xg [expr {$xd + $delay_step / 2.0}]
+        set xs [expr {$xd + $delay_step}]
         mos D${k}n sg13_lv_nmos $x $y 0.3 $ldelay 1
         mos D${k}p sg13_lv_pmos $x [expr {$y + 3.0}] 0.6 $ldelay 1
         # gates joined through the gap, landing beside the source strip
-        rect metal1 [expr {$x + 0.75}] [expr {$y + 1.03}] [expr {$x + 1.01}] [expr {$y + 3.45}]
-        rect metal1 [expr {$x + 0.75}] [expr {$y_mid - 0.145}] [expr {$x + 1.23}] [expr {$y_mid + 0.145}]
-        via 1 [expr {$x + 1.1}] $y_mid
+        rect metal1 [expr {$xg - 0.13}] [expr {$y + 1.03}] [expr {$xg + 0.13}] [expr {$y + 3.45}]
+        rect metal1 [expr {$xg - 0.13}] [expr {$y_mid - 0.145}] [expr {$xs - 0.02}] [expr {$y_mid + 0.145}]
+        via 1 [expr {$xs - 0.15}] $y_mid
         # the unused outer gate contacts are stretched over the bare ring for the metal1 area
-        rect metal1 [expr {$x + 0.75}] $y [expr {$x + 1.01}] [expr {$y + 0.45}]
-        rect metal1 [expr {$x + 0.75}] [expr {$y + 4.33}] [expr {$x + 1.01}] [expr {$y + 4.78}]
+        rect metal1 [expr {$xg - 0.13}] $y [expr {$xg + 0.13}] [expr {$y + 0.45}]
+        rect metal1 [expr {$xg - 0.13}] [expr {$y + 4.33}] [expr {$xg + 0.13}] [expr {$y + 4.78}]
         # drains on the left strip, sources on the right one
-        rect metal2 [expr {$x + 0.41}] [expr {$y + 0.595}] [expr {$x + 0.61}] [expr {$y + 4.16}]
-        set xs [expr {$x + 1.25}]
+        rect metal2 [expr {$xd - 0.1}] [expr {$y + 0.595}] [expr {$xd + 0.1}] [expr {$y + 4.16}]
         vwire metal2 $xs [expr {$y + 0.74}] [dict get $h(ch2s) VSS]
         via 2 $xs [dict get $h(ch2s) VSS]
         tap VSS [dict get $h(ch2s) VSS] $xs
@@ -418,14 +420,14 @@ proc delay_line {y} {
         via 2 $xs [dict get $h(ch3g) VDD]
         tap VDD [dict get $h(ch3g) VDD] $xs
         # output to the next stage's gate
-        set x_to [expr {$k < 6 ? $x - $delay_pitch + 1.1 : $x_net15}]
-        hwire metal2 $y_mid [expr {$x + 0.51}] $x_to
+        set x_to [expr {$k < 6 ? $xs - $delay_pitch - 0.15 : $x_net15}]
+        hwire metal2 $y_mid $xd $x_to
     }
-    hwire metal2 $y_mid $x_clk_int [expr {$delay_x0 + 1.1}]
+    hwire metal2 $y_mid $x_clk_int [expr {$delay_x0 + 0.51 + $delay_step - 0.15}]
     stack $x_clk_int $y_mid 2 4
     stack $x_net15 $y_mid 2 4
     set x_end [expr {$delay_x0 - 6 * $delay_pitch}]
-    rect nwell [expr {$x_end - 0.46}] [expr {$y + 2.54}] [expr {$delay_x0 + 2.22}] [expr {$y + 5.24}]
+    rect nwell [expr {$x_end - 0.46}] [expr {$y + 2.54}] [expr {$delay_x0 + $delay_step + 1.48}] [expr {$y + 5.24}]
     bulk D6p VDD [dict get $h(ch3g) VDD]
     return $y_mid
 }
@@ -441,8 +443,8 @@ set row4 [plan_row 0.8 {
     {P2930 pmos 8.0 0.13 4 {clk_int phi2e phi2e clk_int} {VDD net5 phi1_seed net5 VDD}}
     {P2526 pmos 8.0 0.13 2 {latch_qb clk_nand} {VDD - clk_int}}
     {P3940 pmos 4.0 0.13 2 {latch_qb clk_nand} {VDD - net8}}
-    {N6971 nmos 0.5 0.13 2 {clk_int net19} {net19 VSS RCLK}}
-    {P7072 pmos 1.0 0.13 2 {clk_int net19} {net19 VDD RCLK}}
+    {N6971 nmos 1.0 0.13 2 {clk_int net19} {net19 VSS RCLK}}
+    {P7072 pmos 2.0 0.13 2 {clk_int net19} {net19 VDD RCLK}}
 }]
 
 # channels from the bottom up: ch0 under row 1, then each row's gates and the next row's strips
