@@ -10,7 +10,8 @@ input-referred offset of comparator 8 by bisection
 .csparam vmid={vdd/2}
 vpd_in pd_in 0 0
 
-* differential input about vcm, half on each side
+* differential input about vcm, half on each side; each trial alters the two sources and runs again
+* without a reset, which would parse the netlist once more and gives the same figures
 vcommon common 0 {vcm}
 vhalfp inp_src common dc {half}
 vhalfn common inn_src dc {half}
@@ -56,8 +57,8 @@ while pass <= 2
   while step < steps
     let vd = (lo + hi)/2
     let half = vd/2
-    alterparam half = $&half
-    reset
+    alter vhalfp dc = $&half
+    alter vhalfn dc = $&half
     let const.ok = 0
     tran 50p $&tstop 0 1n
     let const.ok = length(time)
@@ -101,8 +102,8 @@ while pass <= 2
   let ends_ok = 1
   if lo = -range
     let half = -range/2
-    alterparam half = $&half
-    reset
+    alter vhalfp dc = $&half
+    alter vhalfn dc = $&half
     let const.ok = 0
     tran 50p $&tstop 0 1n
     let const.ok = length(time)
@@ -119,8 +120,8 @@ while pass <= 2
   end
   if hi = range
     let half = range/2
-    alterparam half = $&half
-    reset
+    alter vhalfp dc = $&half
+    alter vhalfn dc = $&half
     let const.ok = 0
     tran 50p $&tstop 0 1n
     let const.ok = length(time)
@@ -148,8 +149,8 @@ if bracketed = 1
 * stored state of a run at the transition
   let transition = (lo + hi)/2
   let half = transition/2
-  alterparam half = $&half
-  reset
+  alter vhalfp dc = $&half
+  alter vhalfn dc = $&half
   let const.ok = 0
   tran 50p $&tstop_stored 0 1n
   let const.ok = length(time)
