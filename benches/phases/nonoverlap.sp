@@ -3,9 +3,9 @@ phases alone driving the column's lumped line loads, non-overlap from PHI2's fal
 .include benches/fixture/pins.spice
 
 * column loads: fifteen times one slice's load on each line, wiring and gates together, from
-* benches/phases/slice_loads.sp at typ on build/extracted/slice.spice of layout/slice.tcl at commit 2dd3e74
-* (per slice 49.9, 43.0, 25.7, 32.8 and 29.4 fF, of which 29.3, 29.2, 22.4, 20.9 and 26.0 fF wiring)
-.param c_phi1=749f c_phi2=645f c_phi1eb=385f c_stb=493f c_pdc=441f
+* benches/blocks/slice_loads.sp (make block BENCH=slice_loads) at typ on the extraction of the slice as a
+* tile of the row (per slice 32.2, 23.1, 13.1, 24.1 and 7.0 fF, of which 11.6, 9.4, 9.9, 12.1 and 5.7 fF wiring)
+.param c_phi1=483f c_phi2=347f c_phi1eb=197f c_stb=361f c_pdc=105f
 * encoder clock and clear
 .param c_rclk=15f c_rstb=15f
 

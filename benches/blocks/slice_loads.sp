@@ -1,4 +1,5 @@
 load of one extracted slice on each shared line, for the lumped loads of benches/phases/nonoverlap.sp
+.include corner.spice
 .include build/extracted/slice.spice
 .param vcm=0.25 tap=0.25
 .csparam vdd_v={vdd}
