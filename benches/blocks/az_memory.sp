@@ -41,11 +41,12 @@ xslice vdd 0 vinp vinn tap15 tap1 phi1 phi2 phi1eb stb ib15 pdc t slice
 xload t 0 cparasitic C=10f
 
 * the other fourteen slices on the phase lines, and the encoder's clock and clear:
-* each slice's gates (45, 30, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
-cphi1 phi1 0 1040f
-cphi2 phi2 0 812f
-cphi1eb phi1eb 0 430f
-cstb stb 0 520f
+* each slice's load on the line, gates and wiring, 32.2, 23.1, 13.1 and 24.1 fF on the tile's extraction
+* (make block BENCH=slice_loads)
+cphi1 phi1 0 451f
+cphi2 phi2 0 323f
+cphi1eb phi1eb 0 183f
+cstb stb 0 337f
 crclk rclk 0 15f
 crstb rstb 0 15f
 

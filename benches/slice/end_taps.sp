@@ -42,11 +42,12 @@ xload8 t8 0 cparasitic C=10f
 xload15 t15 0 cparasitic C=10f
 
 * the other twelve slices on the phase lines, and the encoder's clock and clear:
-* each slice's gates (45, 30, 10 and 17 fF) and its extracted bus wiring (29, 28, 21 and 20 fF)
-cphi1 phi1 0 888f
-cphi2 phi2 0 696f
-cphi1eb phi1eb 0 372f
-cstb stb 0 444f
+* each slice's load on the line, gates and wiring, 32.2, 23.1, 13.1 and 24.1 fF on the tile's extraction
+* (make block BENCH=slice_loads)
+cphi1 phi1 0 386f
+cphi2 phi2 0 277f
+cphi1eb phi1eb 0 157f
+cstb stb 0 289f
 crclk rclk 0 15f
 crstb rstb 0 15f
 
