@@ -166,7 +166,7 @@ crstb rstb 0 15f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(stb_s0) v(stb_s14)
+save v(vdd) v(clk) v(stb_s0) v(stb_s14) v(x14.xplaced.xslice.gp) v(refp_s14)
 + v(phi1_s0) v(phi1_s1) v(phi1_s2) v(phi1_s3) v(phi1_s4) v(phi1_s5) v(phi1_s6) v(phi1_s7)
 + v(phi1_s8) v(phi1_s9) v(phi1_s10) v(phi1_s11) v(phi1_s12) v(phi1_s13) v(phi1_s14)
 + v(phi2_s0) v(phi2_s1) v(phi2_s2) v(phi2_s3) v(phi2_s4) v(phi2_s5) v(phi2_s6) v(phi2_s7)
@@ -257,6 +257,14 @@ let errors[5] = abs(level5 - (vlow + 7*vstep))
 let errors[6] = abs(level6 - (vlow + 9*vstep))
 let errors[7] = abs(level7 - (vlow + 9*vstep))
 let tap_error = vecmax(errors)
+
+* each comparator decides against the difference of its two taps, so that difference is what counts
+let references = vector(4)
+let references[0] = abs((level0 - level2) - (vstep - 15*vstep))
+let references[1] = abs((level3 - level1) - (15*vstep - vstep))
+let references[2] = abs((level4 - level6) - (7*vstep - 9*vstep))
+let references[3] = abs((level7 - level5) - (9*vstep - 7*vstep))
+let reference_error_mv = vecmax(references)*1e3
 let tap_error_mv = tap_error*1e3
 echo "skew_rise_ps = $&skew_rise"
 echo "skew_fall_ps = $&skew_fall"
@@ -265,6 +273,13 @@ echo "supply_drop_mv = $&drop_mv"
 echo "gap_ps = $&gap_ps"
 echo "gap_spread_ps = $&gap_spread"
 echo "tap_error_mv = $&tap_error_mv"
+echo "reference_error_mv = $&reference_error_mv"
+
+* slice 8's auto-zero and ladder switch gates, and the levels of their channels, for the switch order
+* that doc/switch_order.py reads against the kit's device curves
+set wr_singlescale
+set wr_vecnames
+wrdata switches.txt v(phi1eb_s14) v(phi2_s14) v(x14.xplaced.xslice.gp) v(refp_s14)
 
 * the worst tap line is a pin across its pair
 echo "tap_line_ohm = $&tap_far_ohm"

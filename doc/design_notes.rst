@@ -134,10 +134,10 @@ The drawn slice was not a tile
 
    ::
 
-        x = -28        0                                                          357 um
+        x = -33        0                                                          357 um
           +-----------+----------------------------------------------------------+
-          | switch,   |  ladder: t1,t15 | t2,t14 | t3,t13 | ...   | t7,t9 | t8    |  <= 20 um
-          | decoupling|  tap pins straight above the slices' REFP and REFN pins  |
+          | switch,   |  ladder: decoupling above, rsil units in folded order,   |  19.9 um
+          | pins      |  tap pins straight above the slices' REFP and REFN pins  |
           +-----------+----+----+----+----+----+----+-- ... --+----+----+----+---+
           |           |    |    |    |    |    |    |         |    |    |    |   |
    CLK -->|  phases   |  1 | 15 |  2 | 14 |  3 | 13 |   ...   |  7 |  9 |  8 |   |  94.21 um
@@ -202,6 +202,12 @@ The drawn slice was not a tile
 
    REFP and REFN leave at the top edge (x = 3.3 and 20.5 um), T and IB at the bottom edge (x = 12.6 and 22.25 um), all on Metal4, so no per-slice pin reaches a neighbour. Inside the slice each net rises on its own Metal4 column to its line, as the buses did before; the supplies reach the latch's tracks through two stacks of 2 x 2 cuts each. ``signoff/slice.toml`` checks the tile as three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``). The tile also halved the wiring on each phase line (PHI1 29.3 to 11.6 fF a slice, PHI1EB 22.4 to 9.9 fF, STB 20.9 to 12.1 fF) and on IB (29.9 to 16.8 fF), because the lines no longer run beside each other for the slice's height.
 
+STB beside IB at the tile's foot
+   In the first tile each net's Metal4 column ran only between its own tracks, so the VSS column that had shielded IB from STB stopped at the preamp, and IB, which now leaves at the bottom edge, ran beside STB over the latch for 24 um. The extraction put 0.81 fF between them a slice, against 0.06 fF before, on a node of 17 fF that sets the tail current. The shield column now runs down to the strobe's lowest track, which brings it back to 0.04 fF.
+
+Floorplan bench
+   ``benches/floorplan.sp`` places the fifteen extracted slices in the row's order with the phases, ladder and bias, and puts in series each line's resistance a slice pitch (the tile's widths and the kit's high-end sheet resistance at every corner: 103 mOhm/sq on Metal3 and Metal5, 21 on TopMetal1, 14.5 on TopMetal2), the via stacks from each line down to the slice (20 Ohm a single via1 to via4 cut, 4 Ohm a TopVia1, 2.2 Ohm a TopVia2) and each tap line from the ladder's tap bar to the slice's pin. The supplies are fed at both ends of the row, the phases drive the phase lines at the left end and the inputs enter at the right end. With the four blocks extracted, PHI1EB's edges reach the fifteen slices within 0.45, 0.44 and 0.50 ps of each other at typ, slow and fast, the largest supply drop at a slice's stacks while the latches decide is 3.8, 2.2 and 5.5 mV, and the longest tap line, a pin across its pair, is 10.3 Ohm (``signoff sim signoff/flash4.toml floorplan --corner typ,slow,fast``). Each is a row of ``signoff/flash4.toml``. The gap from PHI2's fall to PHI1's rise differs by at most 1.8 ps between slices.
+
 Phases, bias and ladder
 -----------------------
 
@@ -225,6 +231,27 @@ Phase-generator nodes beyond the rails
    * phi2e's NMOS at 6 um: 1.468 V. That moved PHI1's rise to 39 ps after PHI2's fall at fast, so the NOR's PMOS went from 24 um to 16 um, which gives 85, 140 and 53 ps at typ, slow and fast (``make block BENCH=phases_column``) and 1.465 V.
 
    What is left cannot be sized away. Every node that switches overshoots its rail by the charge that its input edge couples through the driving stage's gate-drain capacitance: the PHI2 line, pulled up by 48 um, by 15 mV, the strobe delay line's nodes by about 0.1 V, and the extracted latch's outputs by 0.14 V. Where the device next to the supply in a clocked stack turns off last, its channel charge lifts the floating inner node by about 0.14 V. Since the limit equals the supply at fast, any overshoot misses it. At typ and slow the same bench reads 1.377 and 1.292 V. The kit's own logic misses it the same way: a chain of ``sg13g2_inv_1`` at a fan-out of three, driven by a 100 ps edge at fast (1.32 V, 70 C, ngspice on a deck outside CI), takes its outputs to 1.350 to 1.356 V and to -0.023 to -0.025 V, so the next stage's gate sees 1.356 V. The row is read at its instantaneous worst, and no CMOS stage with a finite gate-drain capacitance meets it.
+
+Ladder decoupling outside the floorplan
+   The first drawn ladder placed the two 1.35 pF MIM capacitors, each in two 25 um x 18 um units because the kit's generator allows no side over 30 um, with the switch in a block 126 um wide to the left of the row, where the floorplan leaves only the phases block's 33 um. The capacitors now stand above the string as ten 30 um x 6 um units, five for each end, and only the switch and the pins stay left of the row (7754 um2 against 9457 um2). A first placement 2.7 um above the Metal5 sense lines added up to 0.76 fF to taps 11 to 15 and almost nothing to the others; at 4.2 um the added coupling is 0.17 to 0.43 fF on taps 9 to 15 and at most 0.08 fF on the others. The tap-error row and the ladder's wake are unchanged (``signoff run signoff/ladder.toml``).
+
+Via arrays without cuts
+   The ladder's first via arrays were painted as single 0.19 um cut squares, and some of the phases block's via2 strips were 0.19 um wide. Magic's via layers are areas that it fills with cuts at its own pitch and border, so these gave no cuts in the GDS (561 drc errors in the ladder, opens that lvs caught in the phases). Each via is now painted as the area of its whole array, at least 0.2 um wide.
+
+Ladder switch in wide fingers
+   The 120 um power-down switch is drawn in eight fingers of 15 um, the widest that the strip allows, against 24 in the schematic before, so the converter simulates eight instances instead of 24. Its resistance at typ is 5.62 Ohm against 6.06 Ohm, which moves tap 1 at slow from 0.57 to 0.30 mV of its ideal level (``make block BENCH=ladder_wake``).
+
+Bias row on the wake, not on the currents
+   The extraction adds capacitance only, so the bias's fifteen output currents on it equal the schematic's to five digits, and no DC row could catch a drawing fault. The bias's row holds its wake instead: from the release of PD until every output stays within 5% of the settled mean of the fifteen, each output into a copy of the slice's bias node, the pin fed by a kit NMOS sink (``benches/bias/wake.sp``). The drawn pin line (14 fF, with the diode's units spread over 25 um to match the outputs) deepens the diode loop's ringing at release, to a peak 1.33 times the final current at fast against 1.07 on the schematic, so the row reads 2.16 ns at typ against 0.80 ns on the schematic, inside its 4 ns.
+
+Strobe delay line too slow once drawn
+   The first drawing of the phases block put all of a row's NMOS at one end and its PMOS at the other, so each of the seven 0.3 um / 0.6 um delay stages drove about 15 um of track (4 to 6 fF against 3 fF of gate) and the line took longer than half a clock period. Each stage is now a PMOS over its NMOS, wired to the next stage in the gap between them (1.5 fF a node), and the stages' length went from 0.36 um to 0.28 um, which gives STB 1.088 ns after CLK on the row bench at typ against the schematic's 1.087 ns before.
+
+RCLK late under the drawn wiring
+   The encoder's clock buffers (0.5 um / 1 um) drove 9.5 fF on their inner node and 6.7 fF on RCLK, so RCLK rose 0.42 ns after CLK on the column at typ and D settled 1.12 ns after its edge. The two inverters are now twice as wide, which gives 0.33 ns, and d_valid_ns reads 0.97, 1.58 and 0.66 ns at typ, slow and fast (``signoff sim signoff/flash4.toml function``), later than the 0.88, 1.43 and 0.62 ns of the schematic phases.
+
+Generated buried layer in the phases block
+   One NWell over a row of 1 um PMOS was 3.1 um tall, so the kit's deck generated nBuLay under it and flagged its spacing to the rings of the 0.3 um PMOS beside it. The merged well is drawn only over the first group of PMOS in those rows.
 
 Encoder
 -------
