@@ -17,7 +17,7 @@ STEP_LSB = 0.01
 SPAN_LSB = 7.6
 
 # the linearity search, narrowed for the core without mismatch: a window of +/-0.16 LSB about each
-# ideal level, so four passes resolve the same 0.02 LSB as its six, with a 1 ns step limit
+# ideal level, so four passes resolve the same 0.02 LSB as its six
 SEARCH = "benches/linearity.sp"
 NARROWED = {
     "let lo = ideal - 0.64*lsb": "let lo = ideal - 0.16*lsb",
@@ -25,7 +25,6 @@ NARROWED = {
     "* six passes resolve 0.02 LSB; a search that never saw one end is widened by 1.28 LSB on that side":
         "* four passes resolve 0.02 LSB; a search that never saw one end is widened by 0.32 LSB on that side",
     "while pass < 6": "while pass < 4",
-    "tran 100p $&tstop\n": "tran 100p $&tstop 0 1n\n",
     "1.28*lsb": "0.32*lsb",
     "within 3.2 LSB": "within 0.75 LSB",
 }

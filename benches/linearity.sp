@@ -3,9 +3,10 @@ core linearity, fifteen transitions found by bisection in one run
 .include spice/core.spice
 .include benches/fixture/pins.spice
 
-* trap at 200 MS/s, where it moves no transition by more than one search step against gear at any
-* corner; gear at 300 MS/s, where trap moved one by two steps
+* trap with a 1 ns step limit at 200 MS/s, which moves no transition by more than one search step against
+* gear at any corner; gear at 300 MS/s, where trap moved one by two steps
 .csparam fast_clock={fclk > 2.5e8}
+.csparam step_limit={fclk > 2.5e8 ? 100p : 1n}
 
 .param tp={1/fclk}
 .param lev1=0 lev2=0 lev3=0 lev4=0 lev5=0 lev6=0 lev7=0 lev8=0
@@ -104,7 +105,7 @@ while round < 3
     end
     save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
     let const.ok = 0
-    tran 100p $&tstop
+    tran 100p $&tstop 0 $&step_limit
     let const.ok = length(time)
     if const.ok < 10
       echo "error: a search pass failed"
