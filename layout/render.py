@@ -20,8 +20,14 @@ if os.path.exists(lyp):
 view.max_hier()
 box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)
 view.zoom_box(box)
+# size is the picture's height; a wide block is held to 1600 pixels wide, a long strip such as the
+# ladder to 4000
 width = int(size * box.width() / box.height())
-view.save_image(png, width, size)
+height = size
+limit = 4000 if box.width() > 10 * box.height() else 1600
+if width > limit:
+    width, height = limit, int(limit * box.height() / box.width())
+view.save_image(png, width, height)
 
 # mark the picture as generated
 with open(png, "rb") as stream:
