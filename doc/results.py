@@ -14,10 +14,13 @@ SHEET_END = ".. end of results"
 # benches that wire the slice's schematic cells themselves, so no extracted cell reaches them
 CELLS_ONLY = {"az_loop"}
 
+# the converter's analog blocks, each simulated from its extraction once it is drawn
+ANALOG = ["slice", "ladder", "bias", "phases"]
+
 # command benches whose figure is not a transistor run of the converter
 VIEWS = {
-    "enob": "model, parameters from block simulations with the slice extracted",
-    "agreement": "model against the converter, slice extracted, other blocks schematic",
+    "enob": "model, parameters from block simulations on the extracted blocks",
+    "agreement": "model against the converter, analog blocks extracted",
     "encoder_bench": "RTL in Icarus",
     "encoder_reset": "RTL and gate netlist in Icarus",
     "encoder_flow": "routed encoder, OpenROAD",
@@ -44,12 +47,21 @@ def status(row, value):
 
 
 def view_text(view, bench, drawn):
-    """signoff names a run schematic while any cell in it is, and a command bench's run configured; say which cells were extracted."""
+    """signoff names a run schematic while any cell in it is, and a command bench's run configured; say which
+    blocks were extracted, which stayed schematic, and whether the encoder's gate netlist ran."""
     if bench in VIEWS:
         return VIEWS[bench]
     if view not in ("schematic", "configured") or not drawn or bench in CELLS_ONLY:
         return view
-    return f"{', '.join(drawn)} extracted, other blocks schematic"
+    extracted = [cell for cell in ANALOG if cell in drawn]
+    schematic = [cell for cell in ANALOG if cell not in drawn]
+    text = f"{', '.join(extracted)} extracted"
+    if schematic:
+        text += f", {', '.join(schematic)} schematic"
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if deck.exists() and "encoder.spice" in deck.read_text():
+        text += ", encoder gate netlist"
+    return text
 
 
 def margin(row, value):
