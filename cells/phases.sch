@@ -11,17 +11,23 @@ the nand has closed it} 980 375 0 0 0.2 0.2 {}
 T {open while clk is low} 1680 375 0 0 0.2 0.2 {}
 T {clocked feedback} 2440 375 0 0 0.2 0.2 {}
 T {phi2e, a copy of phi2 ahead of its line,
-sets the non-overlap. it rises after clk_int,
-so it sits next to the output: the inner node
-is then drained, never left floating at vdd.
-16 um pmos: phi1 rises 85 ps after phi2 falls} 120 895 0 0 0.2 0.2 {}
+holds phi1eb low until phi2 falls. it rises after
+clk_int, so it sits next to the output: the inner
+node is then drained, never left floating at vdd} 120 895 0 0 0.2 0.2 {}
 T {pmos sized for the sampling edge
 into the column's bus wiring} 1300 895 0 0 0.2 0.2 {}
-T {10 um nmos: phi2's fall sets the gap
-to phi1's rise. 48 um pmos: phi2 closes
-the ladder switches before phi1 falls} 2300 900 0 0 0.2 0.2 {}
+T {48 um pmos: phi2 closes the ladder
+switches before phi1 falls} 2300 900 0 0 0.2 0.2 {}
 T {80 um pmos lifts the 1 pf phi1 line
 within the non-overlap} 720 480 0 0 0.2 0.2 {}
+T {upper half of the phi1 nand,
+its lower half below} 560 895 0 0 0.2 0.2 {}
+T {phi2_1 reaches the nand through the resistor. an rc delay
+spreads over the corners far less than a gate's, so it carries
+the gap from phi2's fall to phi1's rise. 12 um pmos, so the
+input trips near vdd/2} 880 2455 0 0 0.2 0.2 {}
+T {released clock inverted, so phi1 still
+falls two stages after clk_int} 320 2455 0 0 0.2 0.2 {}
 T {released clock, not phi1: the ladder switch
 closes as the input switch opens, after phi1eb} 1680 895 0 0 0.2 0.2 {}
 T {long channel, so the delay tracks the corner} 180 1415 0 0 0.2 0.2 {}
@@ -156,9 +162,11 @@ N 420 730 420 770 {lab=phi1_seed}
 N 220 800 220 880 {lab=VSS}
 N 420 800 420 880 {lab=VSS}
 N 420 730 520 730 {lab=phi1_seed}
-N 520 730 620 730 {lab=phi1_seed}
+N 570 730 620 730 {lab=clk_int_b}
 N 660 600 660 520 {lab=VDD}
-N 660 800 660 880 {lab=VSS}
+N 660 800 700 800 {lab=VSS}
+N 660 830 660 850 {lab=phi1_foot}
+N 660 850 700 850 {lab=phi1_foot}
 N 660 630 660 770 {lab=phi1_1}
 N 620 600 620 800 {lab=phi1_seed}
 N 660 730 780 730 {lab=phi1_1}
@@ -322,6 +330,25 @@ N 1620 1840 1620 1920 {lab=VSS}
 N 1620 1670 1620 1810 {lab=RCLK}
 N 1580 1640 1580 1840 {lab=rclk_1}
 N 1620 1740 1700 1740 {lab=RCLK}
+N 100 2080 1400 2080 {lab=VDD}
+N 100 2440 1400 2440 {lab=VSS}
+N 340 2260 420 2260 {lab=clk_int}
+N 460 2160 460 2080 {lab=VDD}
+N 460 2360 460 2440 {lab=VSS}
+N 460 2190 460 2330 {lab=clk_int_b}
+N 420 2160 420 2360 {lab=clk_int}
+N 460 2260 580 2260 {lab=clk_int_b}
+N 700 2200 840 2200 {lab=phi2_1}
+N 840 2260 900 2260 {lab=phi2_rc}
+N 900 2160 980 2160 {lab=phi2_rc}
+N 900 2160 900 2360 {lab=phi2_rc}
+N 900 2360 980 2360 {lab=phi2_rc}
+N 1020 2360 1020 2440 {lab=VSS}
+N 1020 2330 1020 2290 {lab=phi1_foot}
+N 1020 2290 1100 2290 {lab=phi1_foot}
+N 1020 2160 1020 2080 {lab=VDD}
+N 1020 2190 1020 2230 {lab=phi1_1}
+N 1020 2230 1100 2230 {lab=phi1_1}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 360 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 60 300 0 0 {name=p3 lab=CLK}
@@ -398,12 +425,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2500 130 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 230 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 310 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 60 0 0 {name=M25 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 140 0 0 {name=M26 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 280 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 280 0 0 {name=M28 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 580 0 0 {name=M29 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 660 0 0 {name=M30 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M32 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 800 0 0 {name=M33 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 600 0 0 {name=M34 l=0.13u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -415,7 +442,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1760 580 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 660 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 800 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M43 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=M44 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 800 0 0 {name=M45 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2760 600 0 0 {name=M81 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -460,3 +487,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1840 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1640 0 0 {name=M80 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1840 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1640 0 0 {name=M84 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 730 0 0 {name=l40 lab=clk_int_b}
+C {lab_pin.sym} 700 800 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 700 850 0 1 {name=l42 lab=phi1_foot}
+C {lab_wire.sym} 720 730 0 0 {name=l43 lab=phi1_1}
+C {lab_pin.sym} 100 2080 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 100 2440 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 340 2260 0 0 {name=l46 lab=clk_int}
+C {lab_pin.sym} 580 2260 0 1 {name=l47 lab=clk_int_b}
+C {lab_pin.sym} 700 2200 0 0 {name=l48 lab=phi2_1}
+C {lab_pin.sym} 1100 2290 0 1 {name=l49 lab=phi1_foot}
+C {lab_pin.sym} 1100 2230 0 1 {name=l50 lab=phi1_1}
+C {lab_wire.sym} 870 2260 0 0 {name=l51 lab=phi2_rc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 2160 0 0 {name=M93 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 2360 0 0 {name=M94 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2360 0 0 {name=M95 l=0.13u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2160 0 0 {name=M96 l=0.13u w=12u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 2230 0 0 {name=R1 w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -56,7 +56,7 @@ set y_lo [expr {$n_top + 0.3}]
 set y_hi [expr {$y_lo + 0.55}]
 set column_gap 1.0
 
-proc column {name x pw pnf nw nnf} {
+proc column {name x pw pnf nw nnf {foot VSS}} {
     global lmin n_top p_bottom column fixed rail_vss_y rail_vdd_y rail_h
     set nh [expr {$nw + 1.18}]
     place ${name}_n sg13_lv_nmos $x [expr {$n_top - $nh}] w $nw l $lmin nf $nnf guard 1 \
@@ -84,8 +84,9 @@ proc column {name x pw pnf nw nnf} {
         }
     }
 
-    # supply and output regions
-    rect metal3 $x [expr {$rail_vss_y}] $x1 [expr {$ycn - 0.11}]
+    # supply and output regions, the sources of a footed nmos kept clear of the vss rail
+    set foot_y [expr {$foot eq "VSS" ? $rail_vss_y : $rail_vss_y + $rail_h / 2.0 + 0.5}]
+    rect metal3 $x $foot_y $x1 [expr {$ycn - 0.11}]
     rect metal3 $x [expr {$ycn + 0.11}] $x1 [expr {$ycp - 0.11}]
     rect metal3 $x [expr {$ycp + 0.11}] $x1 $rail_vdd_y
 
@@ -98,6 +99,12 @@ proc column {name x pw pnf nw nnf} {
     # wells to the supplies at the left ring
     foreach y [list [expr {$ycn - $nw / 4.0}] [expr {$ycp + $pw / 4.0}]] {
         via 1 $x $y
+        # a footed nmos takes its well tie down to the rail instead
+        if {$y < $ycn && $foot ne "VSS"} {
+            vwire metal2 $x $y $rail_vss_y
+            via 2 $x $rail_vss_y
+            continue
+        }
         via 2 $x $y
         rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
@@ -121,17 +128,20 @@ proc gate_link {name side} {
 # pmos w, nf and nmos w, nf of each column, left to right
 set columns {
     stb     8.0 4  6.0 2
-    net18  10.0 1  4.0 1
+    net17  10.0 1  4.0 1
     phi1eb  9.6 5  8.0 2
-    net6    8.0 2  8.0 2
+    phi1_1  8.0 2  8.0 2
     phi1   10.0 8  7.5 4
     phi2    9.6 5  5.0 2
-    phi2_1  8.0 1  4.0 1
+    phi2_1  8.0 1  6.0 1
     phi2e   6.0 1  6.0 1
 }
+
+# the phi1_1 column is the upper half of a nand, whose lower nmos stands in row 5 below the rail
+set feet {phi1_1 phi1_foot}
 set x 1.0
 foreach {name pw pnf nw nnf} $columns {
-    column $name $x $pw $pnf $nw $nnf
+    column $name $x $pw $pnf $nw $nnf [expr {[dict exists $feet $name] ? [dict get $feet $name] : "VSS"}]
     set x [expr {[lindex $column($name) 1] + $column_gap}]
 }
 
@@ -144,23 +154,25 @@ rect metal3 0.6 [expr {$rail_vss_y - $rail_h / 2.0}] [expr {$width - 2.5}] [expr
 rect metal3 0.6 [expr {$rail_vdd_y - $rail_h / 2.0}] [expr {$width - 2.5}] [expr {$rail_vdd_y + $rail_h / 2.0}]
 
 # gate links, inputs on metal1 below the gap's middle, predriver outputs on metal2 above it
-foreach {name side} {stb right net18 left phi1eb right net6 left phi1 left phi2 right phi2_1 left phi2e left} {
+foreach {name side} {stb right net17 left phi1eb right phi1_1 left phi1 left phi2 right phi2_1 left phi2e left} {
     set link($name) [gate_link $name $side]
 }
 proc gap_x {left right} {
     global column column_gap
     return [expr {[lindex $column($left) 1] + $column_gap / 2.0}]
 }
-set in_net17 [gap_x net18 phi1eb]
-set in_phi1_seed [gap_x phi1eb net6]
-set in_net8 [gap_x phi2 phi2_1]
-foreach x [list $in_net17 $in_phi1_seed $in_net8] {
+set in_net16 [gap_x net17 phi1eb]
+set in_phi1_seed [gap_x phi1eb phi1_1]
+set in_clk_int_b [gap_x phi1_1 phi1]
+set in_net7 [gap_x phi2 phi2_1]
+foreach x [list $in_net16 $in_phi1_seed $in_clk_int_b $in_net7] {
     stack $x $y_lo 1 4
 }
-hwire metal1 $y_lo $in_net17 $link(net18) 0.16
-hwire metal1 $y_lo $link(phi1eb) $link(net6) 0.16
-hwire metal1 $y_lo $in_net8 $link(phi2_1) 0.16
-foreach {from to} [list net18 stb net6 phi1 phi2_1 phi2 phi2_1 phi2e] {
+hwire metal1 $y_lo $in_net16 $link(net17) 0.16
+hwire metal1 $y_lo $link(phi1eb) $in_phi1_seed 0.16
+hwire metal1 $y_lo $in_clk_int_b $link(phi1_1) 0.16
+hwire metal1 $y_lo $in_net7 $link(phi2_1) 0.16
+foreach {from to} [list net17 stb phi1_1 phi1 phi2_1 phi2 phi2_1 phi2e] {
     set xo [expr {[lindex $column($from) 1] - 0.51}]
     via 2 $xo $y_hi
     hwire metal2 $y_hi $xo $link($to)
@@ -208,7 +220,7 @@ rect metal6 10.18 [expr {$y_stb - 0.82}] $width [expr {$y_stb + 0.82}]
 
 # supplies of the row: vss rail to a topmetal2 strap, vdd rail to a topmetal1 strap;
 # stacks stand clear of the metal4 risers that cross the rails
-foreach x {13.5 16.5 19.5 22.5} {
+foreach x {16.0 18.0 20.0 22.0} {
     power_stack $x $rail_vss_y 7 3.9
 }
 foreach x {2.0 6.5 9.0 11.5 14.0 20.5 25.5 28.5} {
@@ -384,7 +396,7 @@ set delay_step [expr {$ldelay + 0.38}]
 set delay_pitch [expr {$delay_step + 1.02 + 0.6}]
 set delay_x0 [expr {10.2 + 6 * $delay_pitch}]
 set x_clk_int 26.7
-set x_net15 9.8
+set x_net14 9.8
 proc delay_claims {} {
     global delay_x0 delay_pitch delay_step
     for {set k 0} {$k < 7} {incr k} {
@@ -395,7 +407,7 @@ proc delay_claims {} {
     claim ch3g VDD [expr {$delay_x0 - 6 * $delay_pitch}]
 }
 proc delay_line {y} {
-    global delay_x0 delay_pitch delay_step fixed h x_clk_int x_net15 ldelay
+    global delay_x0 delay_pitch delay_step fixed h x_clk_int x_net14 ldelay
     set y_mid [expr {$y + 2.25}]
     for {set k 0} {$k < 7} {incr k} {
         set x [expr {$delay_x0 - $k * $delay_pitch}]
@@ -420,12 +432,12 @@ proc delay_line {y} {
         via 2 $xs [dict get $h(ch3g) VDD]
         tap VDD [dict get $h(ch3g) VDD] $xs
         # output to the next stage's gate
-        set x_to [expr {$k < 6 ? $xs - $delay_pitch - 0.15 : $x_net15}]
+        set x_to [expr {$k < 6 ? $xs - $delay_pitch - 0.15 : $x_net14}]
         hwire metal2 $y_mid $xd $x_to
     }
     hwire metal2 $y_mid $x_clk_int [expr {$delay_x0 + 0.51 + $delay_step - 0.15}]
     stack $x_clk_int $y_mid 2 4
-    stack $x_net15 $y_mid 2 4
+    stack $x_net14 $y_mid 2 4
     set x_end [expr {$delay_x0 - 6 * $delay_pitch}]
     rect nwell [expr {$x_end - 0.46}] [expr {$y + 2.54}] [expr {$delay_x0 + $delay_step + 1.48}] [expr {$y + 5.24}]
     bulk D6p VDD [dict get $h(ch3g) VDD]
@@ -434,30 +446,41 @@ proc delay_line {y} {
 
 # released clock, phi1 seed, phi2 and strobe gates
 set row4 [plan_row 0.8 {
-    {N31 nmos 5.0 0.13 4 {clk_int clk_int clk_int clk_int} {phi1_seed VSS phi1_seed VSS phi1_seed}}
+    {N31 nmos 3.5 0.13 4 {clk_int clk_int clk_int clk_int} {phi1_seed VSS phi1_seed VSS phi1_seed}}
     {N32 nmos 6.0 0.13 1 {phi2e} {phi1_seed VSS}}
     {N2728 nmos 3.0 0.13 2 {latch_qb clk_nand} {clk_int VSS clk_int}}
-    {N4142 nmos 2.0 0.13 2 {latch_qb clk_nand} {net8 VSS net8}}
-    {N6364 nmos 2.0 0.13 2 {net15 clk_nand} {net17 VSS net17}}
-    {P6162 pmos 4.0 0.13 2 {net15 clk_nand} {VDD - net17}}
-    {P2930 pmos 8.0 0.13 4 {clk_int phi2e phi2e clk_int} {VDD net5 phi1_seed net5 VDD}}
-    {P2526 pmos 8.0 0.13 2 {latch_qb clk_nand} {VDD - clk_int}}
-    {P3940 pmos 4.0 0.13 2 {latch_qb clk_nand} {VDD - net8}}
-    {N6971 nmos 1.0 0.13 2 {clk_int net19} {net19 VSS RCLK}}
-    {P7072 pmos 2.0 0.13 2 {clk_int net19} {net19 VDD RCLK}}
+    {N4142 nmos 2.0 0.13 2 {latch_qb clk_nand} {net7 VSS net7}}
+    {N6364 nmos 2.0 0.13 2 {net14 clk_nand} {net16 VSS net16}}
+    {P6162 pmos 4.0 0.13 2 {net14 clk_nand} {VDD - net16}}
+    {P2930 pmos 7.0 0.13 4 {clk_int phi2e phi2e clk_int} {VDD net5 phi1_seed net5 VDD}}
+    {P25 pmos 8.0 0.13 1 {latch_qb} {VDD net4}}
+    {P26 pmos 7.0 0.13 2 {clk_nand clk_nand} {clk_int net4 clk_int}}
+    {P3940 pmos 4.0 0.13 2 {latch_qb clk_nand} {VDD - net7}}
+    {N6971 nmos 1.0 0.13 2 {clk_int net18} {net18 VSS RCLK}}
+    {P7072 pmos 2.0 0.13 2 {clk_int net18} {net18 VDD RCLK}}
+}]
+
+# lower half of the phi1_1 nand and the inverter of the released clock, between row 4 and the driver row
+set row5 [plan_row 8.3 {
+    {N95 nmos 2.4 0.13 10 {phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc}
+        {VSS phi1_foot VSS phi1_foot VSS phi1_foot VSS phi1_foot VSS phi1_foot VSS}}
+    {N94 nmos 2.0 0.13 4 {clk_int clk_int clk_int clk_int} {VSS clk_int_b VSS clk_int_b VSS}}
+    {P93 pmos 2.0 0.13 3 {clk_int clk_int clk_int} {clk_int_b VDD clk_int_b VDD}}
+    {P96 pmos 2.4 0.13 5 {phi2_rc phi2_rc phi2_rc phi2_rc phi2_rc} {VDD phi1_1 VDD phi1_1 VDD phi1_1}}
 }]
 
 # channels from the bottom up: ch0 under row 1, then each row's gates and the next row's strips
-set channels {ch0 ch1g ch1s ch2g ch2s ch3g ch3s ch4g}
+set channels {ch0 ch1g ch1s ch2g ch2s ch3g ch3s ch4g ch5s ch5g}
 foreach ch $channels { set claims($ch) [dict create] }
 claim_row $row1 ch1g ch0
 claim_row $row2 ch2g ch1s
 delay_claims
 claim_row $row4 ch4g ch3s
+claim_row $row5 ch5g ch5s
 
 # wells: one tie for each row's nmos and one for its pmos
-set wells {N1 P2 N911 P1012 N31 P6162 P7072}
-set well_ch {ch0 ch0 ch1s ch1s ch3s ch3s ch3s}
+set wells {N1 P2 N911 P1012 N31 P6162 P7072 N95 P93}
+set well_ch {ch0 ch0 ch1s ch1s ch3s ch3s ch3s ch5s ch5s}
 foreach name $wells ch $well_ch {
     claim $ch [expr {[lindex $plan($name) 6] eq "nmos" ? "VSS" : "VDD"}] [lindex $plan($name) 0]
 }
@@ -477,12 +500,12 @@ set links {
     enable_2 3.0 {ch1s ch2g}
     enable_3 5.3 {ch1s ch2g}
     latch_q 9.2 {ch1s ch2g}
-    net19 27.2 {ch3s ch4g}
+    net18 27.2 {ch3s ch4g}
 }
 foreach {net x chs} $links {
     foreach ch $chs { claim $ch $net $x }
 }
-foreach {net x} [list clk_int $x_clk_int net15 $x_net15] {
+foreach {net x} [list clk_int $x_clk_int net14 $x_net14] {
     foreach ch {ch3s ch4g} { claim $ch $net $x }
 }
 set vdd_chs {ch0 ch1s ch3g ch3s}
@@ -501,15 +524,27 @@ set x_phi2e 29.2
 claim ch0 RSTB $x_rstb
 claim ch3s RCLK $x_rclk
 claim ch0 PDC $x_pdc
-claim ch3s net17 $in_net17
+claim ch3s net16 $in_net16
 claim ch3s phi1_seed $in_phi1_seed
-claim ch3s net8 $in_net8
+claim ch3s net7 $in_net7
 claim ch4g phi2e $x_phi2e
+
+# row 5's lines up to the driver row
+set x_phi1_foot 12.5
+set x_phi1_1 13.4
+set x_vdd_row5 26.2
+set x_phi2_1 27.3
+claim ch5s phi1_foot $x_phi1_foot
+claim ch5s phi1_1 $x_phi1_1
+claim ch5s clk_int_b $in_clk_int_b
+claim ch5s VDD $x_vdd_row5
+claim ch5g clk_int $x_clk_int
+claim ch5g phi2_rc $x_phi2_1
 
 # heights
 lassign [pack ch0 0.6] h(ch0) next
 set row_y(1) [expr {$next - $track + 1.1}]
-set rows {1 row1 ch1g ch1s 2 row2 ch2g ch2s 3 - ch3g ch3s 4 row4 ch4g -}
+set rows {1 row1 ch1g ch1s 2 row2 ch2g ch2s 3 - ch3g ch3s 4 row4 ch4g ch5s 5 row5 ch5g -}
 foreach {k names gch sch} $rows {
     set top [expr {$row_y($k) + ($k == 3 ? 4.78 : [row_height [set $names]])}]
     lassign [pack $gch [expr {$top + 0.9}]] h($gch) next
@@ -524,7 +559,8 @@ build_row $row1 $row_y(1) $h(ch1g) $h(ch0)
 build_row $row2 $row_y(2) $h(ch2g) $h(ch1s)
 set y_delay [delay_line $row_y(3)]
 build_row $row4 $row_y(4) $h(ch4g) $h(ch3s)
-foreach k {1 4} { row_well [set row$k] $row_y($k) }
+build_row $row5 $row_y(5) $h(ch5g) $h(ch5s)
+foreach k {1 4 5} { row_well [set row$k] $row_y($k) }
 foreach name $wells ch $well_ch {
     set net [expr {[lindex $plan($name) 6] eq "nmos" ? "VSS" : "VDD"}]
     bulk $name $net [dict get $h($ch) $net]
@@ -535,10 +571,16 @@ foreach {net x chs} $links {
     riser $net $x $ys
 }
 
-foreach {net x} [list clk_int $x_clk_int net15 $x_net15] {
+foreach {net x} [list clk_int $x_clk_int net14 $x_net14] {
     riser $net $x [list [dict get $h(ch3s) $net] [dict get $h(ch4g) $net]]
     vwire metal4 $x $y_delay [dict get $h(ch3s) $net]
 }
+riser clk_int $x_clk_int [list [dict get $h(ch4g) clk_int] [dict get $h(ch5g) clk_int]]
+
+# row 5's vss straight up to the drivers' rail
+set y [dict get $h(ch5s) VSS]
+vwire metal2 [lindex $plan(N95) 0] $y $rail_vss_y
+via 2 [lindex $plan(N95) 0] $rail_vss_y
 
 # supply buses of the logic, tied to the straps above them
 foreach {net x top} [list VDD $x_vdd_bus 6 VSS $x_vss_bus 7] {
@@ -555,11 +597,46 @@ foreach {net x top} [list VDD $x_vdd_bus 6 VSS $x_vss_bus 7] {
 }
 
 # driver inputs up from the logic
-foreach {net x} [list net17 $in_net17 phi1_seed $in_phi1_seed net8 $in_net8] {
+foreach {net x} [list net16 $in_net16 phi1_seed $in_phi1_seed net7 $in_net7] {
     set y [dict get $h(ch3s) $net]
     riser $net $x [list $y]
     vwire metal4 $x $y $y_lo
 }
+set y [dict get $h(ch5s) clk_int_b]
+riser clk_int_b $in_clk_int_b [list $y]
+vwire metal4 $in_clk_int_b $y $y_lo
+lassign $column(phi1_1) cx0 cx1 ycn ycp
+foreach {net x y_to} [list phi1_foot $x_phi1_foot [expr {$rail_vss_y + $rail_h / 2.0 + 1.0}] phi1_1 $x_phi1_1 [expr {$ycn + 0.7}]] {
+    set y [dict get $h(ch5s) $net]
+    riser $net $x [list $y]
+    vwire metal4 $x $y $y_to
+    via 3 $x $y_to
+}
+lassign $column(phi2_1) cx0 cx1 ycn ycp
+set y [dict get $h(ch5s) VDD]
+riser VDD $x_vdd_row5 [list $y]
+vwire metal4 $x_vdd_row5 $y [expr {$ycp + 1.1}]
+via 3 $x_vdd_row5 [expr {$ycp + 1.1}]
+
+# gap resistor, phi2_1 in at the bottom and phi2_rc out at the top. An rc delay spreads over the
+# corners far less than a gate's, so it carries most of the time from phi2's fall to phi1's rise.
+set r_gap_l 4.5
+set ry [expr {[tcl::mathfunc::min {*}[dict values $h(ch5s)]] - 0.2}]
+place RGAP rppd [expr {$x_phi2_1 - 0.81}] $ry w 0.5 l $r_gap_l bar 0
+lassign $fixed(RGAP) rx0 ry0 rx1 ry1
+stack $x_phi2_1 [expr {$ry0 + 0.75}] 2 4
+vwire metal4 $x_phi2_1 [expr {$ry0 + 0.75}] [expr {$ycn + 0.7}]
+via 3 $x_phi2_1 [expr {$ycn + 0.7}]
+set y [dict get $h(ch5g) phi2_rc]
+vwire metal2 $x_phi2_1 [expr {$ry1 - 0.75}] $y
+via 2 $x_phi2_1 $y
+tap phi2_rc $y $x_phi2_1
+
+# the resistor's ring up to the vss rail
+via 1 $rx0 [expr {$ry1 - 1.5}]
+vwire metal2 $rx0 [expr {$ry1 - 1.5}] $rail_vss_y
+via 2 $rx0 $rail_vss_y
+
 set y [dict get $h(ch4g) phi2e]
 lassign $column(phi2e) cx0 cx1 ycn ycp
 via_area 3 [expr {$x_phi2e - 0.15}] [expr {$ycn + 0.35}] [expr {$x_phi2e + 0.15}] [expr {$ycp - 0.35}]
