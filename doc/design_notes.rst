@@ -313,6 +313,13 @@ Planted fault not caught with one switch crossed
 Sign-off over the two-core CPU budget
    A whole sign-off took about 246 CPU minutes as timed bench by bench on a loaded machine, against the 180 minutes that keep CI within two hours on two cores. The benches that decide by codes or by a settled level ran on gear with their 100 ps output step capping ngspice's internal step. Function, overdrive, wake, steps and gain_error now run on trap with a 1 ns step limit, and wake records eight codes after 25 ns: every code is unchanged at typ, slow and fast, wake moves by at most 0.01 ns, gain_error's fast level 15 by one search step, and d_valid_ns at slow reads 0.04 ns later (1.455 to 1.499 ns, run side by side with the previous benches). Trap raised the power-down current by 60% at typ and 9% at fast, so pd_current, offset and linearity stay on gear. On gear, a doubled trtol with a 1 ns step cut linearity by a third, but it loosens the tolerance of the figure it decides and was not kept, and the 1 ns step alone made it no faster. The clean-clone run of commit b052f65 took 243 CPU minutes, still over the budget (``signoff/pending``). With the model, encoder and flow benches, the clean-clone run of commit 0fcd6b8 took 256 CPU minutes and 35 min 35 s on eight cores, of which linearity took about 106 CPU minutes; the agreement search, a bisection like linearity's, runs on trap with a 1 ns step and a ±0.16 LSB window in four passes, because it has no mismatch.
 
+Sign-off over 150 CPU minutes with the drawn blocks
+   The drawn blocks add three configurations and the floorplan bench, and every converter run now simulates the phases' 117 extracted transistors, the ladder's and the bias's, against 105 instances in their schematics. Time is almost all in device evaluation: on function at typ, ngspice spent 113 of 124 s loading the matrix, 4.3 Newton iterations for each of 2089 time points with about 2100 PSP instances (``rusage all``). Measured again at the start of the drawing work (``python3 doc/bench_cost.py build/cost``, one bench a core at once), linearity took 641 CPU s a run, offset 25 s a run, overdrive 533, steps 497, wake 401 and agreement 393 s a run. Each attempt below was checked side by side with the deck it replaces, on the same netlists:
+
+   1. Kept: the linearity search on trap with a 1 ns step limit at 200 MS/s. Without mismatch every transition stays within one search step (0.02 LSB) of gear's at typ, slow and fast, DNL and INL move by at most 0.0015 LSB, and a run takes 421, 420 and 437 s against 779, 701 and 740 s on gear. Trap alone (100 ps step limit) took 549, 528 and 572 s. The 300 MS/s run stays on gear, where trap moved a transition by two steps.
+   2. Kept: the offset search alters its two input sources and runs again instead of changing a parameter and resetting, so ngspice no longer parses the netlist for each of its nine or so trials. Sample 1 at fast gives the same offset, raw offset, gain and attenuation to the printed digit in 13.3 s against 16.8 s. Trap in the offset search was tried and not kept: on the same 30 samples at fast it moved single offsets by up to 11 search steps (1.7 mV), mostly the same way.
+   3. Not kept: looser tolerances on the code benches. On function at typ a trtol of 14 or a reltol of 2e-3 cut the run by 12% with every code unchanged, but d_valid_ns moved from 0.885 to 0.914 ns and the input kick by up to 7.5 mV; abstol 1e-10 with vntol 1e-5 moved nothing and saved nothing.
+
 Offset sigma up by a third on the same seeds
    After the power-down change the 30-sample offset after auto-zero read 2.28, 1.95 and 2.71 mV at typ, slow and fast, against 1.62, 1.38 and 1.99 mV before, and the offset before auto-zero rose by the same ratio at every corner. The cause is the draw, not the comparator: the kit buffer on PD and the two new phases devices come before the slice in the netlist, so each seed now gives the slice's transistors other mismatch values. The per-sample offsets before auto-zero at typ correlate by 0.31 with those of the previous run, and after auto-zero by 0.06. Over 100 samples at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit cd63494) the offset after auto-zero is 2.47 mV, against 2.33 mV over 100 samples before the change.
 

@@ -1,9 +1,9 @@
 phases timing table on the column's own loads
 .include corner.spice
 .include build/extracted/slice.spice
-.include build/xschem/ladder.spice
-.include build/xschem/bias.spice
-.include build/xschem/phases.spice
+.include build/extracted/ladder.spice
+.include build/extracted/bias.spice
+.include build/extracted/phases.spice
 .include spice/core.spice
 
 .param fclk=200e6 vrefp=0.40 vrefn=0.10 vcm=0.25
