@@ -252,3 +252,43 @@ The converter's netlists were read again, and copies of the sign-off decks were 
      - medium
      - The table is taken from the converter's own column, fifteen extracted slices with the ladder and bias (``make block BENCH=phases_column``), at every corner, and names its commit. The strobe rises 0.17 ns before CLK falls at 300 MS/s at slow there.
      - ``make block BENCH=phases_column CORNER=slow`` (and typ, fast), read for the datasheet
+
+Review of the completed specification
+-------------------------------------
+
+Every row of the specification was built when the converter was run whole on a clean clone (``.ci/run`` of f636d21, eight cores: exit 0 in 36 min 8 s and 256 CPU minutes) and checked on cases outside its own benches: held-out offset and linearity seeds, a transistor sine near Nyquist at three corners, far-pair steps and the function bench at seven crossings. One fresh reviewer read the netlists and waveforms and ran copies of the sign-off decks with the slice's bus resistance added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - The drawn slice was not a tile. Every bus, VDD and VSS included, was one 0.2 um Metal4 line over the slice's 94.2 um (41 Ohm a slice); IB ran through the slice, so stacked slices would short ib1 to ib15, and REFP and REFN left at one height on opposite edges, so abutted slices would short each REFN to the next REFP. With 41.4 Ohm a slice in series in the supplies, fed from one end at typ, 13 of 18 codes were wrong; fed from both ends at slow, INL without mismatch moved from 0.017 to 0.180 LSB.
+     - high
+     - The core's floorplan was fixed first (design notes, "Core floorplan"): one row of slices side by side in folded order under the ladder, the phases at its left end, the bias and the encoder below. The slice was redrawn as a tile of that row, with every shared line crossing it edge to edge (supplies on TopMetal2, PHI1EB and STB on TopMetal1, the others on Metal5) and REFP, REFN, IB and T leaving at its top and bottom edges. The ladder, bias and phases are drawn as blocks of the same floorplan, and the converter simulates all four extractions. The line resistance that the extraction leaves out is put in series in the floorplan bench, which holds the supply drop, the sampling skew and the tap lines as rows. The core itself is drawn next; its own skew row and the converter on its extraction close the case.
+     - ``signoff/slice.toml`` (the tile and three abutted slices, drc and lvs); ``floorplan_skew``, ``floorplan_supply_drop`` and ``floorplan_tap_line`` at every corner in ``signoff/flash4.toml``
+   * - F2
+     - The input pins kick back, and the datasheet stated neither the kick nor the source impedance it assumes: at fast with the benches' 50 Ohm sources VINP and VINN jumped by +44 and -56 mV at each sampling edge, mostly in common mode.
+     - medium
+     - The code benches print the largest distance of each pin from its source after the sampling edge and after the falling edge that starts tracking, on one pin and between the two (``measure/kick.py``), and the datasheet gives them at every corner with the 50 Ohm source they assume. ``make records`` runs function and a 128-sample sine near Nyquist with 50 and 200 Ohm sources (``--at rsource=200``); the records are in the datasheet's input section.
+     - ``kick_sample_mv`` and ``kick_track_mv`` of ``function`` at every corner; ``make records``
+   * - F3
+     - The margin between the auto-zero switch's opening and the ladder switch's closing at fast was put at about 1 ps by the project (E2) and at about 20 ps by the reviewer, from the kit's device curves applied to the converter's waveforms; the two methods differ in where they call a switch open.
+     - low
+     - Recomputed with one stated method: the channel resistance of the 2 um auto-zero PMOS and of the ladder switch's three 2 um fingers against gate voltage, each with 1 mV across a channel held at its own level (the auto-zero level and tap 8), from the kit's model (``make block BENCH=switch_curves CORNER=fast``), applied to PHI1EB and PHI2 at slice 8 in the floorplan bench at fast (``doc/switch_order.py``). The ladder switch falls through 10 kOhm 27.7 ps after the auto-zero switch rises through it, and through 100 kOhm 10.4 ps after (auto-zero level 0.933 V). The order holds, by less than a gate delay.
+     - ``doc/switch_order.py`` on the floorplan bench's ``switches.txt`` at fast
+   * - F4
+     - Power-down released close to a rising CLK edge was exercised only on the phases cell with lumped loads; the wake bench releases PD at least 1.05 ns before a rising edge.
+     - low
+     - The wake bench's ``edge_sweep`` releases PD in 25 ps steps from 150 ps before to 150 ps after the second rising edge, thirteen releases, at slow and fast (``make records``). At every release D goes from its cleared 0 straight to the input's code and holds it for every following read (twelve reads), with no wrong code. The first valid code settles at the same time for all thirteen releases within 2 ps, so the wake shortens by the release's own delay, from 11.45 to 11.14 ns at slow and from 10.70 to 10.40 ns at fast, and no release half-takes a clock edge.
+     - ``signoff sim signoff/flash4.toml wake --corner slow --at edge_sweep=1`` (and fast), recorded
+   * - F5
+     - The converter benches simulate the encoder's Yosys netlist, not the routed one with its buffers and clock tree, so d_valid describes another netlist than the macro's.
+     - low
+     - Open: once the encoder is placed in the macro, the benches simulate the routed netlist.
+     - function and wake on the macro
