@@ -108,7 +108,7 @@ Timing
 CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``wake`` bench at typ, first release phase, in the clean-clone CI run of commit 0fcd6b8, slice extracted, other blocks schematic). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
 
 
-Times after CLK rises, at the 50% points on the converter's own column: the phases cell driving the ladder, the bias and fifteen slices from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit cd63494). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.17 ns at slow.
+Times after CLK rises, at the 50% points on the converter's own column: the phases, ladder, bias and fifteen slices, each from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit f94d808). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. PHI1 rises 108, 143 and 85 ps after PHI2 falls at typ, slow and fast. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.08 ns at slow.
 
 .. list-table::
    :header-rows: 1
@@ -118,41 +118,41 @@ Times after CLK rises, at the 50% points on the converter's own column: the phas
      - slow
      - fast
    * - PHI1EB rises (sampling instant)
-     - 0.21 ns
-     - 0.32 ns
-     - 0.15 ns
-   * - PHI2 rises (ladder switches close)
-     - 0.24 ns
-     - 0.36 ns
-     - 0.17 ns
-   * - PHI1 falls (input switches open)
-     - 0.31 ns
-     - 0.47 ns
-     - 0.22 ns
-   * - STB rises
-     - 1.07 ns
-     - 1.49 ns
-     - 0.87 ns
-   * - RCLK rises
-     - 0.24 ns
+     - 0.25 ns
      - 0.38 ns
      - 0.17 ns
-   * - STB falls, after CLK falls
-     - 0.24 ns
-     - 0.36 ns
-     - 0.18 ns
-   * - PHI2 falls, after CLK falls
-     - 0.32 ns
-     - 0.47 ns
+   * - PHI2 rises (ladder switches close)
+     - 0.26 ns
+     - 0.41 ns
+     - 0.19 ns
+   * - PHI1 falls (input switches open)
+     - 0.33 ns
+     - 0.51 ns
      - 0.23 ns
-   * - PHI1EB falls (auto-zero starts), after CLK falls
-     - 0.37 ns
-     - 0.57 ns
+   * - STB rises
+     - 1.07 ns
+     - 1.58 ns
+     - 0.82 ns
+   * - RCLK rises
+     - 0.33 ns
+     - 0.52 ns
+     - 0.23 ns
+   * - STB falls, after CLK falls
      - 0.27 ns
+     - 0.41 ns
+     - 0.19 ns
+   * - PHI2 falls, after CLK falls
+     - 0.35 ns
+     - 0.54 ns
+     - 0.25 ns
+   * - PHI1EB falls (auto-zero starts), after CLK falls
+     - 0.42 ns
+     - 0.67 ns
+     - 0.30 ns
    * - PHI1 rises (tracking starts), after CLK falls
-     - 0.40 ns
-     - 0.61 ns
-     - 0.29 ns
+     - 0.46 ns
+     - 0.68 ns
+     - 0.33 ns
 
 D changes once a cycle, after RCLK, and holds until after the next rising edge of CLK, where the read channel's register captures it. The converter benches read D 0.2 ns before that edge, and the function bench reports as d_valid_ns the latest time after the edge at which any bit of D settled. The encoder's slowest output (D0 after a change from 0 to 15) settles 0.69 ns after RCLK at typical and 1.11 ns at slow, from its gate-level block bench.
 
