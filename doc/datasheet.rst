@@ -772,9 +772,52 @@ The routed encoder (``make encoder_png``).
 Layout
 ------
 
-``layout/slice.tcl`` draws the slice in Magic (23.8 um x 94.2 um, 2242 um2): the input and ladder switches and the two Cin mirrored about the centre line at the top, the auto-zero switches beside the common-centroid preamp pair with its cascodes and dummies, each load as three rppd segments in series side by side, and the interdigitated latch pair with dummies below. Ten buses run the slice's height on metal4 at 0.6 um pitch, five at each edge; each input has only supply lines beside it (VINP beside VSS, VINN beside VDD) and the bias line IB runs between VDD and PD, so no phase edge couples into a sample or a tail current. Each phase line carries 20 to 29 fF of wiring a slice, about 0.4 pF over the column, which sets the size of the phase drivers. ``signoff run signoff/slice.toml`` passes drc and lvs on it and catches the planted cut of an auto-zero switch's drain. ``signoff/flash4.toml`` gives the slice its layout, so every converter bench simulates the slice extracted from this layout (wiring capacitance, no wire resistance) in all fifteen positions. The netlist simulated is signoff's own extraction, unchanged (``make pex`` writes the same netlist), and the converter's figures in the README's results table come from it. The slice's decision time at slow misses its own row (0.72 ns against 0.5 ns, listed in ``signoff/pending``).
+Every analog block is drawn by its own Magic script, which places the kit's devices and every wire, and each has its own configuration of kind analog with drc, lvs against its schematic, signoff's extraction and one row on the block alone. ``signoff/flash4.toml`` gives all four blocks their layouts, so every converter bench simulates their extractions (wiring capacitance, no wire resistance), unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size
+     - Area
+     - Its own row
+   * - slice
+     - ``layout/slice.tcl``
+     - 23.8 um x 94.21 um
+     - 2242 um2
+     - end_tap_error, decision time, area (``signoff/slice.toml``)
+   * - ladder
+     - ``layout/ladder.tcl``
+     - 389.7 um x 19.9 um
+     - 7754 um2
+     - largest tap error at its pins with 5 Ohm sources (``signoff/ladder.toml``)
+   * - bias
+     - ``layout/bias.tcl``
+     - 39.1 um x 12.0 um
+     - 470 um2
+     - wake of the fifteen outputs into copies of the slice's bias node (``signoff/bias.toml``)
+   * - phases
+     - ``layout/phases.tcl``
+     - 33.0 um x 94.21 um
+     - 3109 um2
+     - gap from PHI2's fall to PHI1's rise with the column's loads, 80 to 150 ps (``signoff/phases.toml``)
+
+The slice is a tile of the core's row (design notes, "Core floorplan"). Its supplies cross it on TopMetal2 (VDD at 4.0 um and VSS at 22.5 um from its foot, 6 um wide), STB and PHI1EB on TopMetal1 (1.64 um), and PD, VINP, VINN, a VSS shield, PHI1 and PHI2 on Metal5, each from edge to edge, so fifteen slices abutted side by side join every shared line. REFP and REFN leave at the top edge toward the ladder, IB and T at the bottom edge toward the bias and the encoder, all on Metal4 and away from the edges. Inside, each net rises on its own Metal4 column to its line; each input and the bias line have only static neighbours, and a VSS column keeps STB from IB and PD. ``signoff/slice.toml`` also checks three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``). Each phase line carries 9 to 12 fF of wiring a slice, half of what the slice's full-height buses carried before. The slice's decision time at slow misses its own row (0.72 ns against 0.5 ns, listed in ``signoff/pending``).
+
+The ladder lays its sixteen rsil units in folded order along the row (segment 1, 16, 2, 15, ..., 8, 9), each joined to the next of its half over the unit between them, so taps k and 16 - k stand over the pair of slices that use them; each tap's two pins hang on a Metal5 sense line that meets the string at one point, so both slices of a pair see the same point. The decoupling stands above the string as ten 30 um x 6 um MIM units, 1.36 pF at each end, and the power-down switch (eight fingers of 15 um) at the left end over the phases block. The bias places the diode's five units among the fifteen outputs in one row with dummies at both ends, its gate line under the row (14 fF of wiring, about 75 fF with its gates), and its outputs leave at the top in the row's position order. The phases block stands at the row's left end, its line drivers at its right edge on the lines' own layers and heights.
+
+The lines' resistance, which the extraction leaves out, is put in series in the floorplan bench (``benches/floorplan.sp``) from the drawn widths and the kit's high-end sheet and via resistance: PHI1EB reaches the fifteen slices within 0.5 ps, the supplies drop at most 5.6 mV at a slice while the latches decide, and the longest tap line is 10.3 Ohm, each at every corner.
 
 .. image:: slice_layout.png
+
+.. image:: slice_row_layout.png
+
+.. image:: phases_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: ladder_layout.png
 
 Known limits
 ------------
