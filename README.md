@@ -25,7 +25,7 @@ Fifteen comparators sample the differential input on their own 75 fF input capac
 
 ## Results
 
-Every converter figure below is simulated with the comparator slice extracted from its layout (`layout/slice.tcl`, wiring capacitance, no wire resistance) in all fifteen positions, and the ladder, bias, phases and the encoder's gate netlist from their schematics; the View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. The simulated slice is signoff's own extraction of the drawn slice, unchanged (`make pex` writes the same netlist to build/extracted). A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
+Every converter figure below is simulated with each analog block extracted from its own layout (wiring capacitance, no wire resistance): the comparator slice (`layout/slice.tcl`) in all fifteen positions, the ladder, the bias and the phases, with the encoder's gate netlist on the kit's cells. The View column says so for each row, and az_stability, whose bench opens the loop inside the slice, runs the schematic cells. Each simulated block is signoff's own extraction of its drawing, unchanged (`make pex` writes the same netlists to build/extracted). The slice is a tile of the core's planned row, and the floorplan rows put the row's line resistance, which the extraction leaves out, in series with the extracted blocks. A row without a figure is not built yet and stands in `signoff/pending` with its reason. The table is written by `doc/results.py` from the run's `spec/values.csv`.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Margin | Where | View | Status | Run |
@@ -95,8 +95,9 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 |---|---|
 | leaf cells, drawn in xschem (no script writes them) | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
-| comparator slice layout, drawn in Magic (`make layout`), and its DRC and LVS configuration | `layout/slice.tcl`, `signoff/slice.toml` |
-| comparator slice as the converter simulates it: signoff's extraction of the layout (`make pex`) | `build/extracted/slice.spice` |
+| layouts, drawn in Magic (`make layout`), one script a block, and their configurations (drc, lvs, pex, one row each) | `layout/slice.tcl`, `ladder.tcl`, `bias.tcl`, `phases.tcl`, with `layout/draw.tcl` for the shared drawing helpers; `signoff/slice.toml`, `ladder.toml`, `bias.toml`, `phases.toml` |
+| three slices abutted as the core's row places them, checked by drc and lvs | `layout/slice_row.tcl`, `spice/slice_row.spice` |
+| the blocks as the converter simulates them: signoff's extraction of each layout (`make pex`) | `build/extracted/*.spice` |
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
 | encoder RTL and its mapping onto sg13g2 cells | `rtl/encoder.sv`, `synth/encoder.ys` |
@@ -108,8 +109,10 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/`; `benches/device_voltage.py` runs `benches/device_voltage.sp` with the nodes of every thin-oxide transistor of the phases, bias, ladder and slice 1 saved, and reads the worst voltage across any of them |
 | bench fixture | `benches/fixture/pins.spice`: supplies, 5 Ohm reference sources, the IBIAS sink, CLK through 50 Ohm, and PD from a kit sg13g2_buf_1 on the bench supply |
 | block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`), corner crossings in `benches/blocks/corners/` and `benches/crossings.toml` |
-| slice benches | `benches/slice/*.sp` |
-| sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/pending` |
+| slice and block benches of the drawn blocks' own rows | `benches/slice/*.sp`, `benches/ladder/taps.sp`, `benches/bias/wake.sp`, `benches/phases/nonoverlap.sp` |
+| floorplan bench: the row's lines with their resistance between the extracted blocks | `benches/floorplan.sp` |
+| records outside the sign-off (`make records`): source resistance, a sine near Nyquist, power-down released through a clock edge | `benches/function.sp` and `benches/sine.sp` with `--at rsource=`, `benches/wake.sp` with `--at edge_sweep=1` |
+| sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/ladder.toml`, `signoff/bias.toml`, `signoff/phases.toml`, `signoff/pending` |
 | datasheet, design notes, design review, crossings | `doc/datasheet.rst`, `doc/design_notes.rst`, `doc/design_review.rst`, `doc/crossings.rst` |
 
 ## Signal interface
