@@ -124,20 +124,11 @@ def test_wake_takes_the_slowest_phase(tmp_path):
     assert figure(done.stdout, "wake_phase2_ns") == pytest.approx(6, abs=0.03)
 
 
-def test_wake_fails_when_the_count_of_releases_is_missing(tmp_path):
+@pytest.mark.parametrize("old, new", [("releases 4\n", ""), ("release 2", "relaxed 2")])
+def test_wake_fails_when_a_release_or_their_count_is_missing(tmp_path, old, new):
     releases = [5.2e-9 + phase * 1.25e-9 for phase in range(4)]
     write_wake(tmp_path, releases, [8e-9] * 4)
-    log = (tmp_path / "run.log").read_text().replace("releases 4\n", "")
-    (tmp_path / "run.log").write_text(log)
-    done = run_post("wake.py", tmp_path)
-    assert done.returncode != 0
-    assert "wake_ns" not in done.stdout
-
-
-def test_wake_fails_when_a_release_is_missing(tmp_path):
-    releases = [5.2e-9 + phase * 1.25e-9 for phase in range(4)]
-    write_wake(tmp_path, releases, [8e-9] * 4)
-    log = (tmp_path / "run.log").read_text().replace("release 2", "relaxed 2")
+    log = (tmp_path / "run.log").read_text().replace(old, new)
     (tmp_path / "run.log").write_text(log)
     done = run_post("wake.py", tmp_path)
     assert done.returncode != 0
