@@ -443,6 +443,58 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
 
 .. end of results
 
+Input drive
+-----------
+
+The converter samples on its own input capacitors, so the input pins carry the sampling charge. When CLK falls and tracking starts, the fifteen far plates, which held their taps, join the input lines; when CLK rises, the auto-zero and input switches open and the ladder switches close. Each of these draws charge through the source, and the pins leave their sources for a few hundred picoseconds. The benches drive each pin from 50 Ohm, and the table gives the largest distance of either pin from its source within 1 ns after each edge, and of the difference of the pins from the difference of the sources (``kick_*`` of the function bench, slice, ladder, bias and phases extracted, ``signoff sim signoff/flash4.toml function --corner typ,slow,fast`` at commit 36064fb). The differential part has settled by the next sampling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kick with 50 Ohm sources
+     - typ
+     - slow
+     - fast
+   * - after the sampling edge, one pin
+     - 83 mV
+     - 78 mV
+     - 116 mV
+   * - after the sampling edge, differential
+     - 84 mV
+     - 94 mV
+     - 119 mV
+   * - after tracking starts, one pin
+     - 152 mV
+     - 111 mV
+     - 195 mV
+   * - after tracking starts, differential
+     - 119 mV
+     - 102 mV
+     - 142 mV
+
+The source must settle the kick within the track phase. With larger sources, run outside the sign-off (``make records``, which passes ``--at rsource=`` to the function bench and to a 128-sample coherent sine at 61/128 of the clock and -0.5 dBFS, ENOB from the transistor converter's codes beside that of an ideal quantizer, 4.03 bit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source on each pin
+     - Function, code errors (typ / fast)
+     - Sine, ENOB (typ / fast)
+   * - 50 Ohm
+     - 0 / 0
+     - 3.99 / 4.00 bit
+   * - 200 Ohm
+     - 0 / 0
+     - 3.88 / 3.94 bit
+   * - 500 Ohm
+     - 1 / 1
+     - 3.62 / 3.80 bit
+   * - 1 kOhm
+     - 9 / not run
+     - 3.29 bit / not run
+
+The converter meets its function row with up to 200 Ohm on each pin and misses it at 500 Ohm, where the kick after tracking starts (317 mV at typ) is no longer settled at the sampling edge. The 50 and 200 Ohm rows are from commit fc82739 and the others from commit fec1590; the two differ only in the phases' gap at CLK's fall.
+
 References and gain
 -------------------
 
