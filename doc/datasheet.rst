@@ -446,7 +446,7 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
 Input drive
 -----------
 
-The converter samples on its own input capacitors, so the input pins carry the sampling charge. When CLK falls and tracking starts, the fifteen far plates, which held their taps, join the input lines; when CLK rises, the auto-zero and input switches open and the ladder switches close. Each of these draws charge through the source, and the pins leave their sources for a few hundred picoseconds. The benches drive each pin from 50 Ohm, and the table gives the largest distance of either pin from its source within 1 ns after each edge, and of the difference of the pins from the difference of the sources (``kick_*`` of the function bench, slice, ladder, bias and phases extracted, ``signoff sim signoff/flash4.toml function --corner typ,slow,fast`` at commit 36064fb). The differential part has settled by the next sampling edge.
+The converter samples on its own input capacitors, so the input pins carry the sampling charge. When CLK falls and tracking starts, the fifteen far plates, which held their taps, join the input lines; when CLK rises, the auto-zero and input switches open and the ladder switches close. Each of these draws charge through the source, and the pins leave their sources for a few hundred picoseconds. The benches drive each pin from 50 Ohm, and the table gives the largest distance of either pin from its source within 1 ns after each edge, and of the difference of the pins from the difference of the sources (``kick_*`` of the function bench, slice, ladder, bias and phases extracted, ``signoff sim signoff/flash4.toml function --corner typ,slow,fast`` at commit 852950c).
 
 .. list-table::
    :header-rows: 1
