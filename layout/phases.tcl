@@ -289,8 +289,9 @@ proc claim_row {names gch sch} {
     }
 }
 
-# left-edge packing from y0 up; returns the net heights and the next free height
-proc pack {ch y0} {
+# left-edge packing from y0 up; returns the net heights and the next free height.
+# Nets in order take the lowest tracks, one each and bottom first, before the rest are packed.
+proc pack {ch y0 {order {}}} {
     global claims track
     set spans {}
     dict for {net xs} $claims($ch) {
@@ -300,6 +301,12 @@ proc pack {ch y0} {
     }
     set ends {}
     set heights [dict create]
+    foreach net $order {
+        set k [lsearch -index 0 $spans $net]
+        lappend ends [lindex $spans $k 2]
+        dict set heights $net [expr {$y0 + ([llength $ends] - 1) * $track}]
+        set spans [lreplace $spans $k $k]
+    }
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net lo hi
         set t 0
@@ -489,9 +496,10 @@ foreach name $wells ch $well_ch {
 set x_vdd_bus 1.5
 set x_vss_bus 8.0
 set x_pdb 4.56
+# latch_qb's riser stands clear of clk_nand's, since the two cross the same channels
 set links {
     clk_nand 13.0 {ch0 ch1g ch2g ch4g}
-    latch_qb 13.6 {ch1s ch2g ch4g}
+    latch_qb 18.0 {ch1s ch2g ch4g}
     pdb_int 10.2 {ch0 ch1g ch2g}
     clk_nand_b 14.2 {ch0 ch2g}
     pdb_1 15.6 {ch0 ch1g}
@@ -508,10 +516,14 @@ foreach {net x chs} $links {
 foreach {net x} [list clk_int $x_clk_int net14 $x_net14] {
     foreach ch {ch3s ch4g} { claim $ch $net $x }
 }
-set vdd_chs {ch0 ch1s ch3g ch3s}
+set vdd_chs {ch0 ch1g ch1s ch3g ch3s}
 set vss_chs {ch0 ch1s ch2s ch3s}
 foreach ch $vdd_chs { claim $ch VDD $x_vdd_bus }
 foreach ch $vss_chs { claim $ch VSS $x_vss_bus }
+
+# vdd shield between clk_nand and pdb_int, as long as clk_nand's track
+set x_shield 23.5
+claim ch1g VDD $x_shield
 
 # lines leaving the logic: pins at the left and bottom edges, inputs of the driver row
 claim ch1g PD 0.1
@@ -541,15 +553,28 @@ claim ch5s VDD $x_vdd_row5
 claim ch5g clk_int $x_clk_int
 claim ch5g phi2_rc $x_phi2_1
 
+# fixed track order where static control nets meet clock lines. The enable chain, latch_q and the
+# pins keep static neighbours, because a clock edge coupled into them reaches the release latch's
+# data input through its open gate. pdb_int is shielded from clk_nand by a vdd track, and latch_qb,
+# which a 0.5 um nmos holds, lies next to clk_nand_b or net14 rather than clk_nand.
+set track_order {
+    ch1g {CLK clk_nand VDD pdb_int PD pdb_1 rstb_1}
+    ch1s {VSS latch_q enable_1 enable_2 enable_3 enable_late VDD}
+    ch2g {latch_q enable_1 enable_2 enable_3 pdb_int latch_qb clk_nand_b clk_nand}
+    ch4g {clk_int phi2e clk_nand net14 latch_qb}
+}
+
 # heights
 lassign [pack ch0 0.6] h(ch0) next
 set row_y(1) [expr {$next - $track + 1.1}]
 set rows {1 row1 ch1g ch1s 2 row2 ch2g ch2s 3 - ch3g ch3s 4 row4 ch4g ch5s 5 row5 ch5g -}
 foreach {k names gch sch} $rows {
     set top [expr {$row_y($k) + ($k == 3 ? 4.78 : [row_height [set $names]])}]
-    lassign [pack $gch [expr {$top + 0.9}]] h($gch) next
+    set order [expr {[dict exists $track_order $gch] ? [dict get $track_order $gch] : {}}]
+    lassign [pack $gch [expr {$top + 0.9}] $order] h($gch) next
     if {$sch ne "-"} {
-        lassign [pack $sch $next] h($sch) next
+        set order [expr {[dict exists $track_order $sch] ? [dict get $track_order $sch] : {}}]
+        lassign [pack $sch $next $order] h($sch) next
         set row_y([expr {$k + 1}]) [expr {$next - $track + 1.1}]
     }
 }
@@ -658,6 +683,7 @@ rect metal5 [expr {$x_pdc - 0.3}] [expr {$y_pd - 0.5}] $width [expr {$y_pd + 0.5
 foreach net {CLK PD} {
     tap $net [dict get $h(ch1g) $net] 0.1
 }
+tap VDD [dict get $h(ch1g) VDD] $x_shield
 
 draw_tracks
 
