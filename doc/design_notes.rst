@@ -215,7 +215,7 @@ First phase generator about twice too slow
    Deep chains of small gates sat behind a heavily loaded NOR, so PHI1EB rose 0.45 ns after CLK. Stages were removed (PHI2 and STB now end directly on the clock NAND's output) and the NAND and drivers were enlarged.
 
 Non-overlap that ate the auto-zero phase
-   On the extracted converter at slow PHI2 fell 0.39 ns after CLK fell, and PHI1 rose only 1.08 ns after it, 0.68 ns of a 2.5 ns track phase (design review, D4). PHI1's interlock took the heavily loaded PHI2 line itself, and two series 8 um PMOS then drove the PHI1EB and PHI1 drivers, whose 8 um and 12 um devices pulled the 0.4 pF and 1 pF lines. The interlock now takes phi2e, a small inverter's copy of PHI2 ahead of its line, the NOR's devices are 24 um and 20 um, the PHI1EB pull-down 16 um, the PHI1 pull-up 80 um with a 16 um pre-driver, and the PHI2 pull-down of 10 um sets the gap. On the column (``make block BENCH=phases_column``, fifteen extracted slices, ladder and bias) PHI1 rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast, and PHI1EB falls 54, 85 and 38 ps after it. The gap is a chain of gate delays, which spread by a factor of 2.4 from fast to slow, so the plan's 80 to 150 ps cannot hold at all three corners at once: it was set within 150 ps at slow, and at fast it is 56 ps. Both switches that overlap there only join the input to a tap at the start of tracking, which the track phase settles. Sweeping the pull-down gave 123 and 50 ps at slow and fast with 9 um, and 162 and 68 ps with 12 um. At 300 MS/s at slow, outside the specification's corners for that rate, the function bench (``signoff sim signoff/flash4.toml function --corner slow --at fclk=3e8``, commit f8decd9) reads every code after the first, which reads 9 for 8: one error in 18, where before the change it read 1 for the code-0 sample after code 8. The first sample follows the operating point at the start of the run, not a conversion, and the same sample reads correctly at 200 MS/s. The overdrive bench at 300 MS/s at slow read 63 of 64 codes one code toward the previous sample before the change, with the input still 14 mV from its new value when the sample is taken; it was not run again.
+   This entry describes the schematic phases before they were drawn; "Gap from PHI2's fall to PHI1's rise outside 80 to 150 ps" below gives the present circuit. On the extracted converter at slow PHI2 fell 0.39 ns after CLK fell, and PHI1 rose only 1.08 ns after it, 0.68 ns of a 2.5 ns track phase (design review, D4). PHI1's interlock took the heavily loaded PHI2 line itself, and two series 8 um PMOS then drove the PHI1EB and PHI1 drivers, whose 8 um and 12 um devices pulled the 0.4 pF and 1 pF lines. The interlock now takes phi2e, a small inverter's copy of PHI2 ahead of its line, the NOR's devices are 24 um and 20 um, the PHI1EB pull-down 16 um, the PHI1 pull-up 80 um with a 16 um pre-driver, and the PHI2 pull-down of 10 um sets the gap. On the column (``make block BENCH=phases_column``, fifteen extracted slices, ladder and bias) PHI1 rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast, and PHI1EB falls 54, 85 and 38 ps after it. The gap is a chain of gate delays, which spread by a factor of 2.4 from fast to slow, so the plan's 80 to 150 ps cannot hold at all three corners at once: it was set within 150 ps at slow, and at fast it is 56 ps. Both switches that overlap there only join the input to a tap at the start of tracking, which the track phase settles. Sweeping the pull-down gave 123 and 50 ps at slow and fast with 9 um, and 162 and 68 ps with 12 um. At 300 MS/s at slow, outside the specification's corners for that rate, the function bench (``signoff sim signoff/flash4.toml function --corner slow --at fclk=3e8``, commit f8decd9) reads every code after the first, which reads 9 for 8: one error in 18, where before the change it read 1 for the code-0 sample after code 8. The first sample follows the operating point at the start of the run, not a conversion, and the same sample reads correctly at 200 MS/s. The overdrive bench at 300 MS/s at slow read 63 of 64 codes one code toward the previous sample before the change, with the input still 14 mV from its new value when the sample is taken; it was not run again.
 
 Strobe after the 300 MS/s deadline at the slow corner
    STB rose 1.53 ns after CLK at the slow corner, later than 0.2 ns before CLK falls at 300 MS/s. The delay line slows by 1.39 times from typical to slow, more than planned. Its channel length was cut from 0.40 um to 0.36 um, which gives 1.40 ns at slow and 1.00 ns at typical.
@@ -252,6 +252,18 @@ RCLK late under the drawn wiring
 
 Generated buried layer in the phases block
    One NWell over a row of 1 um PMOS was 3.1 um tall, so the kit's deck generated nBuLay under it and flagged its spacing to the rings of the 0.3 um PMOS beside it. The merged well is drawn only over the first group of PMOS in those rows.
+
+Gap from PHI2's fall to PHI1's rise outside 80 to 150 ps
+   With the drawn phases and the tile's lighter lines, the phases' own row read 125, 204 and 84 ps at typ, slow and fast (``signoff sim signoff/phases.toml nonoverlap``): the gap was a chain of gate delays three stages longer than PHI2's own driver, which spreads by 2.4 times over the corners, so no sizing held the window (the entry above records two). Three directions were tried on the schematic, on copies of the row's run deck:
+
+   1. An rppd of 2 um in series with phi2e into the PHI1 NOR: 168, 247 and 122 ps. The resistor's share spreads 1.55 times, because the NOR answers a slow input very differently at each corner, and the NOR's falling output pulled the resistor's far node to -0.43 to -0.68 V.
+   2. An rppd of 4 um ahead of the phi2e inverter: 183, 261 and 137 ps, the gate-delay part still too large for any resistor to fit the window.
+   3. Kept: PHI1's pre-driver became the upper half of a NAND whose lower input, phi2_rc, is phi2_1 through an rppd of 0.5 um x 4.5 um, and whose clock input is a new inverter of the released clock, so PHI1 falls two stages after clk_int as before while only the NAND and PHI1's driver follow the resistor. A 12 um PMOS on phi2_rc puts the NAND's trip near VDD/2, which cut the spread to about 1.33. The NOR with the phi2e interlock now drives only PHI1EB. Drawn and trimmed so that PHI1EB's rise, PHI2's rise, PHI1's fall and STB's rise after CLK moved by at most 8 ps, the row reads 111, 136 and 92 ps on the extraction, and on the column (``make block BENCH=phases_column``) PHI1 rises 108, 143 and 85 ps after PHI2 falls, with PHI2 still rising 57, 89 and 38 ps before PHI1 falls.
+
+   A wider clk_int PMOS on the way (M25) coupled the clk_int stack's inner node into latch_qb, which dipped to -0.20 V at CLK's rise and took the device-voltage figure from 1.508 to 1.517 V; M25 went back to 8 um and M26 alone was widened.
+
+Static control nets beside clock tracks
+   On the first drawn phases the device-voltage bench read its static control nets up to 57 mV from their rails at fast (enable_late 57 mV, enable_3 51 mV), against 26 mV on the schematic and the 50 mV that the design review's D7 asks. The channel packer had put them on tracks beside clk_nand and CLK (1.6 to 2.9 fF each), and latch_q, the release latch's node, on a track between clk_nand and clk_nand_b, so it dipped 135 mV when clk_nand_b rose 60 ps after clk_nand fell. The channels of the first, second and fourth rows now take their tracks in a fixed order that keeps the static nets together and latch_q among them, a VDD track shields pdb_int from clk_nand, and latch_qb's riser no longer runs beside clk_nand's. The largest excursion is 22.5 mV at fast (``signoff sim signoff/flash4.toml device_voltage --corner fast``), and the worst device voltage 1.498 V.
 
 Encoder
 -------

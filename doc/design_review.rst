@@ -175,8 +175,8 @@ The converter with the drawn slice in all fifteen positions was run whole on a c
    * - D4
      - The non-overlap ate the auto-zero phase. At slow on the converter PHI2 fell 0.39 ns after CLK fell and PHI1 rose 1.08 ns after it, 0.68 ns from the end of compare to the start of tracking against 80 to 150 ps planned. At 300 MS/s at slow the function bench read code 1 for the code-0 sample after code 8.
      - low for the stretch rows, and it shortens the auto-zero phase behind D3
-     - PHI1's interlock is taken from a copy of PHI2 ahead of its line, with stronger PHI1 and PHI1EB drivers. PHI1 now rises 84, 135 and 56 ps after PHI2 falls at typ, slow and fast: within 150 ps at every corner, and under the plan's 80 ps at fast, because a chain of gate delays spreads by 2.4 times between the corners (design notes).
-     - ``make block BENCH=phases_column`` at every corner; a function run at 300 MS/s at slow, recorded in the design notes
+     - PHI1's interlock is taken from a copy of PHI2 ahead of its line, with stronger PHI1 and PHI1EB drivers. PHI1 then rose 84, 135 and 56 ps after PHI2 fell at typ, slow and fast, under the plan's 80 ps at fast, because a chain of gate delays spreads by 2.4 times between the corners. Once the phases were drawn, PHI1's rise was timed by an rppd delay from phi2_1 into a NAND, which holds 108, 143 and 85 ps on the column and 111, 136 and 92 ps on the phases' own row (design notes).
+     - ``phases_nonoverlap`` in ``signoff/phases.toml`` at every corner; ``make block BENCH=phases_column``; a function run at 300 MS/s at slow, recorded in the design notes
    * - D5
      - Project files credited runs and schematics to manual work instead of naming what ran and with which command.
      - low
@@ -240,7 +240,7 @@ The converter's netlists were read again, and copies of the sign-off decks were 
    * - D7
      - Control nodes of the phase generator left the rails. At fast the inverted power-down line pdb_int swung from 1.04 to 1.59 V every cycle: it was held by a 0.5 um / 1 um inverter and gated the clock NAND's 8 um NMOS at the output side, whose source and drain swing with CLK. That put 1.59 V across the gate oxide of the gates it drives. In the PHI1 NOR the node between the two PMOS held 1.51 V for a large part of each cycle, and the strobe delay line's nodes swung about 0.1 V beyond both rails.
      - high
-     - The PD pin drives one 2 um / 4 um inverter, the clock NAND takes pdb_int on the NMOS next to VSS, and the PHI1 NOR takes phi2e, the later of its inputs at the clock's rise, next to its output, so its inner node is drained rather than left floating at VDD. Every static control net now stays within 25, 37 and 26 mV of its rail at typ, slow and fast. A device-voltage row of the project's own reads the worst gate-source, gate-drain and drain-source voltage of every thin-oxide transistor in the phases, bias and ladder blocks and in slice 1. It is 1.465 V at fast against 1.819 V before, and it stays unmet: every switching node overshoots its rail by the Miller charge of its input edge (the 48 um-driven PHI2 line by 15 mV, the delay line by about 0.1 V, the extracted latch's outputs by 0.14 V), and clocked stacks still lift their inner node by about 0.14 V (design notes).
+     - The PD pin drives one 2 um / 4 um inverter, the clock NAND takes pdb_int on the NMOS next to VSS, and the PHI1 NOR takes phi2e, the later of its inputs at the clock's rise, next to its output, so its inner node is drained rather than left floating at VDD. Every static control net now stays within 25, 37 and 26 mV of its rail at typ, slow and fast. A device-voltage row of the project's own reads the worst gate-source, gate-drain and drain-source voltage of every thin-oxide transistor in the phases, bias and ladder blocks and in slice 1. It was 1.465 V at fast against 1.819 V before (1.498 V on the drawn phases, whose static nets stay within 22.5 mV), and it stays unmet: every switching node overshoots its rail by the Miller charge of its input edge (the 48 um-driven PHI2 line by 15 mV, the delay line by about 0.1 V, the extracted latch's outputs by 0.14 V), and clocked stacks still lift their inner node by about 0.14 V (design notes).
      - ``device_voltage`` (``static_excursion_mv`` and ``device_max_v``) at fast in ``signoff/flash4.toml``, listed in ``signoff/pending``
    * - D8
      - PD picked up the strobe and carried it into every tail current. In the slice's bus stack PD ran between STB and IB, 11.7 fF to STB and 12.2 fF to IB a slice, 176 fF from STB to PD over the column. With a kit sg13g2_buf_1 holding PD low at slow, PD swung from -0.33 to +0.43 V at each strobe edge, every preamp's tail-mirror gate moved from 0.59 to 0.84 V and the bias gate line from 0.410 to 0.446 V. Every converter bench tied PD to an ideal 0 V source, so it never showed.
