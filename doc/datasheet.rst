@@ -94,7 +94,7 @@ Blocks
      - StrongARM latch with a 20 um / 0.26 um input pair in ten fingers and a 5 um / 0.26 um NMOS cross pair, an inverter on each output, a NOR SR latch and a driver for the encoder input
      - offset sigma 4.1 mV at fast (``latch_offset``)
    * - phases
-     - an inverter on the PD pin and a driver (PDC) for the power-down inputs of the column and the bias, a static NAND2 with the inverted power-down on the NMOS next to VSS, a release latch that opens while CLK is low, cross-coupled NOR non-overlap, a long-channel strobe delay line, drivers for fifteen slices
+     - an inverter on the PD pin and a driver (PDC) for the power-down inputs of the column and the bias, a static NAND2 with the inverted power-down on the NMOS next to VSS, a release latch that opens while CLK is low, non-overlap with PHI1EB from a NOR interlock and PHI1 from an rppd-timed NAND, a long-channel strobe delay line, drivers for fifteen slices
      - see the timing table
    * - encoder
      - three-input bubble vote, thermometer to Gray, a release flip-flop on RCLK for the clear, the Gray register with asynchronous clear, Gray to binary and an sg13g2_buf_2 on each output, synthesised by Yosys onto the kit's cells
