@@ -9,6 +9,9 @@ core gain error, the end transitions 1 and 15 found by bisection in one run
 .csparam tper={1/fclk}
 .csparam vhalf={vdd/2}
 .csparam tstop={4.75/fclk+0.1n}
+* trap damped slightly, as in the linearity search, because undamped trap stopped at fast with a time step
+* too small at the strobe; both levels stay within one search step of undamped trap
+.option xmu=0.45
 
 * each trial is held for two samples, and the sample read has its own level before and after it
 * because an input step during a decision moves that decision: level 1 up to the sample at 2 tp, read at tp

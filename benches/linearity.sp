@@ -7,6 +7,9 @@ core linearity, fifteen transitions found by bisection in one run
 * gear at any corner; gear at 300 MS/s, where trap moved one by two steps
 .csparam fast_clock={fclk > 2.5e8}
 .csparam step_limit={fclk > 2.5e8 ? 100p : 1n}
+* trap damped slightly (xmu 0.45 against 0.5), because undamped trap stopped with a time step too small at
+* the strobe in some mismatch samples; the levels stay within one search step of undamped trap and of gear
+.option xmu=0.45
 
 .param tp={1/fclk}
 .param lev1=0 lev2=0 lev3=0 lev4=0 lev5=0 lev6=0 lev7=0 lev8=0

@@ -95,7 +95,7 @@ Linearity over 100 samples not finished
    ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` was stopped twice. On commit 9215422 it ran samples 1 to 32 (worst DNL 0.256 LSB, worst INL 0.259 LSB). On commit cd63494, after the power-down change, which also changed the mismatch that each seed draws for the slice, it ran samples 1 to 36: the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. A linearity run at fast takes about 10 CPU minutes on signoff's extraction, so the 100 samples need about two hours on eight cores. The remaining 64 samples were run at commit dd7074c with another draw, because ``signoff sim`` takes no range of seeds (``signoff sim signoff/flash4.toml linearity --corner fast --samples 64 --seed 1``, seeds 10001 to 10064, on the same core netlists): worst DNL 0.284 LSB (seed 10019) and worst INL 0.290 LSB (seed 10052). Over the 100 samples the worst DNL is 0.291 LSB and the worst INL 0.290 LSB, with mean 0.17 and 0.17 LSB and standard deviation 0.044 and 0.047 LSB, and the gain error spreads from -0.34 to +0.10 LSB. The same run gave DNL 0.032 LSB at 300 MS/s at fast.
 
 Linearity and offset over 100 samples with the drawn blocks
-   With every block drawn the mismatch draws change, because each seed's values follow the order of the devices in the netlist. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` at commit f94d808 was stopped after samples 1 to 75, and 25 samples of another draw completed the hundred (``--samples 50 --seed 1``, seeds 10001 to 10025, same netlists; ``signoff sim`` takes no range of seeds, and the slowest runs were posted with ``benches/post/linearity.py`` after the stop). Over the 100 samples the worst DNL and INL are both 0.378 LSB (seed 59), against the 0.5 LSB limit, with mean 0.188 and 0.201 LSB and standard deviation 0.048 and 0.051 LSB; the gain error with mismatch spreads from -0.36 to +0.06 LSB. The offset after auto-zero over 100 samples at fast is 2.56 mV and before auto-zero 8.49 mV (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit 2560ddc). Seed 59 stands 3.9 standard deviations above the mean of the DNL. Its wide step is the last one, from transition 14 to transition 15 (1.38 LSB), with every other step within 0.18 LSB, so in that draw one end comparator sits about 14 mV from its place, five times the offset sigma; the cause was not traced, and the tail of the DNL is wider than a normal spread of 0.05 LSB would give.
+   With every block drawn the mismatch draws change, because each seed's values follow the order of the devices in the netlist. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` at commit f94d808 was stopped after samples 1 to 75, and 25 samples of another draw completed the hundred (``--samples 50 --seed 1``, seeds 10001 to 10025, same netlists; ``signoff sim`` takes no range of seeds, and the slowest runs were posted with ``benches/post/linearity.py`` after the stop). Over the 100 samples, on undamped trap, the worst DNL and INL are both 0.378 LSB (seed 59; 0.304 LSB when that sample is run again on gear and 0.342 LSB on the damped trap that the search now uses), against the 0.5 LSB limit, with mean 0.188 and 0.201 LSB and standard deviation 0.048 and 0.051 LSB; the gain error with mismatch spreads from -0.36 to +0.06 LSB. The offset after auto-zero over 100 samples at fast is 2.56 mV and before auto-zero 8.49 mV (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit 2560ddc). Seed 59 stands 3.9 standard deviations above the mean of the DNL. Its wide step is the last one, from transition 14 to transition 15 (1.38 LSB), with every other step within 0.18 LSB, so in that draw one end comparator sits about 14 mV from its place, five times the offset sigma; the cause was not traced, and the tail of the DNL is wider than a normal spread of 0.05 LSB would give.
 
 Slice layout
 ------------
@@ -331,7 +331,7 @@ Sign-off over the two-core CPU budget
 Sign-off over 150 CPU minutes with the drawn blocks
    The drawn blocks add three configurations and the floorplan bench, and every converter run now simulates the phases' 117 extracted transistors, the ladder's and the bias's, against 105 instances in their schematics. Time is almost all in device evaluation: on function at typ, ngspice spent 113 of 124 s loading the matrix, 4.3 Newton iterations for each of 2089 time points with about 2100 PSP instances (``rusage all``). Measured again at the start of the drawing work (``python3 doc/bench_cost.py build/cost``, one bench a core at once), linearity took 641 CPU s a run, offset 25 s a run, overdrive 533, steps 497, wake 401 and agreement 393 s a run. Each attempt below was checked side by side with the deck it replaces, on the same netlists:
 
-   1. Kept: the linearity search on trap with a 1 ns step limit at 200 MS/s. Without mismatch every transition stays within one search step (0.02 LSB) of gear's at typ, slow and fast, DNL and INL move by at most 0.0015 LSB, and a run takes 421, 420 and 437 s against 779, 701 and 740 s on gear. Trap alone (100 ps step limit) took 549, 528 and 572 s. The 300 MS/s run stays on gear, where trap moved a transition by two steps.
+   1. Kept: the linearity search on trap with a 1 ns step limit at 200 MS/s. Without mismatch every transition stays within one search step (0.02 LSB) of gear's at typ, slow and fast, DNL and INL move by at most 0.0015 LSB, and a run takes 421, 420 and 437 s against 779, 701 and 740 s on gear. Trap alone (100 ps step limit) took 549, 528 and 572 s. The 300 MS/s run stays on gear, where trap moved a transition by two steps. In the first clean-clone run with every block drawn (commit 3465839) undamped trap stopped with a time step too small at the strobe in two of the nine linearity runs and in gain_error at fast, and on the 100-sample draw it had moved sample 59's transition 15 at fast by three steps against gear. Both searches now damp trap slightly (``xmu=0.45`` against 0.5): the stopped runs complete, and on typ sample 1 and fast sample 59 every transition lies within one step of gear's (fast sample 59: DNL 0.342 LSB against 0.304 on gear and 0.378 on undamped trap), in 399 and 382 s against 528 and 526 s on gear.
    2. Kept: the offset search alters its two input sources and runs again instead of changing a parameter and resetting, so ngspice no longer parses the netlist for each of its nine or so trials. Sample 1 at fast gives the same offset, raw offset, gain and attenuation to the printed digit in 13.3 s against 16.8 s. Trap in the offset search was tried and not kept: on the same 30 samples at fast it moved single offsets by up to 11 search steps (1.7 mV), mostly the same way.
    3. Not kept: looser tolerances on the code benches. On function at typ a trtol of 14 or a reltol of 2e-3 cut the run by 12% with every code unchanged, but d_valid_ns moved from 0.885 to 0.914 ns and the input kick by up to 7.5 mV; abstol 1e-10 with vntol 1e-5 moved nothing and saved nothing.
 
