@@ -95,7 +95,7 @@ Linearity over 100 samples not finished
    ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` was stopped twice. On commit 9215422 it ran samples 1 to 32 (worst DNL 0.256 LSB, worst INL 0.259 LSB). On commit cd63494, after the power-down change, which also changed the mismatch that each seed draws for the slice, it ran samples 1 to 36: the worst DNL is 0.291 LSB and the worst INL 0.268 LSB (sample 12), against the 0.5 LSB limit, and the gain error with mismatch spreads from -0.30 to +0.10 LSB. A linearity run at fast takes about 10 CPU minutes on signoff's extraction, so the 100 samples need about two hours on eight cores. The remaining 64 samples were run at commit dd7074c with another draw, because ``signoff sim`` takes no range of seeds (``signoff sim signoff/flash4.toml linearity --corner fast --samples 64 --seed 1``, seeds 10001 to 10064, on the same core netlists): worst DNL 0.284 LSB (seed 10019) and worst INL 0.290 LSB (seed 10052). Over the 100 samples the worst DNL is 0.291 LSB and the worst INL 0.290 LSB, with mean 0.17 and 0.17 LSB and standard deviation 0.044 and 0.047 LSB, and the gain error spreads from -0.34 to +0.10 LSB. The same run gave DNL 0.032 LSB at 300 MS/s at fast.
 
 Linearity and offset over 100 samples with the drawn blocks
-   With every block drawn the mismatch draws change, because each seed's values follow the order of the devices in the netlist. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` at commit f94d808 was stopped after samples 1 to 75, and 25 samples of another draw completed the hundred (``--samples 50 --seed 1``, seeds 10001 to 10025, same netlists; ``signoff sim`` takes no range of seeds, and the slowest runs were posted with ``benches/post/linearity.py`` after the stop). Over the 100 samples, on undamped trap, the worst DNL and INL are both 0.378 LSB (seed 59; 0.304 LSB when that sample is run again on gear and 0.342 LSB on the damped trap that the search now uses), against the 0.5 LSB limit, with mean 0.188 and 0.201 LSB and standard deviation 0.048 and 0.051 LSB; the gain error with mismatch spreads from -0.36 to +0.06 LSB. The offset after auto-zero over 100 samples at fast is 2.56 mV and before auto-zero 8.49 mV (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit 2560ddc). Seed 59 stands 3.9 standard deviations above the mean of the DNL. Its wide step is the last one, from transition 14 to transition 15 (1.38 LSB), with every other step within 0.18 LSB, so in that draw one end comparator sits about 14 mV from its place, five times the offset sigma; the cause was not traced, and the tail of the DNL is wider than a normal spread of 0.05 LSB would give.
+   With every block drawn the mismatch draws change, because each seed's values follow the order of the devices in the netlist. ``signoff sim signoff/flash4.toml linearity --corner fast --samples 100`` at commit f94d808 was stopped after samples 1 to 75, and 25 samples of another draw completed the hundred (``--samples 50 --seed 1``, seeds 10001 to 10025, same netlists; ``signoff sim`` takes no range of seeds, and the slowest runs were posted with ``benches/post/linearity.py`` after the stop). Over the 100 samples, on undamped trap, the worst DNL and INL are both 0.378 LSB (seed 59; 0.304 LSB when that sample is run again on gear and 0.342 LSB on the damped trap that the search now uses), against the 0.5 LSB limit, with mean 0.188 and 0.201 LSB and standard deviation 0.048 and 0.051 LSB; the gain error with mismatch spreads from -0.36 to +0.06 LSB. The offset after auto-zero over 100 samples at fast is 2.56 mV and before auto-zero 8.49 mV (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit 2560ddc). Seed 59 stands 3.9 standard deviations above the mean of the DNL. Its wide step is the last one, from transition 14 to transition 15 (1.38 LSB on undamped trap, 1.30 LSB on gear), with every other step within 0.18 LSB, so in that draw one end comparator sits 11 to 14 mV from its place, four to five times the offset sigma; its cause was not traced further.
 
 Slice layout
 ------------
