@@ -1,4 +1,5 @@
-"""Times one run of every sign-off bench at the typical corner, all benches at once, and writes the README's cost table."""
+"""Writes the README's cost table: from the run folders of a finished sign-off (--run), or by timing one run of
+every sign-off bench at the typical corner, one bench a core."""
 
 import os
 import subprocess
@@ -71,9 +72,41 @@ def time_benches(config_path, benches, out, jobs):
     return seconds
 
 
+def run_minutes(signoff_folder):
+    """Runs and minutes of each bench in a finished sign-off: a run lasts from its command file to its last
+    written file, and a planted fault's reruns count apart. Each run is one ngspice thread, so on a machine
+    with no more runs than cores its time is its CPU time."""
+    found = {}
+    for config in sorted(Path(signoff_folder).iterdir()):
+        if not config.is_dir():
+            continue
+        for folder in sorted(config.glob("spec/*/*")) + sorted(config.glob("faults/*/run/spec/*/*")):
+            files = [path for path in folder.rglob("*") if path.is_file()]
+            starts = [path.stat().st_mtime for path in files if path.name.endswith(".cmd") or path.name == "run.sp"]
+            if not starts:
+                continue
+            bench = folder.parent.name
+            key = (config.name, f"planted fault, {bench}" if "faults" in folder.parts else bench)
+            count, seconds = found.get(key, (0, 0.0))
+            found[key] = (count + 1, seconds + max(path.stat().st_mtime for path in files) - min(starts))
+    if not found:
+        raise SystemExit(f"{signoff_folder} holds no run folder")
+    return found
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--run":
+        found = run_minutes(sys.argv[2])
+        lines = ["| Bench | Configuration | Runs | Minutes in all | Budget, CPU min |", "|---|---|---|---|---|"]
+        for (config, bench), (count, seconds) in sorted(found.items(), key=lambda item: -item[1][1]):
+            budget = BUDGET.get(bench, "") if config in ("flash4", "slice") else ""
+            lines.append(f"| {bench} | {config} | {count} | {seconds / 60:.1f} | {budget} |")
+        total = sum(seconds for _, seconds in found.values()) / 60
+        lines.append(f"| all runs | | {sum(count for count, _ in found.values())} | {total:.1f} | |")
+        write_between(ROOT / "README.md", BEGIN, END, "\n".join(lines))
+        return
     if len(sys.argv) != 2:
-        raise SystemExit("usage: bench_cost.py OUT_FOLDER")
+        raise SystemExit("usage: bench_cost.py OUT_FOLDER, or bench_cost.py --run SIGNOFF_FOLDER")
     out = Path(sys.argv[1]).resolve()
     out.mkdir(parents=True, exist_ok=True)
     limits = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())

@@ -1,7 +1,7 @@
 tracer-flash datasheet
 ======================
 
-tracer-flash is a 4-bit, 200 MS/s flash ADC macro on IHP SG13G2 for the read-channel front end of a disk-drive controller. It sleeps between sector bursts and gives a valid code within a few clock cycles of wake. Converter figures come from the sign-off run named in the README's results table, with the comparator slice extracted from its layout in all fifteen positions. Block figures come from the block benches named beside them, on the schematic.
+tracer-flash is a 4-bit, 200 MS/s flash ADC macro on IHP SG13G2 for the read-channel front end of a disk-drive controller. It sleeps between sector bursts and gives a valid code within a few clock cycles of wake. Converter figures come from the sign-off run named in the README's results table, with the comparator slice, the ladder, the bias and the phases each extracted from its own layout and the slice in all fifteen positions. Block figures come from the block benches named beside them, on the schematic unless they say otherwise.
 
 Block diagram
 -------------
@@ -79,11 +79,11 @@ Blocks
      - Contents
      - Main figures (block benches, typical)
    * - ladder
-     - 16 rsil segments of 2 um x 14.5 um, the top one shortened to 13 um for the 5 Ohm VREFP source and the bottom one to 11.4 um for the 5 Ohm VREFN source and the switch, an NMOS power-down switch of 120 um at the VREFN end, 1.35 pF cmim decoupling at both ends
+     - 16 rsil segments of 2 um x 14.5 um in folded order along the row, the top one shortened to 13 um for the 5 Ohm VREFP source and the bottom one to 11.4 um for the 5 Ohm VREFN source and the switch, an NMOS power-down switch of 120 um in eight fingers at the VREFN end, 1.36 pF of cmim decoupling at both ends in five units each
      - 0.86 kOhm in all, taps 1 and 15 within 0.6 mV of their ideal levels at every corner with 5 Ohm sources, taps settled to 0.1 LSB 0.16 ns after EN rises (``ladder_wake``)
    * - bias
      - PMOS diode of five 1.25 um / 0.25 um units from VDD, fifteen single-unit outputs of 10 uA, a transmission gate between IBIAS and the gate line, gate line pulled to VDD and pin pulled to VSS in power-down
-     - 10.3 uA an output, gate line 71 fF, 95% of the current 0.7 ns after release (0.9 ns at slow)
+     - 10.0 uA an output, gate line about 75 fF with its 14 fF of extracted wiring, every output within 5% of the fifteen's mean 2.2 ns after release at typ on the extraction (``signoff/bias.toml``)
    * - sampler
      - per side a 9 um NMOS input switch on PHI1, a 6 um NMOS ladder switch in three fingers on PHI2, a 75 fF cmim (top plate at the preamp gate) and a 2 um PMOS auto-zero switch on PHI1EB
      - Cin 75 fF, 1.5 fF of auto-zero switch at the gate (``sampler_cp``)
@@ -98,14 +98,14 @@ Blocks
      - see the timing table
    * - encoder
      - three-input bubble vote, thermometer to Gray, a release flip-flop on RCLK for the clear, the Gray register with asynchronous clear, Gray to binary and an sg13g2_buf_2 on each output, synthesised by Yosys onto the kit's cells
-     - 76 cells in 2829 um2 routed by the OpenROAD flow, setup slack 2.49 ns at slow (see Encoder)
+     - 76 cells in 2829 um2 routed by the OpenROAD flow, setup slack 2.54 ns at slow (see Encoder)
 
 Timing
 ------
 
 .. image:: timing.png
 
-CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``wake`` bench at typ, first release phase, in the clean-clone CI run of commit 0fcd6b8, slice extracted, other blocks schematic). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
+CLK, PD at the pin and the code on D through a wake at typ, with the input at code 10 (``wake`` bench at typ, first release phase, in the clean-clone CI run of commit a9f4acc, every analog block extracted). D reads 0 while PD is high. The first RCLK edge after release sets the encoder's release flip-flop and leaves D at 0, and the next one registers the first conversion.
 
 
 Times after CLK rises, at the 50% points on the converter's own column: the phases, ladder, bias and fifteen slices, each from signoff's extraction, with PD held low through a kit sg13g2_buf_1 (``make block BENCH=phases_column CORNER=typ``, and slow and fast, on the netlists of commit f94d808). The ladder switches close before the input switches open, after the auto-zero switches have taken the sample. PHI1 rises 108, 143 and 85 ps after PHI2 falls at typ, slow and fast. At 300 MS/s STB rises 0.59 ns before CLK falls at typ and 0.08 ns at slow.
@@ -159,7 +159,7 @@ D changes once a cycle, after RCLK, and holds until after the next rising edge o
 Electrical characteristics
 --------------------------
 
-Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2 V, 27 C; fast: ff, 1.32 V, 70 C) at 200 MS/s, with 0.40 V and 0.10 V on the ladder from 5 Ohm sources and 50 uA drawn from IBIAS. Converter figures are from the clean-clone CI run of commit 0fcd6b8 (``signoff run signoff/flash4.toml``), with signoff's extraction of the slice in all fifteen positions and the ladder, bias, phases and the encoder's gate netlist from their schematics. Min and max name the corner that gives them.
+Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2 V, 27 C; fast: ff, 1.32 V, 70 C) at 200 MS/s, with 0.40 V and 0.10 V on the ladder from 5 Ohm sources and 50 uA drawn from IBIAS. Converter figures are from the clean-clone CI run of commit a9f4acc (``signoff run signoff/flash4.toml``), with signoff's extraction of the slice in all fifteen positions and of the ladder, bias and phases, and the encoder's gate netlist on the kit's cells. Min and max name the corner that gives them.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
      -
    * - power, VDD, VREFP, VREFN and IBIAS
      -
-     - 4.16 mW
+     - 3.98 mW
      -
      - ``power`` (typ only)
    * - power-down current, supply and reference pins
@@ -206,44 +206,44 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
      - 1.46 uA (fast)
      - ``pd_current`` (fast only)
    * - wake, first valid code after PD falls
-     - 11.50 ns (fast)
-     - 12.94 ns
-     - 13.32 ns (slow)
+     - 11.55 ns (fast)
+     - 11.80 ns
+     - 12.35 ns (slow)
      - ``wake``
    * - D settled after the clock edge that follows its sample
-     - 0.62 ns (fast)
-     - 0.88 ns
-     - 1.43 ns (slow)
+     - 0.67 ns (fast)
+     - 0.98 ns
+     - 1.61 ns (slow)
      - ``function`` (d_valid_ns)
    * - comparator offset sigma after auto-zero, 30 samples
-     - 1.95 mV (slow)
-     - 2.28 mV
-     - 2.71 mV (fast)
+     - 1.63 mV (slow)
+     - 1.96 mV
+     - 2.35 mV (fast)
      - ``offset``
    * - comparator offset sigma before auto-zero, 30 samples
-     - 8.96 mV (slow)
-     - 9.36 mV
-     - 9.93 mV (fast)
+     - 6.28 mV (slow)
+     - 6.65 mV
+     - 7.08 mV (fast)
      - ``offset`` (raw_offset_mv)
    * - largest DNL, 3 samples
-     - 0.16 LSB (slow)
-     - 0.18 LSB
-     - 0.22 LSB (fast)
+     - 0.20 LSB (slow)
+     - 0.22 LSB
+     - 0.27 LSB (fast)
      - ``linearity``
    * - largest INL, 3 samples
-     - 0.13 LSB (slow)
-     - 0.16 LSB
-     - 0.22 LSB (fast)
+     - 0.15 LSB (slow)
+     - 0.18 LSB
+     - 0.23 LSB (fast)
      - ``linearity``
    * - gain error, no mismatch
-     - -0.11 LSB (fast)
-     - -0.05 LSB
+     - -0.17 LSB (fast)
+     - -0.06 LSB
      - -0.03 LSB (slow)
      - ``gain_error``
    * - offset error, no mismatch
-     - -0.016 LSB (fast)
-     - 0.000 LSB
-     - 0.008 LSB (slow)
+     - -0.078 LSB (fast)
+     - -0.055 LSB
+     - -0.023 LSB (slow)
      - ``gain_error``
    * - phase margin of the preamp in auto-zero (schematic)
      - 86.8 deg (slow)
@@ -253,12 +253,12 @@ Over the three corners of the specification (slow: ss, 1.08 V, 0 C; typ: tt, 1.2
    * - largest voltage across a thin-oxide device
      -
      -
-     - 1.465 V (fast)
+     - 1.498 V (fast)
      - ``device_voltage`` (fast only)
 
 ENOB near Nyquist comes from the model and is given under "Model" below.
 
-Over 100 mismatch samples at fast, run outside CI in two parts on the same core netlists (README, Results), the largest DNL is 0.29 LSB and the largest INL 0.29 LSB, and the offset sigma after auto-zero is 2.47 mV.
+Over 100 mismatch samples at fast, run outside CI (README, Results), the largest DNL and INL are 0.38 LSB on undamped trap (0.30 LSB on gear for the same sample), and the offset sigma after auto-zero is 2.56 mV.
 
 Specification
 -------------
@@ -267,7 +267,7 @@ Every row of the specification and the project's own rows, with the worst figure
 
 .. results: written by doc/results.py
 
-Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
+Figures of the signoff run of 2026-12-25 04:07, clean clone of a9f4acc.
 
 .. list-table::
    :header-rows: 1
@@ -281,17 +281,17 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
      - Status
    * - offset_az
      - at most 4.0 mV
-     - 2.709 mV
-     - 1.29 mV
+     - 2.348 mV
+     - 1.65 mV
      - fast, sigma of 30 samples
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted
      - met
    * - offset_raw
      - reported
-     - 9.93 mV
+     - 7.084 mV
      -
      - fast, sigma of 30 samples
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted
      - reported, stretch
    * - az_stability
      - at least 60 deg
@@ -305,70 +305,70 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
      - 0
      - 0
      - typ
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - function
      - at most 0
      - 0
      - 0
      - typ, slow, fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - dnl
      - at most 0.5 LSB
-     - 0.22 LSB
-     - 0.28 LSB
-     - fast sample 3
-     - slice extracted, other blocks schematic
+     - 0.2717 LSB
+     - 0.228 LSB
+     - fast sample 2
+     - slice, ladder, bias, phases extracted
      - met
    * - inl
      - at most 0.5 LSB
-     - 0.22 LSB
-     - 0.28 LSB
-     - fast sample 3
-     - slice extracted, other blocks schematic
+     - 0.2341 LSB
+     - 0.266 LSB
+     - fast sample 2
+     - slice, ladder, bias, phases extracted
      - met
    * - wake
      - at most 20 ns
-     - 13.32 ns
-     - 6.68 ns
+     - 12.35 ns
+     - 7.65 ns
      - slow
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - overdrive
      - at most 0
      - 0
      - 0
      - typ, slow, fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - power
      - at most 5.0 mW
-     - 4.157 mW
-     - 0.843 mW
+     - 3.983 mW
+     - 1.02 mW
      - typ
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - pd_current
      - at most 2.0 uA
-     - 1.463 uA
-     - 0.537 uA
+     - 1.455 uA
+     - 0.545 uA
      - fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - enob
      - at least 3.6 bit
-     - 3.887 bit
-     - 0.287 bit
+     - 3.892 bit
+     - 0.292 bit
      - slow
-     - model, parameters from block simulations with the slice extracted
+     - model, parameters from block simulations on the extracted blocks
      - met
    * - model_agreement
      - at most 0.15 LSB
-     - 0.085 LSB
-     - 0.065 LSB
+     - 0.1281 LSB
+     - 0.0219 LSB
      - fast
-     - model against the converter, slice extracted, other blocks schematic
+     - model against the converter, analog blocks extracted
      - met
    * - encoder_bench
      - at most 0
@@ -386,8 +386,8 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
      - met
    * - encoder_setup
      - at least 0 ns
-     - 2.487 ns
-     - 2.49 ns
+     - 2.536 ns
+     - 2.54 ns
      - typ
      - routed encoder, OpenROAD
      - met
@@ -410,36 +410,57 @@ Figures of the signoff run of 2026-12-24 18:29, clean clone of 4adb6c7.
      - 0.0244 LSB
      - 0.476 LSB
      - typ fclk=300000000.0
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted
      - met, stretch
    * - overdrive_300
      - at most 0
      - 0
      - 0
      - typ fclk=300000000.0
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met, stretch
    * - steps
      - at most 0
      - 0
      - 0
      - typ, slow, fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - met
    * - gain_error
      - -0.25 to 0.25 LSB
-     - -0.1094 LSB
-     - 0.141 LSB
+     - -0.1719 LSB
+     - 0.0781 LSB
      - fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted
      - met
    * - device_voltage
      - at most 1.32 V
-     - 1.465 V
-     - -0.145 V
+     - 1.498 V
+     - -0.178 V
      - fast
-     - slice extracted, other blocks schematic
+     - slice, ladder, bias, phases extracted, encoder gate netlist
      - missed, listed in signoff/pending
+   * - floorplan_skew
+     - at most 10 ps
+     - 0.49 ps
+     - 9.51 ps
+     - fast
+     - slice, ladder, bias, phases extracted
+     - met
+   * - floorplan_supply_drop
+     - at most 10 mV
+     - 5.548 mV
+     - 4.45 mV
+     - fast
+     - slice, ladder, bias, phases extracted
+     - met
+   * - floorplan_tap_line
+     - at most 20 Ohm
+     - 10.25 Ohm
+     - 9.75 Ohm
+     - typ, slow, fast
+     - slice, ladder, bias, phases extracted
+     - met
 
 .. end of results
 
@@ -498,9 +519,9 @@ The converter meets its function row with up to 200 Ohm on each pin and misses i
 References and gain
 -------------------
 
-The ladder is designed for reference sources of 5 Ohm on each of VREFP and VREFN, as the converter benches drive them. Its top segment is 5 Ohm short of the others for the VREFP source, and its bottom segment 11 Ohm short for the VREFN source and the 6 Ohm power-down switch, so taps 1 and 15 sit within 0.6 mV of their ideal levels at every corner (``make block BENCH=ladder_wake``). Each ohm of source resistance on one pin changes the gain error by 0.016 LSB, which narrows the span for more resistance and widens it for less. With 15 Ohm on both pins in a copy of the ladder block bench, the span of the comparators' references fell by 11.7 mV (0.31 LSB) against 5 Ohm. From that sensitivity and the fast corner's figure below, the gain-error row holds for equal sources from 0 to 8 Ohm on each pin (by arithmetic).
+The ladder is designed for reference sources of 5 Ohm on each of VREFP and VREFN, as the converter benches drive them. Its top segment is 5 Ohm short of the others for the VREFP source, and its bottom segment 11 Ohm short for the VREFN source and the power-down switch (5.6 Ohm at typ as drawn in eight 15 um fingers), so taps 1 and 15 sit within 0.6 mV of their ideal levels at every corner (``make block BENCH=ladder_wake``). Each ohm of source resistance on one pin changes the gain error by 0.016 LSB, which narrows the span for more resistance and widens it for less. With 15 Ohm on both pins in a copy of the ladder block bench, the span of the comparators' references fell by 11.7 mV (0.31 LSB) against 5 Ohm. From that sensitivity and the fast corner's figure below, the gain-error row holds for equal sources from 0 to 7 Ohm on each pin (by arithmetic).
 
-Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, slice extracted, other blocks schematic), in the clean-clone CI run of commit 0fcd6b8. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
+Gain and offset error are taken from the end transitions 1 and 15, found by bisection on the core without mismatch (``gain_error`` bench, every analog block extracted), in the clean-clone CI run of commit a9f4acc. The margin of the end code centres is the distance from the centre of code 14 to transition 15, and from the centre of code 1 to transition 1 (0.5 LSB ideally).
 
 .. list-table::
    :header-rows: 1
@@ -510,19 +531,19 @@ Gain and offset error are taken from the end transitions 1 and 15, found by bise
      - typ
      - max
    * - gain error (span of transitions 1 to 15 less 14 LSB)
-     - -0.11 LSB (fast)
-     - -0.05 LSB
+     - -0.17 LSB (fast)
+     - -0.06 LSB
      - -0.03 LSB (slow)
    * - offset error (centre of transitions 1 and 15)
-     - -0.016 LSB (fast)
-     - 0.000 LSB
-     - 0.008 LSB (slow)
+     - -0.078 LSB (fast)
+     - -0.055 LSB
+     - -0.023 LSB (slow)
    * - margin of the end code centres
-     - 0.43 LSB (fast, code 14)
-     - 0.48 LSB
-     - 0.49 LSB (slow, code 14)
+     - 0.34 LSB (fast, code 14)
+     - 0.41 LSB
+     - 0.46 LSB (slow, code 14)
 
-The comparator's own part, one slice on ideal reference voltages (``end_taps`` in ``signoff run signoff/slice.toml`` of the same run, extracted), puts slices 1 and 15 within 0.64, 0.70 and 0.35 mV of slice 8 at typ, slow and fast. With mismatch the three linearity samples of the same run give a gain error of -0.08 to 0.02, -0.04 to 0.04 and -0.14 to 0.00 LSB at typ, slow and fast.
+The comparator's own part, one slice on ideal reference voltages (``end_taps`` in ``signoff run signoff/slice.toml`` of the same run, extracted), puts slices 1 and 15 within 0.59, 0.76 and 0.41 mV of slice 8 at typ, slow and fast. With mismatch the three linearity samples of the same run give a gain error of -0.20 to -0.08, -0.12 to -0.02 and -0.28 to -0.14 LSB at typ, slow and fast. The core's span at fast is shorter with the drawn phases than it was with the schematic ones (-0.11 LSB without mismatch), and the comparator alone on ideal references does not show it, so the difference lies in the column's timing; its cause was not traced further.
 
 Power-down and wake
 -------------------
@@ -534,7 +555,7 @@ The wake bench starts from the DC power-down state with the input at code 10, re
 Device voltages
 ---------------
 
-The thin-oxide devices are rated for 1.32 V. The device-voltage bench (``device_voltage``, slice extracted, other blocks schematic) runs the converter at fast through a wake, the overdrive pattern and a return to power-down, and reads every transistor of the phases, bias and ladder blocks and of slice 1. While the converter runs, every static control net (PD, PDC, PDB, the inverted power-down line and the release chain) stays within 26 mV of its rail (25 mV at typ and 37 mV at slow, from ``signoff sim`` of the same bench). Switching nodes overshoot their rails for a few tens of picoseconds by the charge that their input edges couple through the driving gate, and the worst voltage across a device is 1.465 V at fast (1.377 V at typ and 1.292 V at slow), on the extracted latch's outputs and the inner nodes of clocked stacks in the phases cell. A chain of the kit's own sg13g2_inv_1 at a fan-out of three overshoots the same way at fast (1.356 V, ngspice outside CI), so a limit equal to the fast supply is missed by any CMOS stage with real edges. That figure misses the project's 1.32 V row and is listed in ``signoff/pending``.
+The thin-oxide devices are rated for 1.32 V. The device-voltage bench (``device_voltage``, every analog block extracted) runs the converter at fast through a wake, the overdrive pattern and a return to power-down, and reads every transistor of the phases, bias and ladder blocks and of slice 1. While the converter runs, every static control net (PD, PDC, PDB, the inverted power-down line and the release chain) stays within 22.5 mV of its rail at fast, once the drawn phases keep those nets off the clock tracks (57 mV before, design notes). Switching nodes overshoot their rails for a few tens of picoseconds by the charge that their input edges couple through the driving gate, and the worst voltage across a device is 1.498 V at fast (1.465 V with the schematic phases), on the inner nodes of clocked stacks in the phases cell during the wake and on the extracted latch's outputs. A chain of the kit's own sg13g2_inv_1 at a fan-out of three overshoots the same way at fast (1.356 V, ngspice outside CI), so a limit equal to the fast supply is missed by any CMOS stage with real edges. That figure misses the project's 1.32 V row and is listed in ``signoff/pending``.
 
 Changes from the original
 -------------------------
@@ -651,13 +672,13 @@ Measured inside the converter's slice with mismatch kept in one block at a time 
      - typ
      - fast
      - fast, 100 samples
-   * - extracted slice
-     - 1.95 mV
-     - 2.28 mV
-     - 2.71 mV
-     - 2.47 mV
+   * - every analog block extracted
+     - 1.63 mV
+     - 1.96 mV
+     - 2.35 mV
+     - 2.56 mV
 
-The 30-sample figures are from the clean-clone CI run of commit 0fcd6b8, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of the slice in all fifteen positions. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI at commit cd63494, whose analog circuits are those of 0fcd6b8. Over those 100 samples the offset spreads from -6.5 to 5.7 mV, the attenuation is 0.66 to 0.70 and the gain at the strobe 3.5 to 4.3.
+The 30-sample figures are from the clean-clone CI run of commit a9f4acc, whose ``signoff run signoff/flash4.toml`` simulates signoff's own extraction of every analog block. The 100-sample figure is from ``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, run outside CI at commit 2560ddc, whose analog circuits are those of a9f4acc. Over those 100 samples the offset spreads from -11.3 to 1.2 mV about a mean of -3.6 mV, the attenuation is 0.67 to 0.70 and the gain at the strobe 3.5 to 4.2. The mean is a systematic offset of comparator 8 in the drawn converter (-1.7 and -1.0 mV at typ and slow over the 30 sign-off samples); before the slice became a tile and the other blocks were drawn it was near zero. Its cause was not traced; it moves every transition alike and shows as the offset error of the end points (-0.08 LSB at fast).
 
 .. image:: offset.png
 
@@ -672,7 +693,7 @@ Model
 
 ``model/`` holds a real-number SystemVerilog model of the converter, run in Icarus. Each comparator's sampler tracks the differential input through a first-order time constant TAU while CLK is low and holds it on the rising edge, adding the kT/C noise of its two input capacitors, sqrt(2kT/Cin), from a seeded generator. Comparator k decides on the strobe whether the held input exceeds OFFSET + GAIN x (tap k - tap 16 - k) plus its own offset draw and noise. The fifteen taps are a parameter list, and the thermometer code goes to the encoder RTL of ``rtl/encoder.sv`` unchanged. The number of bits is a parameter, and a 6-bit model runs in the project's tests without change.
 
-The parameters come from block simulations that the same command bench runs at the same corner on signoff's netlists (slice extracted, ladder and phases schematic):
+The parameters come from block simulations that the same command bench runs at the same corner on signoff's netlists (every analog block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -684,29 +705,29 @@ The parameters come from block simulations that the same command bench runs at t
      - fast
    * - taps
      - ladder DC with the 5 Ohm sources and the power-down switch
-     - tap 1 118.86 mV, tap 15 381.32 mV
+     - tap 1 118.71 mV, tap 15 381.31 mV
      -
      -
    * - tracking time constant TAU
      - a 20 mV input step at the top of the input range through 50 Ohm, auto-zero phase
-     - 154.9 ps
-     - 243.9 ps
-     - 111.7 ps
+     - 154.6 ps
+     - 243.8 ps
+     - 111.5 ps
    * - offset OFFSET
      - one slice's transition at tap 8 (``end_taps``)
-     - 0.088 mV
-     - 0.088 mV
-     - -0.557 mV
+     - -2.256 mV
+     - -1.377 mV
+     - -3.662 mV
    * - reference gain GAIN
      - transitions at the end tap against tap 8
+     - 0.99833
      - 0.99777
-     - 0.99844
-     - 0.99855
+     - 0.99888
    * - comparator noise, input-referred
      - .noise of the comparator in its compare state, an estimate from .noise
-     - 238 uV
-     - 222 uV
-     - 277 uV
+     - 237 uV
+     - 221 uV
+     - 276 uV
    * - kT/C noise of both Cin
      - from Cin and temperature
      - 332 uV
@@ -725,19 +746,19 @@ The noise figure leaves out the latch's noise while it decides and the noise sto
      - slow
      - fast
    * - ENOB, model (SINAD)
-     - 3.91 bit (25.3 dB)
+     - 3.90 bit (25.3 dB)
      - 3.89 bit (25.2 dB)
-     - 3.92 bit (25.3 dB)
+     - 3.91 bit (25.3 dB)
    * - largest difference of the transition levels, model against transistors
-     - 0.055 LSB
+     - 0.065 LSB
      - 0.025 LSB
-     - 0.085 LSB
+     - 0.128 LSB
    * - gain error, model and transistors
-     - -0.03 and -0.06 LSB
+     - -0.01 and -0.08 LSB
      - -0.04 and -0.04 LSB
-     - -0.02 and -0.08 LSB
+     - -0.01 and -0.11 LSB
 
-The figures are from the clean-clone CI run of commit 0fcd6b8 (the same as ``signoff sim signoff/flash4.toml enob`` and ``agreement`` at each corner at commit 0201200). An ideal 4-bit quantiser gives 4.01 bit on the same record (``measure/sinad.py``). With taps t4 and t6 swapped in the ladder schematic (the planted fault), ENOB at typ falls to 3.19 bit.
+The figures are from the clean-clone CI run of commit a9f4acc. The model's reference gain follows the slice on ideal references and does not see the span that the core loses at fast, so the levels differ most at the end transitions there (0.128 LSB against the 0.15 LSB row). An ideal 4-bit quantiser gives 4.01 bit on the same record (``measure/sinad.py``). With taps t4 and t6 swapped in the ladder schematic (the planted fault), ENOB at typ falls to 3.19 bit.
 
 .. image:: spectrum.png
 
@@ -780,17 +801,17 @@ The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes throug
      - Delay
      - From
    * - T, latest settling
-     - 1.830 ns (slow)
-     - STB 1.494 ns and RCLK 0.384 ns after CLK (``make block BENCH=phases_column CORNER=slow``), slice decision 0.720 ns after STB (``decide`` in ``signoff/slice.toml``, extracted)
+     - 1.781 ns (slow)
+     - STB 1.584 ns and RCLK 0.523 ns after CLK (``make block BENCH=phases_column CORNER=slow``), slice decision 0.720 ns after STB (``decide`` in ``signoff/slice.toml``, extracted)
    * - T, earliest change
-     - 0.701 ns (fast)
-     - STB 0.867 ns and RCLK 0.166 ns after CLK at fast, decision time taken as zero
+     - 0.596 ns (fast)
+     - STB 0.824 ns and RCLK 0.228 ns after CLK at fast, decision time taken as zero
    * - D, required before the next RCLK
-     - 0.584 ns (slow)
-     - RCLK 0.384 ns after CLK and the 0.2 ns before CLK at which the benches read D
+     - 0.723 ns (slow)
+     - RCLK 0.523 ns after CLK and the 0.2 ns before CLK at which the benches read D
    * - D, earliest change allowed
-     - -0.010 ns (fast)
-     - RCLK 0.166 ns after CLK less the hold time of sg13g2_dfrbp_1 (0.156 ns)
+     - 0.072 ns (fast)
+     - RCLK 0.228 ns after CLK less the hold time of sg13g2_dfrbp_1 (0.156 ns)
    * - rst_n
      - not timed
      - clears only the release flip-flop
@@ -801,9 +822,9 @@ The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes throug
    * - Figure
      - Value
    * - setup slack at 200 MHz, slow
-     - 2.487 ns
+     - 2.536 ns
    * - setup slack at 300 MHz, slow (reported)
-     - 0.820 ns
+     - 0.869 ns
    * - hold slack, fast
      - 0.210 ns
    * - violations after detailed routing and the antenna check
@@ -815,7 +836,7 @@ The same RTL, with the output buffers of ``synth/encoder_drive.sv``, goes throug
    * - flow run time
      - 56 s on two threads, 66 CPU s
 
-The figures are from the clean-clone CI run of commit 0fcd6b8, and ``signoff sim signoff/flash4.toml encoder_flow`` and ``make flow`` at commit 767ad55 read the same. The flow removes the wrapper's output buffers and places its own sg13g2_buf_2 port buffers, so the routed netlist differs from the gate netlist that the converter benches simulate. Slow and fast share one set of extraction rules, and the pins are placed on every side rather than facing the comparator column.
+The figures are from the clean-clone CI run of commit a9f4acc, with the SDC's delays from the column with every block extracted. The flow removes the wrapper's output buffers and places its own sg13g2_buf_2 port buffers, so the routed netlist differs from the gate netlist that the converter benches simulate. Slow and fast share one set of extraction rules, and the pins are placed on every side rather than facing the comparator column.
 
 .. image:: encoder_layout.png
 
@@ -874,12 +895,12 @@ The lines' resistance, which the extraction leaves out, is put in series in the 
 Known limits
 ------------
 
-The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's, and the minimum-length preamp tail copies its diode by its own VDS rather than by its width (81, 97 and 116 uA at slow, typ and fast for 10 uA in). At the slow corner the tail runs at 0.15 to 0.28 V of VDS over mismatch, partly in triode. The preamp's output time constant into the latch is 0.21 to 0.25 ns on the schematic block bench and near 0.34 ns in the extracted slice at typ, so an excursion of the preamp gates shortly before the strobe is still seen by the latch. The ladder switches therefore close before the input switches open (design notes, "Settling before the strobe"). Noise is an estimate: kT/C of the input capacitors and .noise of the comparator in its compare state, both in the model's parameters (Model section), without the latch's noise while it decides.
+The bias outputs vary by about 10% over the corners because the outputs' VDS differs from the diode's, and the minimum-length preamp tail copies its diode by its own VDS rather than by its width (81, 97 and 116 uA at slow, typ and fast for 10 uA in). At the slow corner the tail runs at 0.15 to 0.28 V of VDS over mismatch, partly in triode. The preamp's output time constant into the latch is 0.21 to 0.25 ns on the schematic block bench and near 0.34 ns in the extracted slice at typ, so an excursion of the preamp gates shortly before the strobe is still seen by the latch. The ladder switches therefore close before the input switches open (design notes, "Settling before the strobe"). Noise is an estimate: kT/C of the input capacitors and .noise of the comparator in its compare state, both in the model's parameters (Model section), without the latch's noise while it decides. On the drawn phases STB rises 1.58 ns after CLK at slow, 0.08 ns before CLK falls at 300 MS/s, where the plan asks 0.2 ns; the 300 MS/s rows are judged at typ, where the margin is 0.59 ns. The converter's lines between its blocks are ideal nets until the core is drawn; their planned resistance is in the floorplan bench only.
 
 Plots
 -----
 
-``doc/plots.py`` draws these and the other plots of this datasheet (timing, offset histogram, model spectrum) from a finished sign-off run. They are from the clean-clone CI run of commit 0fcd6b8, with signoff's extraction of the slice in all fifteen positions and the other blocks schematic.
+``doc/plots.py`` draws these and the other plots of this datasheet (timing, offset histogram, model spectrum) from a finished sign-off run. They are from the clean-clone CI run of commit a9f4acc, with every analog block extracted.
 
 .. image:: transfer.png
 

@@ -30,51 +30,60 @@ Every converter figure below is simulated with each analog block extracted from 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Figure | Margin | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| offset_az | at most 4.0 mV | 2.709 mV | 1.29 mV | fast, sigma of 30 samples | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| offset_raw | reported | 9.93 mV |  | fast, sigma of 30 samples | slice extracted, other blocks schematic | reported, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| function_typ | at most 0 | 0 | 0 | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| function | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| dnl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| inl | at most 0.5 LSB | 0.22 LSB | 0.28 LSB | fast sample 3 | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| wake | at most 20 ns | 13.32 ns | 6.68 ns | slow | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| power | at most 5.0 mW | 4.157 mW | 0.843 mW | typ | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| pd_current | at most 2.0 uA | 1.463 uA | 0.537 uA | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| enob | at least 3.6 bit | 3.887 bit | 0.287 bit | slow | model, parameters from block simulations with the slice extracted | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| model_agreement | at most 0.15 LSB | 0.085 LSB | 0.065 LSB | fast | model against the converter, slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| encoder_bench | at most 0 | 0 | 0 | typ | RTL in Icarus | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| encoder_reset | at most 0 | 0 | 0 | typ | RTL and gate netlist in Icarus | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| encoder_setup | at least 0 ns | 2.487 ns | 2.49 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| encoder_hold | at least 0 ns | 0.2095 ns | 0.209 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| encoder_route | at most 0 | 0 | 0 | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice extracted, other blocks schematic | met, stretch | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| steps | at most 0 | 0 | 0 | typ, slow, fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| gain_error | -0.25 to 0.25 LSB | -0.1094 LSB | 0.141 LSB | fast | slice extracted, other blocks schematic | met | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
-| device_voltage | at most 1.32 V | 1.465 V | -0.145 V | fast | slice extracted, other blocks schematic | missed, listed in signoff/pending | signoff run of 2026-12-24 18:29, clean clone of 4adb6c7 |
+| offset_az | at most 4.0 mV | 2.348 mV | 1.65 mV | fast, sigma of 30 samples | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| offset_raw | reported | 7.084 mV |  | fast, sigma of 30 samples | slice, ladder, bias, phases extracted | reported, stretch | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| az_stability | at least 60 deg | 86.81 deg | 26.8 deg | slow | schematic | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| function_typ | at most 0 | 0 | 0 | typ | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| function | at most 0 | 0 | 0 | typ, slow, fast | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| dnl | at most 0.5 LSB | 0.2717 LSB | 0.228 LSB | fast sample 2 | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| inl | at most 0.5 LSB | 0.2341 LSB | 0.266 LSB | fast sample 2 | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| wake | at most 20 ns | 12.35 ns | 7.65 ns | slow | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| overdrive | at most 0 | 0 | 0 | typ, slow, fast | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| power | at most 5.0 mW | 3.983 mW | 1.02 mW | typ | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| pd_current | at most 2.0 uA | 1.455 uA | 0.545 uA | fast | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| enob | at least 3.6 bit | 3.892 bit | 0.292 bit | slow | model, parameters from block simulations on the extracted blocks | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| model_agreement | at most 0.15 LSB | 0.1281 LSB | 0.0219 LSB | fast | model against the converter, analog blocks extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| encoder_bench | at most 0 | 0 | 0 | typ | RTL in Icarus | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| encoder_reset | at most 0 | 0 | 0 | typ | RTL and gate netlist in Icarus | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| encoder_setup | at least 0 ns | 2.536 ns | 2.54 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| encoder_hold | at least 0 ns | 0.2095 ns | 0.209 ns | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| encoder_route | at most 0 | 0 | 0 | typ | routed encoder, OpenROAD | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| dnl_300 | at most 0.5 LSB | 0.0244 LSB | 0.476 LSB | typ fclk=300000000.0 | slice, ladder, bias, phases extracted | met, stretch | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| overdrive_300 | at most 0 | 0 | 0 | typ fclk=300000000.0 | slice, ladder, bias, phases extracted, encoder gate netlist | met, stretch | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| steps | at most 0 | 0 | 0 | typ, slow, fast | slice, ladder, bias, phases extracted, encoder gate netlist | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| gain_error | -0.25 to 0.25 LSB | -0.1719 LSB | 0.0781 LSB | fast | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| device_voltage | at most 1.32 V | 1.498 V | -0.178 V | fast | slice, ladder, bias, phases extracted, encoder gate netlist | missed, listed in signoff/pending | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| floorplan_skew | at most 10 ps | 0.49 ps | 9.51 ps | fast | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| floorplan_supply_drop | at most 10 mV | 5.548 mV | 4.45 mV | fast | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
+| floorplan_tap_line | at most 20 Ohm | 10.25 Ohm | 9.75 Ohm | typ, slow, fast | slice, ladder, bias, phases extracted | met | signoff run of 2026-12-25 04:07, clean clone of a9f4acc |
 <!-- end of results -->
 
-Other figures, read from the bench logs of the same clean-clone run (slice extracted, other blocks schematic):
+Other figures, read from the bench logs of the same clean-clone run (slice, ladder, bias and phases extracted):
 
 | Figure | typ | slow | fast | Bench |
 |---|---|---|---|---|
-| latest settling of D after its clock edge (d_valid_ns) | 0.88 ns | 1.43 ns | 0.62 ns | function |
-| wake at the slowest of the four release phases | 12.94 ns | 13.32 ns | 11.50 ns | wake |
-| preamp auto-zero level, 30 samples | 0.81 to 0.92 V | 0.75 to 0.85 V | 0.87 to 0.97 V | offset |
-| preamp tail VDS, 30 samples | 0.27 to 0.38 V | 0.16 to 0.26 V | 0.38 to 0.49 V | offset |
-| attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.68 to 0.69 | offset |
-| preamp gain at the strobe, 30 samples | 3.6 to 4.5 | 3.7 to 4.7 | 3.6 to 4.2 | offset |
-| gain error against the ideal end points, no mismatch | -0.05 LSB | -0.03 LSB | -0.11 LSB | gain_error |
-| offset error of the end points, no mismatch | 0.00 LSB | 0.01 LSB | -0.02 LSB | gain_error |
-| gain error against the ideal end points, 3 samples | -0.08 to 0.02 LSB | -0.04 to 0.04 LSB | -0.14 to 0.00 LSB | linearity |
-| largest distance of a static control net from its rail while running | 25 mV | 37 mV | 26 mV | device_voltage (typ and slow from `signoff sim` at commit cd63494) |
+| latest settling of D after its clock edge (d_valid_ns) | 0.98 ns | 1.61 ns | 0.67 ns | function |
+| wake at the slowest of the four release phases | 11.80 ns | 12.35 ns | 11.55 ns | wake |
+| preamp auto-zero level, 30 samples | 0.79 to 0.89 V | 0.74 to 0.82 V | 0.84 to 0.95 V | offset |
+| preamp tail VDS, 30 samples | 0.24 to 0.35 V | 0.15 to 0.23 V | 0.36 to 0.47 V | offset |
+| attenuation Cin/(Cin + Cp), 30 samples | 0.71 to 0.72 | 0.73 to 0.74 | 0.67 to 0.69 | offset |
+| preamp gain at the strobe, 30 samples | 3.8 to 4.7 | 4.1 to 5.0 | 3.7 to 4.2 | offset |
+| gain error against the ideal end points, no mismatch | -0.06 LSB | -0.03 LSB | -0.17 LSB | gain_error |
+| offset error of the end points, no mismatch | -0.05 LSB | -0.02 LSB | -0.08 LSB | gain_error |
+| gain error against the ideal end points, 3 samples | -0.20 to -0.08 LSB | -0.12 to -0.02 LSB | -0.28 to -0.14 LSB | linearity |
+| input pin's kick after the sampling edge, one pin / differential, 50 Ohm source | 79 / 94 mV | 83 / 118 mV | 112 / 137 mV | function |
+| input pin's kick after tracking starts, one pin / differential | 159 / 119 mV | 99 / 97 mV | 207 / 133 mV | function |
+| PHI2's fall to PHI1's rise at the slices, with the row's line resistance | 113 ps | 148 ps | 86 ps | floorplan |
+| differential reference error of a comparator's two taps at the strobe | 0.07 mV | 0.09 mV | 0.18 mV | floorplan |
+| largest distance of a static control net from its rail while running | | | 22.5 mV | device_voltage |
 
-The slice's own configuration (`signoff run signoff/slice.toml`, same clean-clone run) puts the end transitions of one slice on ideal reference voltages within 0.64, 0.70 and 0.35 mV of the middle one at typ, slow and fast (end_tap_error, at most 1.5 mV), and misses only its decision time row (0.72 ns at slow against 0.5 ns, pending).
+The blocks' own configurations in the same run: `signoff/ladder.toml`, `bias.toml` and `phases.toml` end in SIGNOFF PASS (largest tap error 0.30 mV at slow against 1 mV; bias wake at most 2.2 ns against 4 ns; PHI1 111, 137 and 92 ps after PHI2 at typ, slow and fast against 80 to 150 ps), and `signoff/slice.toml` misses only its decision time row (0.72 ns at slow against 0.5 ns, pending), with end_tap_error within 1.5 mV and three abutted slices through drc and lvs.
 
-The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch. Before these changes the span of the transitions was 4% short and the end code centres sat within 0.05 to 0.2 LSB of their transitions (design notes, "Settling before the strobe").
+The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch (design notes, "Settling before the strobe"). With the drawn phases the core's span at fast is shorter than before (gain error -0.17 LSB without mismatch against -0.11 LSB with the schematic phases), and the model, whose reference gain comes from the slice on ideal references and the ladder's taps, no longer follows it as closely: model_agreement reads 0.128 LSB at fast against the 0.15 LSB limit (0.085 LSB before). The cause was not traced further.
 
-Over 100 mismatch samples at fast, run outside CI on signoff's extraction of the slice at commit cd63494, offset_az is 2.47 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`), against 2.71 mV on the 30 sign-off seeds. The 100-sample linearity run at fast was made in two parts outside CI, on the same core netlists: samples 1 to 36 at commit cd63494 (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, stopped after sample 36) and 64 samples of another draw at commit dd7074c (`--samples 64 --seed 1`, seeds 10001 to 10064), because `signoff sim` takes no range of seeds. Over the 100 samples the worst DNL is 0.291 LSB (seed 12) and the worst INL 0.290 LSB (seed 10052), against the 0.5 LSB limit and 0.22 LSB on the three sign-off samples, and the gain error with mismatch spreads from -0.34 to +0.10 LSB.
+Over 100 mismatch samples at fast, run outside CI, offset_az is 2.56 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`, commit 2560ddc), against 2.35 mV on the 30 sign-off seeds. The 100-sample linearity run at fast was made in two parts on the netlists of commit f94d808: samples 1 to 75 (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, stopped after sample 75) and 25 samples of another draw (`--samples 50 --seed 1`, seeds 10001 to 10025), because `signoff sim` takes no range of seeds. These ran on undamped trap, before the search took the slightly damped trap of the sign-off. Over the 100 samples the worst DNL and INL are 0.378 LSB (seed 59), against the 0.5 LSB limit and 0.27 and 0.23 LSB on the three sign-off samples; seed 59 run again on gear gives 0.304 LSB and on the damped trap 0.342 LSB. The mean DNL is 0.19 LSB with a standard deviation of 0.05 LSB, and the gain error with mismatch spreads from -0.36 to +0.06 LSB (design notes, "Linearity and offset over 100 samples with the drawn blocks").
+
+Outside the sign-off (`make records`), the converter reads every code with 200 Ohm on each input pin at typ and fast and misses one code at 500 Ohm; a 128-sample sine near Nyquist gives ENOB 3.99 and 4.00 bit at typ and fast with 50 Ohm, 3.88 and 3.94 with 200 Ohm, against 4.03 for an ideal quantizer (datasheet, "Input drive"). PD released in 25 ps steps through a rising clock edge at slow and fast gives a first valid code at the same moment for every release and no wrong code after it (design review, F4).
 
 ## Getting started
 
@@ -137,36 +146,49 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | supply | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 70 | C |
 | latency | | 1 | | clock |
-| ENOB near Nyquist, model | 3.89 | 3.91 | 3.92 | bit |
-| power at 200 MS/s | | 4.16 | | mW |
-| first valid code after PD falls | 11.5 | 12.9 | 13.3 | ns |
+| ENOB near Nyquist, model | 3.89 | 3.90 | 3.91 | bit |
+| power at 200 MS/s | | 3.98 | | mW |
+| first valid code after PD falls | 11.5 | 11.8 | 12.4 | ns |
 
-Min and max are over the slow, typ and fast corners of the clean-clone CI run of commit 0fcd6b8: ENOB from the model with its parameters from block simulations, power and wake from the converter with the slice extracted and the other blocks schematic.
+Min and max are over the slow, typ and fast corners of the clean-clone CI run of commit a9f4acc: ENOB from the model with its parameters from block simulations, power and wake from the converter with every analog block extracted.
 
 ## Bench cost
 
-CPU seconds of one run of each bench at the typical corner, without mismatch, measured by `python3 doc/bench_cost.py build/cost`: it starts one `signoff sim CONFIG BENCH --corner typ --samples 0 -j 1` for every bench at once on the same machine, takes each command's CPU time from the operating system and divides it by the runs it made. The runs of a sign-off are counted from the configurations' rows. The budget is the plan's.
+Minutes of each bench in the clean-clone run of the results table, from its run folders (`python3 doc/bench_cost.py --run build/signoff` after a sign-off): each run lasts from its command file to its last written file. Every run is one ngspice thread and the run had no more runs than cores, so the minutes are CPU minutes to within the machine's sharing. The budget is the plan's. `python3 doc/bench_cost.py OUT_FOLDER` instead times one run of every bench at the typical corner.
 
 <!-- cost: written by doc/bench_cost.py -->
-| Bench | Configuration | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |
-|---|---|---|---|---|---|
-| function | flash4 | 3 | 191 | 9.6 | 8 |
-| overdrive | flash4 | 4 | 664 | 44.2 | 32 |
-| wake | flash4 | 3 | 551 | 27.6 | 18 |
-| power | flash4 | 1 | 205 | 3.4 | 3 |
-| pd_current | flash4 | 1 | 29 | 0.5 | 1 |
-| linearity | flash4 | 10 | 556 | 92.7 | 70 |
-| offset | flash4 | 90 | 29 | 44.1 | 20 |
-| az_loop | flash4 | 3 | 1 | 0.1 | 1 |
-| steps | flash4 | 3 | 624 | 31.2 |  |
-| gain_error | flash4 | 3 | 222 | 11.1 |  |
-| decide | slice | 3 | 8 | 0.4 | 1 |
-| end_taps | slice | 3 | 47 | 2.3 |  |
-| planted fault, function | flash4 | 1 | 191 | 3.2 | 15 |
+| Bench | Configuration | Runs | Minutes in all | Budget, CPU min |
+|---|---|---|---|---|
+| linearity | flash4 | 10 | 63.5 | 70 |
+| offset | flash4 | 90 | 32.7 | 20 |
+| overdrive | flash4 | 4 | 26.8 | 32 |
+| steps | flash4 | 3 | 19.5 |  |
+| agreement | flash4 | 3 | 19.4 |  |
+| wake | flash4 | 3 | 13.9 | 18 |
+| gain_error | flash4 | 3 | 7.5 |  |
+| function | flash4 | 3 | 6.7 | 8 |
+| planted fault, enob | flash4 | 3 | 3.9 |  |
+| enob | flash4 | 3 | 2.9 |  |
+| device_voltage | flash4 | 1 | 2.4 |  |
+| power | flash4 | 1 | 2.4 | 3 |
+| planted fault, function | flash4 | 1 | 2.0 |  |
+| end_taps | slice | 3 | 1.8 |  |
+| floorplan | flash4 | 3 | 1.6 |  |
+| encoder_flow | flash4 | 1 | 0.8 |  |
+| nonoverlap | phases | 3 | 0.5 |  |
+| wake | bias | 3 | 0.4 |  |
+| pd_current | flash4 | 1 | 0.3 | 1 |
+| decide | slice | 3 | 0.3 | 1 |
+| taps | ladder | 3 | 0.0 |  |
+| az_loop | flash4 | 3 | 0.0 | 1 |
+| encoder_bench | flash4 | 1 | 0.0 |  |
+| planted fault, encoder_bench | flash4 | 1 | 0.0 |  |
+| encoder_reset | flash4 | 1 | 0.0 |  |
+| all runs | | 154 | 209.3 | |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit 4adb6c7, empty HOME, eight cores, no other load), `bash .ci/run` took 32 min 36 s and 234 CPU minutes in all (`time`): 1776 s for the flash4 spec check, 116 s for its three planted faults and about 70 s for `signoff/slice.toml`. In the run of commit 0fcd6b8 (35 min 35 s, 256 CPU minutes, the same benches) linearity took about 106 CPU minutes, overdrive and offset 31 each, steps 21, wake and agreement 17 each, and the model, encoder and flow benches 5 together (from the run folders' file times). That is over the 30 minutes aimed at on eight cores and over the 180 CPU minutes that keep CI within 120 minutes on a two-core machine, and it stands in `signoff/pending`. Function, overdrive, wake, steps, gain_error and agreement run on trap integration with a 1 ns internal-step limit, which cut their CPU time by about a third on the same circuit with every code unchanged, wake within 0.01 ns and the end transitions within one search step (measured against the previous benches, run side by side on the same loaded machine). Linearity, offset and pd_current stay on gear: trap moved a linearity transition by two search steps and the power-down current by 9% at fast, the 1 ns step alone made linearity no faster on gear, and the one setting that made it cheaper was a doubled truncation tolerance, which loosens the figure it decides. The table above is older: it was measured on commit fdf666b, before these changes, on a loaded machine, and was not measured again.
+In the clean-clone run of the results table (commit a9f4acc, empty HOME, eight cores, no other load), `bash .ci/run` took 30 min 44 s and 211.5 CPU minutes in all (user and system time of `/usr/bin/time -v`): 1575 s for the flash4 spec check, 157 s for its three planted faults, and under a minute each for the slice's, ladder's, bias's and phases' configurations. That is over the 150 CPU minutes that keep CI within 120 minutes on a two-core machine and over the 30 minutes aimed at on eight cores, and it stands in `signoff/pending`. Linearity takes 63.5 CPU minutes, offset 32.7, overdrive 26.8, steps 19.5, agreement 19.4 and wake 13.9; almost all of it is the evaluation of the kit's PSP model for about 2100 transistor instances at every Newton iteration. The linearity search runs on slightly damped trap with a 1 ns step limit at 200 MS/s, within one search step of gear at every corner in about 55% of its time, and the offset search alters its sources between trials instead of resetting (design notes, "Sign-off over 150 CPU minutes with the drawn blocks"). Function, overdrive, wake, steps, gain_error and agreement run on trap with a 1 ns step limit; offset, pd_current and device_voltage stay on gear.
 
 ## Open items
 
-Every block, bench, model and planted fault of the specification is built. `signoff/pending` lists what is still missed, each with its best figure: the project's device-voltage row (1.465 V at fast against 1.32 V, after three recorded attempts), the slice's decision time (0.72 ns at slow against 0.5 ns), the plan's 150 ps tracking time constant of the sampler, and the CI time. The corner crossings are in `doc/crossings.rst`.
+Every block, bench, model and planted fault of the specification is built, and the slice, ladder, bias and phases are drawn and simulated from their extractions. The core that joins them is not drawn yet, so the lines between the blocks are ideal nets in the converter benches, with their planned resistance in the floorplan bench. `signoff/pending` lists what is still missed, each with its best figure: the project's device-voltage row (1.498 V at fast against 1.32 V, after three recorded attempts), the slice's decision time (0.72 ns at slow against 0.5 ns), the plan's 150 ps tracking time constant of the sampler, and the CI time. The corner crossings are in `doc/crossings.rst`.
