@@ -208,6 +208,9 @@ The drawn slice was not a tile
 STB beside IB at the tile's foot
    In the first tile each net's Metal4 column ran only between its own tracks, so the VSS column that had shielded IB from STB stopped at the preamp, and IB, which now leaves at the bottom edge, ran beside STB over the latch for 24 um. The extraction put 0.81 fF between them a slice, against 0.06 fF before, on a node of 17 fF that sets the tail current. The shield column now runs down to the strobe's lowest track, which brings it back to 0.04 fF.
 
+Systematic offset and a shorter span with the drawn blocks
+   With the slice as a tile and the ladder, bias and phases drawn, comparator 8 shows a systematic offset: the mean over the offset bench's samples is -1.7, -1.0 and -2.9 mV at typ, slow and fast (30 sign-off samples, commit a9f4acc) and -3.6 mV over 100 samples at fast, where it was near zero before; the model's own block simulation of one slice at tap 8 reads -2.3, -1.4 and -3.7 mV. It moves every transition alike and shows as the end points' offset error (-0.08 LSB at fast). The core's span at fast also fell, to a gain error of -0.17 LSB without mismatch against -0.11 LSB with the schematic phases; most of it came with the phases' new PHI1 timing (a copy of the gain-error deck at fast read -0.13 LSB with the new phases and -0.08 LSB with the previous ones, and the static nets' rewiring took it to -0.14 LSB on gear). The model's reference gain comes from the slice on ideal references, which does not show the loss, so model_agreement at fast went from 0.085 to 0.128 LSB against its 0.15 LSB row. Neither cause was traced further; both rows hold, with 0.078 and 0.022 LSB to spare at fast.
+
 Floorplan bench
    ``benches/floorplan.sp`` places the fifteen extracted slices in the row's order with the phases, ladder and bias, and puts in series each line's resistance a slice pitch (the tile's widths and the kit's high-end sheet resistance at every corner: 103 mOhm/sq on Metal3 and Metal5, 21 on TopMetal1, 14.5 on TopMetal2), the via stacks from each line down to the slice (20 Ohm a single via1 to via4 cut, 4 Ohm a TopVia1, 2.2 Ohm a TopVia2) and each tap line from the ladder's tap bar to the slice's pin. The supplies are fed at both ends of the row, the phases drive the phase lines at the left end and the inputs enter at the right end. With the four blocks extracted, PHI1EB's edges reach the fifteen slices within 0.45, 0.44 and 0.50 ps of each other at typ, slow and fast, the largest supply drop at a slice's stacks while the latches decide is 3.8, 2.2 and 5.5 mV, and the longest tap line, a pin across its pair, is 10.3 Ohm (``signoff sim signoff/flash4.toml floorplan --corner typ,slow,fast``). Each is a row of ``signoff/flash4.toml``. The gap from PHI2's fall to PHI1's rise differs by at most 1.8 ps between slices.
 
@@ -333,7 +336,7 @@ Sign-off over 150 CPU minutes with the drawn blocks
 
    1. Kept: the linearity search on trap with a 1 ns step limit at 200 MS/s. Without mismatch every transition stays within one search step (0.02 LSB) of gear's at typ, slow and fast, DNL and INL move by at most 0.0015 LSB, and a run takes 421, 420 and 437 s against 779, 701 and 740 s on gear. Trap alone (100 ps step limit) took 549, 528 and 572 s. The 300 MS/s run stays on gear, where trap moved a transition by two steps. In the first clean-clone run with every block drawn (commit 3465839) undamped trap stopped with a time step too small at the strobe in two of the nine linearity runs and in gain_error at fast, and on the 100-sample draw it had moved sample 59's transition 15 at fast by three steps against gear. Both searches now damp trap slightly (``xmu=0.45`` against 0.5): the stopped runs complete, and on typ sample 1 and fast sample 59 every transition lies within one step of gear's (fast sample 59: DNL 0.342 LSB against 0.304 on gear and 0.378 on undamped trap), in 399 and 382 s against 528 and 526 s on gear.
    2. Kept: the offset search alters its two input sources and runs again instead of changing a parameter and resetting, so ngspice no longer parses the netlist for each of its nine or so trials. Sample 1 at fast gives the same offset, raw offset, gain and attenuation to the printed digit in 13.3 s against 16.8 s. Trap in the offset search was tried and not kept: on the same 30 samples at fast it moved single offsets by up to 11 search steps (1.7 mV), mostly the same way.
-   3. Not kept: looser tolerances on the code benches. On function at typ a trtol of 14 or a reltol of 2e-3 cut the run by 12% with every code unchanged, but d_valid_ns moved from 0.885 to 0.914 ns and the input kick by up to 7.5 mV; abstol 1e-10 with vntol 1e-5 moved nothing and saved nothing.
+   3. Not kept: looser tolerances on the code benches. On function at typ a trtol of 14 or a reltol of 2e-3 cut the run by 12% with every code unchanged, but d_valid_ns moved from 0.885 to 0.914 ns and the input kick by up to 7.5 mV; abstol 1e-10 with vntol 1e-5 moved nothing and saved nothing. The clean-clone run of commit a9f4acc, with every block drawn, took 211.5 CPU minutes and 30 min 44 s on eight cores (``/usr/bin/time -v bash .ci/run``), still over the 150 CPU minutes, so the CI time stays in ``signoff/pending``; the README's cost table gives each bench's share.
 
 Offset sigma up by a third on the same seeds
    After the power-down change the 30-sample offset after auto-zero read 2.28, 1.95 and 2.71 mV at typ, slow and fast, against 1.62, 1.38 and 1.99 mV before, and the offset before auto-zero rose by the same ratio at every corner. The cause is the draw, not the comparator: the kit buffer on PD and the two new phases devices come before the slice in the netlist, so each seed now gives the slice's transistors other mismatch values. The per-sample offsets before auto-zero at typ correlate by 0.31 with those of the previous run, and after auto-zero by 0.06. Over 100 samples at fast (``signoff sim signoff/flash4.toml offset --corner fast --samples 100``, commit cd63494) the offset after auto-zero is 2.47 mV, against 2.33 mV over 100 samples before the change.
