@@ -514,7 +514,7 @@ The source must settle the kick within the track phase. With larger sources, run
      - 9 / not run
      - 3.29 bit / not run
 
-The converter meets its function row with up to 200 Ohm on each pin and misses it at 500 Ohm, where the kick after tracking starts (317 mV at typ) is no longer settled at the sampling edge. The 50 and 200 Ohm rows are from commit fc82739 and the others from commit fec1590; the two differ only in the phases' gap at CLK's fall.
+The converter meets its function row with up to 200 Ohm on each pin and misses it at 500 Ohm, where the kick after tracking starts (317 mV at typ) is no longer settled at the sampling edge. The 50 and 200 Ohm rows are from ``make records`` at commit fc82739, and the 500 Ohm and 1 kOhm rows from the same command with another corner and source (``signoff sim signoff/flash4.toml function sine --corner typ --at rsource=500``) at commit fec1590; the two commits differ only in the phases' gap at CLK's fall.
 
 References and gain
 -------------------
