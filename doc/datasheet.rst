@@ -876,7 +876,7 @@ Every analog block is drawn by its own Magic script, which places the kit's devi
      - 3109 um2
      - gap from PHI2's fall to PHI1's rise with the column's loads, 80 to 150 ps (``signoff/phases.toml``)
 
-The slice is a tile of the core's row (design notes, "Core floorplan"). Its supplies cross it on TopMetal2 (VDD at 4.0 um and VSS at 22.5 um from its foot, 6 um wide), STB and PHI1EB on TopMetal1 (1.64 um), and PD, VINP, VINN, a VSS shield, PHI1 and PHI2 on Metal5, each from edge to edge, so fifteen slices abutted side by side join every shared line. REFP and REFN leave at the top edge toward the ladder, IB and T at the bottom edge toward the bias and the encoder, all on Metal4 and away from the edges. Inside, each net rises on its own Metal4 column to its line; each input and the bias line have only static neighbours, and a VSS column keeps STB from IB and PD. ``signoff/slice.toml`` also checks three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``). Each phase line carries 9 to 12 fF of wiring a slice, half of what the slice's full-height buses carried before. The slice's decision time at slow misses its own row (0.72 ns against 0.5 ns, listed in ``signoff/pending``).
+The slice is a tile of the core's row (design notes, "Core floorplan"). Its supplies cross it on TopMetal2 (VDD at 4.0 um and VSS at 22.5 um from its foot, 6 um wide), STB and PHI1EB on TopMetal1 (1.64 um), and PD, VINP, VINN, a VSS shield, PHI1 and PHI2 on Metal5, each from edge to edge, so fifteen slices abutted side by side join every shared line. REFP and REFN leave at the top edge toward the ladder, IB and T at the bottom edge toward the bias and the encoder, all on Metal4 and away from the edges. Inside, each net rises on its own Metal4 column to its line; each input and the bias line have only static neighbours, and a VSS column keeps STB from IB and PD. ``signoff/slice_row.toml`` checks three abutted slices (``layout/slice_row.tcl``): drc, lvs against ``spice/slice_row.spice``, and one row on the extracted row, in which the middle slice decides half an LSB either side of its transition every cycle while its neighbours hold half an LSB from theirs (``benches/slice_row/neighbours.sp``). Each phase line carries 9 to 12 fF of wiring a slice, half of what the slice's full-height buses carried before. The slice's decision time at slow misses its own row (0.72 ns against 0.5 ns, listed in ``signoff/pending``).
 
 The ladder lays its sixteen rsil units in folded order along the row (segment 1, 16, 2, 15, ..., 8, 9), each joined to the next of its half over the unit between them, so taps k and 16 - k stand over the pair of slices that use them; each tap's two pins hang on a Metal5 sense line that meets the string at one point, so both slices of a pair see the same point. The decoupling stands above the string as ten 30 um x 6 um MIM units, 1.36 pF at each end, and the power-down switch (eight fingers of 15 um) at the left end over the phases block. The bias places the diode's five units among the fifteen outputs in one row with dummies at both ends, its gate line under the row (14 fF of wiring, about 75 fF with its gates), and its outputs leave at the top in the row's position order. The phases block stands at the row's left end, its line drivers at its right edge on the lines' own layers and heights.
 

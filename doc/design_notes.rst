@@ -203,7 +203,7 @@ The drawn slice was not a tile
         - 1.5 um
         - 1.4 Ohm
 
-   REFP and REFN leave at the top edge (x = 3.3 and 20.5 um), T and IB at the bottom edge (x = 12.6 and 22.25 um), all on Metal4, so no per-slice pin reaches a neighbour. Inside the slice each net rises on its own Metal4 column to its line, as the buses did before; the supplies reach the latch's tracks through two stacks of 2 x 2 cuts each. ``signoff/slice.toml`` checks the tile as three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``). The tile also halved the wiring on each phase line (PHI1 29.3 to 11.6 fF a slice, PHI1EB 22.4 to 9.9 fF, STB 20.9 to 12.1 fF) and on IB (29.9 to 16.8 fF), because the lines no longer run beside each other for the slice's height.
+   REFP and REFN leave at the top edge (x = 3.3 and 20.5 um), T and IB at the bottom edge (x = 12.6 and 22.25 um), all on Metal4, so no per-slice pin reaches a neighbour. Inside the slice each net rises on its own Metal4 column to its line, as the buses did before; the supplies reach the latch's tracks through two stacks of 2 x 2 cuts each. ``signoff/slice_row.toml`` checks the tile as three abutted slices (``layout/slice_row.tcl``, drc and lvs against ``spice/slice_row.spice``, and a row of decisions beside switching neighbours). The tile also halved the wiring on each phase line (PHI1 29.3 to 11.6 fF a slice, PHI1EB 22.4 to 9.9 fF, STB 20.9 to 12.1 fF) and on IB (29.9 to 16.8 fF), because the lines no longer run beside each other for the slice's height.
 
 STB beside IB at the tile's foot
    In the first tile each net's Metal4 column ran only between its own tracks, so the VSS column that had shielded IB from STB stopped at the preamp, and IB, which now leaves at the bottom edge, ran beside STB over the latch for 24 um. The extraction put 0.81 fF between them a slice, against 0.06 fF before, on a node of 17 fF that sets the tail current. The shield column now runs down to the strobe's lowest track, which brings it back to 0.04 fF.

@@ -105,7 +105,7 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | leaf cells, drawn in xschem (no script writes them) | `cells/ladder.sch`, `bias.sch`, `sampler.sch`, `preamp.sch`, `latch.sch`, `phases.sch` |
 | comparator slice | `spice/slice.spice` |
 | layouts, drawn in Magic (`make layout`), one script a block, and their configurations (drc, lvs, pex, one row each) | `layout/slice.tcl`, `ladder.tcl`, `bias.tcl`, `phases.tcl`, with `layout/draw.tcl` for the shared drawing helpers; `signoff/slice.toml`, `ladder.toml`, `bias.toml`, `phases.toml` |
-| three slices abutted as the core's row places them, checked by drc and lvs | `layout/slice_row.tcl`, `spice/slice_row.spice` |
+| three slices abutted as the core's row places them, with drc, lvs, pex and one row of their own | `layout/slice_row.tcl`, `spice/slice_row.spice`, `signoff/slice_row.toml` |
 | the blocks as the converter simulates them: signoff's extraction of each layout (`make pex`) | `build/extracted/*.spice` |
 | core (fifteen slices, ladder, bias, phases) | `spice/core.spice` |
 | converter | `spice/flash4.spice` |
@@ -118,10 +118,10 @@ Tools used: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayou
 | sign-off benches | `benches/*.sp`, post-processing in `benches/post/` and `measure/`; `benches/device_voltage.py` runs `benches/device_voltage.sp` with the nodes of every thin-oxide transistor of the phases, bias, ladder and slice 1 saved, and reads the worst voltage across any of them |
 | bench fixture | `benches/fixture/pins.spice`: supplies, 5 Ohm reference sources, the IBIAS sink, CLK through 50 Ohm, and PD from a kit sg13g2_buf_1 on the bench supply |
 | block benches | `benches/blocks/*.sp` (`make block BENCH=NAME CORNER=typ`), corner crossings in `benches/blocks/corners/` and `benches/crossings.toml` |
-| slice and block benches of the drawn blocks' own rows | `benches/slice/*.sp`, `benches/ladder/taps.sp`, `benches/bias/wake.sp`, `benches/phases/nonoverlap.sp` |
+| slice and block benches of the drawn blocks' own rows | `benches/slice/*.sp`, `benches/slice_row/neighbours.sp`, `benches/ladder/taps.sp`, `benches/bias/wake.sp`, `benches/phases/nonoverlap.sp` |
 | floorplan bench: the row's lines with their resistance between the extracted blocks | `benches/floorplan.sp` |
 | records outside the sign-off (`make records`): source resistance, a sine near Nyquist, power-down released through a clock edge | `benches/function.sp` and `benches/sine.sp` with `--at rsource=`, `benches/wake.sp` with `--at edge_sweep=1` |
-| sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/ladder.toml`, `signoff/bias.toml`, `signoff/phases.toml`, `signoff/pending` |
+| sign-off configurations | `signoff/flash4.toml`, `signoff/flash4.limits.toml`, `signoff/slice.toml`, `signoff/slice_row.toml`, `signoff/ladder.toml`, `signoff/bias.toml`, `signoff/phases.toml`, `signoff/pending` |
 | datasheet, design notes, design review, crossings | `doc/datasheet.rst`, `doc/design_notes.rst`, `doc/design_review.rst`, `doc/crossings.rst` |
 
 ## Signal interface
