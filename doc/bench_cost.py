@@ -1,9 +1,9 @@
 """Writes the README's cost table: from the run folders of a finished sign-off (--run), or by timing one run of
-every sign-off bench at the typical corner, one bench a core."""
+each bench of signoff/flash4.toml and signoff/slice.toml at the typical corner, one bench a core."""
 
+import argparse
 import os
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -95,8 +95,14 @@ def run_minutes(signoff_folder):
 
 
 def main():
-    if len(sys.argv) == 3 and sys.argv[1] == "--run":
-        found = run_minutes(sys.argv[2])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", nargs="?", help="folder for the timed runs")
+    parser.add_argument("--run", metavar="SIGNOFF_FOLDER", help="a finished sign-off's folder, such as build/signoff")
+    args = parser.parse_args()
+    if (args.out is None) == (args.run is None):
+        parser.error("give either OUT_FOLDER or --run SIGNOFF_FOLDER")
+    if args.run:
+        found = run_minutes(args.run)
         lines = ["| Bench | Configuration | Runs | Minutes in all | Budget, CPU min |", "|---|---|---|---|---|"]
         for (config, bench), (count, seconds) in sorted(found.items(), key=lambda item: -item[1][1]):
             budget = BUDGET.get(bench, "") if config in ("flash4", "slice") else ""
@@ -105,9 +111,7 @@ def main():
         lines.append(f"| all runs | | {sum(count for count, _ in found.values())} | {total:.1f} | |")
         write_between(ROOT / "README.md", BEGIN, END, "\n".join(lines))
         return
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: bench_cost.py OUT_FOLDER, or bench_cost.py --run SIGNOFF_FOLDER")
-    out = Path(sys.argv[1]).resolve()
+    out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     limits = tomllib.loads((ROOT / "signoff" / "flash4.limits.toml").read_text())
     lines = ["| Bench | Configuration | Runs in a sign-off | CPU s per run | CPU min in all | Budget, CPU min |",
