@@ -580,10 +580,10 @@ tracer-flash carries the comparator of the read-channel flash described in "A 50
      - 4 bits, 200 MS/s (300 MS/s at typ as a stretch)
    * - power
      - 225 mW at 300 MS/s
-     - 4.16 mW at 200 MS/s, typ
+     - 3.98 mW at 200 MS/s, typ
    * - linearity
      - DNL under 0.32 LSB, INL under 0.2 LSB
-     - DNL 0.22 LSB, INL 0.22 LSB worst over three mismatch samples at each corner
+     - DNL 0.27 LSB, INL 0.23 LSB worst over three mismatch samples at each corner
 
 Process, supply and input range
    The thin-oxide devices allow 1.2 V, so the input range is 0.6 V peak-to-peak differential about a 0.25 V common mode. The low common mode keeps 0.83 V of gate drive on the NMOS input switches at 1.08 V, so single NMOS switches sample without bootstrapping.
@@ -598,7 +598,7 @@ Comparator
    The input-series auto-zero is kept: each comparator samples on its own input capacitor, so no track-and-hold is needed. At 1.2 V only one resistively loaded preamp stage fits (gain about 4), with NMOS cascodes that keep the Miller capacitance off the sampling node, followed by a StrongARM latch and an SR latch. The ladder switches close before the input switches open so that the input switch's charge goes into the ladder.
 
 Power-down
-   Added for burst operation between sectors. PD starves the bias mirror, opens the ladder, blocks CLK at a static NAND2 and clears the Gray register, and the first valid code follows within 20 ns (13.3 ns at slow).
+   Added for burst operation between sectors. PD starves the bias mirror, opens the ladder, blocks CLK at a static NAND2 and clears the Gray register, and the first valid code follows within 20 ns (12.35 ns at slow).
 
 Encoder
    A three-input majority vote removes single bubbles ahead of a Gray encoder, so a metastable or late comparator changes one Gray bit only. The Gray code is registered with an asynchronous clear and converted to binary after the register. The encoder is synthesised onto the kit's standard cells and placed and routed by the kit's OpenROAD flow.
