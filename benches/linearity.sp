@@ -10,6 +10,10 @@ core linearity, fifteen transitions found by bisection in one run
 * trap damped slightly (xmu 0.45 against 0.5), because undamped trap stopped with a time step too small at
 * the strobe in some mismatch samples; the levels stay within one search step of undamped trap and of gear
 .option xmu=0.45
+* Newton's current tolerance 100 pA against the default 1 pA: at 1 pA some mismatch samples stopped with a
+* time step too small while the latches decided, with trap and with gear alike; 100 pA for one 50 ps step
+* is 0.07 uV on a 75 fF input capacitor, and the levels stay within one search step of those found at 1 pA
+.option abstol=1e-10
 
 .param tp={1/fclk}
 .param lev1=0 lev2=0 lev3=0 lev4=0 lev5=0 lev6=0 lev7=0 lev8=0
