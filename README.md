@@ -187,7 +187,7 @@ Minutes of each bench in the clean-clone run of the results table, from its run 
 | all runs | | 154 | 209.3 | |
 <!-- end of cost -->
 
-In the clean-clone run of the results table (commit a9f4acc, empty HOME, eight cores, no other load), `bash .ci/run` took 30 min 44 s and 211.5 CPU minutes in all (user and system time of `/usr/bin/time -v`): 1575 s for the flash4 spec check, 157 s for its three planted faults, and under a minute each for the slice's, ladder's, bias's and phases' configurations. That is over the 150 CPU minutes that keep CI within 120 minutes on a two-core machine and over the 30 minutes aimed at on eight cores, and it stands in `signoff/pending`. Linearity takes 63.5 CPU minutes, offset 32.7, overdrive 26.8, steps 19.5, agreement 19.4 and wake 13.9; almost all of it is the evaluation of the kit's PSP model for about 2100 transistor instances at every Newton iteration. The linearity search runs on slightly damped trap with a 1 ns step limit at 200 MS/s, within one search step of gear at every corner in about 55% of its time, and the offset search alters its sources between trials instead of resetting (design notes, "Sign-off over 150 CPU minutes with the drawn blocks"). Function, overdrive, wake, steps, gain_error and agreement run on trap with a 1 ns step limit; offset, pd_current and device_voltage stay on gear.
+In the clean-clone run of the results table (commit a9f4acc, empty HOME, eight cores, no other load), `bash .ci/run` took 30 min 44 s and 211.5 CPU minutes in all (user and system time of `/usr/bin/time -v`): 1575 s for the flash4 spec check, 157 s for its three planted faults, and under a minute each for the slice's, ladder's, bias's and phases' configurations. That is over the 150 CPU minutes that keep CI within 120 minutes on a two-core machine and over the 30 minutes aimed at on eight cores, and it stands in `signoff/pending`. Linearity takes 63.5 CPU minutes, offset 32.7, overdrive 26.8, steps 19.5, agreement 19.4 and wake 13.9; almost all of it is the evaluation of the kit's PSP model for about 2100 transistor instances at every Newton iteration. The linearity search runs on slightly damped trap with a 1 ns step limit at 200 MS/s, within one search step of gear at every corner in about 55% of its time, with a Newton current tolerance of 100 pA against the default 1 pA (at 1 pA some mismatch samples stopped with a time step too small while the latches decided; the levels of the extracted blocks stay within one search step of those at 1 pA in `signoff sim signoff/flash4.toml linearity` at commit 594d9c8), and the offset search alters its sources between trials instead of resetting (design notes, "Sign-off over 150 CPU minutes with the drawn blocks"). Function, overdrive, wake, steps, gain_error and agreement run on trap with a 1 ns step limit; offset, pd_current and device_voltage stay on gear.
 
 ## Open items
 
