@@ -271,6 +271,9 @@ Gap from PHI2's fall to PHI1's rise outside 80 to 150 ps
 Static control nets beside clock tracks
    On the first drawn phases the device-voltage bench read its static control nets up to 57 mV from their rails at fast (enable_late 57 mV, enable_3 51 mV), against 26 mV on the schematic and the 50 mV that the design review's D7 asks. The channel packer had put them on tracks beside clk_nand and CLK (1.6 to 2.9 fF each), and latch_q, the release latch's node, on a track between clk_nand and clk_nand_b, so it dipped 135 mV when clk_nand_b rose 60 ps after clk_nand fell. The channels of the first, second and fourth rows now take their tracks in a fixed order that keeps the static nets together and latch_q among them, a VDD track shields pdb_int from clk_nand, and latch_qb's riser no longer runs beside clk_nand's. The largest excursion is 22.5 mV at fast (``signoff sim signoff/flash4.toml device_voltage --corner fast``), and the worst device voltage 1.498 V.
 
+Driver columns' metal3 regions too close
+   Each driver column of the phases block lays three metal3 regions side by side over its width (the NMOS sources to the VSS rail, the output, the PMOS sources to the VDD rail), 0.22 um apart. All are wider than 0.39 um and run beside each other for 1.5 to 5.1 um, where the kit's M3.e asks 0.24 um: sixteen spaces, two in each column. The sign-off's drc passed them, because the kit's KLayout deck's M3.e separation check returns none of them; a plain metal3 space check with a projection over 1.0 um finds all sixteen. The regions are now 0.25 um apart, and that check reads none on metal2 to metal5 (``signoff run signoff/phases.toml``, SIGNOFF PASS, commit 28a463b).
+
 Encoder
 -------
 
@@ -330,6 +333,9 @@ Planted fault not caught with one switch crossed
 
 Sign-off over the two-core CPU budget
    A whole sign-off took about 246 CPU minutes as timed bench by bench on a loaded machine, against the 180 minutes that keep CI within two hours on two cores. The benches that decide by codes or by a settled level ran on gear with their 100 ps output step capping ngspice's internal step. Function, overdrive, wake, steps and gain_error now run on trap with a 1 ns step limit, and wake records eight codes after 25 ns: every code is unchanged at typ, slow and fast, wake moves by at most 0.01 ns, gain_error's fast level 15 by one search step, and d_valid_ns at slow reads 0.04 ns later (1.455 to 1.499 ns, run side by side with the previous benches). Trap raised the power-down current by 60% at typ and 9% at fast, so pd_current, offset and linearity stay on gear. On gear, a doubled trtol with a 1 ns step cut linearity by a third, but it loosens the tolerance of the figure it decides and was not kept, and the 1 ns step alone made it no faster. The clean-clone run of commit b052f65 took 243 CPU minutes, still over the budget (``signoff/pending``). With the model, encoder and flow benches, the clean-clone run of commit 0fcd6b8 took 256 CPU minutes and 35 min 35 s on eight cores, of which linearity took about 106 CPU minutes; the agreement search, a bisection like linearity's, runs on trap with a 1 ns step and a ±0.16 LSB window in four passes, because it has no mismatch.
+
+Linearity search stopped at the strobe
+   After the phases' metal3 gaps were widened, the clean-clone CI run of commit 28a463b stopped in the linearity search at typ, mismatch sample 2, with a time step too small 1.18 ns after CLK rose, while the latches decided; the run gave no value. Outside CI the stop followed neither the method nor the sample: trap at xmu 0.45 and 0.40 and gear each stopped in some sample, and another solver, more iterations, a larger gmin, a shunt resistance, a 10 uV vntol, a 10 pA abstol or a Norton clock source did not cure every case. Only a looser Newton current tolerance let every case finish: at 100 pA (``abstol=1e-10`` in ``benches/linearity.sp``, 0.07 uV on a 75 fF input capacitor over a 50 ps step) every stop tried finished, all nine samples at typ, slow and fast finished, and every level lies within one search step of the level found at 1 pA on the eight samples that ran both ways (extracted blocks, ``signoff sim signoff/flash4.toml linearity``, commit 594d9c8). The deeper cause inside the simulation was not traced.
 
 Sign-off over 150 CPU minutes with the drawn blocks
    The drawn blocks add three configurations and the floorplan bench, and every converter run now simulates the phases' 117 extracted transistors, the ladder's and the bias's, against 105 instances in their schematics. Time is almost all in device evaluation: on function at typ, ngspice spent 113 of 124 s loading the matrix, 4.3 Newton iterations for each of 2089 time points with about 2100 PSP instances (``rusage all``). Measured again at the start of the drawing work (``python3 doc/bench_cost.py build/cost``, one bench a core at once), linearity took 641 CPU s a run, offset 25 s a run, overdrive 533, steps 497, wake 401 and agreement 393 s a run. Each attempt below was checked side by side with the deck it replaces, on the same netlists:

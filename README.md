@@ -81,7 +81,7 @@ The blocks' own configurations in the same run: `signoff/ladder.toml`, `bias.tom
 
 The ladder switches close as the input switches open, after the auto-zero switches have taken the sample, so the input switches' charge goes into the ladder rather than into the preamp gates, and the ladder's end segments are shortened by the 5 Ohm reference sources and the power-down switch (design notes, "Settling before the strobe"). With the drawn phases the core's span at fast is shorter than before (gain error -0.17 LSB without mismatch against -0.11 LSB with the schematic phases), and the model, whose reference gain comes from the slice on ideal references and the ladder's taps, no longer follows it as closely: model_agreement reads 0.128 LSB at fast against the 0.15 LSB limit (0.085 LSB before). The cause was not traced further.
 
-Over 100 mismatch samples at fast, run outside CI, offset_az is 2.56 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`, commit 2560ddc, and 2.56 mV again at commit 594d9c8), against 2.35 mV on the 30 sign-off seeds. The 100-sample linearity run at fast was made in two parts on the netlists of commit f94d808: samples 1 to 75 (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, stopped after sample 75) and 25 samples of another draw (`--samples 50 --seed 1`, seeds 10001 to 10025), because `signoff sim` takes no range of seeds. These ran on undamped trap, before the search took the slightly damped trap of the sign-off. Over the 100 samples the worst DNL and INL are 0.378 LSB (seed 59), against the 0.5 LSB limit and 0.27 and 0.23 LSB on the three sign-off samples; seed 59 run again on gear gives 0.304 LSB and on the damped trap 0.342 LSB. The mean DNL is 0.19 LSB with a standard deviation of 0.05 LSB, and the gain error with mismatch spreads from -0.36 to +0.06 LSB (design notes, "Linearity and offset over 100 samples with the drawn blocks").
+Over 100 mismatch samples at fast, run outside CI, offset_az is 2.56 mV (`signoff sim signoff/flash4.toml offset --corner fast --samples 100`, commit 2560ddc, and 2.56 mV again at commit 594d9c8, both on the extracted blocks), against 2.35 mV on the 30 sign-off seeds. The 100-sample linearity run at fast was made in two parts on the netlists of commit f94d808: samples 1 to 75 (`signoff sim signoff/flash4.toml linearity --corner fast --samples 100`, stopped after sample 75) and 25 samples of another draw (`--samples 50 --seed 1`, seeds 10001 to 10025), because `signoff sim` takes no range of seeds. These ran on undamped trap, before the search took the slightly damped trap of the sign-off. Over the 100 samples the worst DNL and INL are 0.378 LSB (seed 59), against the 0.5 LSB limit and 0.27 and 0.23 LSB on the three sign-off samples; seed 59 run again on gear gives 0.304 LSB and on the damped trap 0.342 LSB. The mean DNL is 0.19 LSB with a standard deviation of 0.05 LSB, and the gain error with mismatch spreads from -0.36 to +0.06 LSB (design notes, "Linearity and offset over 100 samples with the drawn blocks").
 
 Outside the sign-off (`make records`), the converter reads every code with 200 Ohm on each input pin at typ and fast and misses one code at 500 Ohm; a 128-sample sine near Nyquist gives ENOB 3.99 and 4.00 bit at typ and fast with 50 Ohm, 3.88 and 3.94 with 200 Ohm, against 4.03 for an ideal quantizer (datasheet, "Input drive"). PD released in 25 ps steps through a rising clock edge at slow and fast gives a first valid code at the same moment for every release and no wrong code after it (design review, F4).
 
