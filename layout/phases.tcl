@@ -87,10 +87,11 @@ proc column {name x pw pnf nw nnf {foot VSS}} {
     # supply and output regions, the sources of a footed nmos kept clear of the vss rail
     # the regions are wide lines side by side over the whole column, so they keep 0.25 um apart
     # (M3.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1 um)
+    set half_gap 0.125
     set foot_y [expr {$foot eq "VSS" ? $rail_vss_y : $rail_vss_y + $rail_h / 2.0 + 0.5}]
-    rect metal3 $x $foot_y $x1 [expr {$ycn - 0.125}]
-    rect metal3 $x [expr {$ycn + 0.125}] $x1 [expr {$ycp - 0.125}]
-    rect metal3 $x [expr {$ycp + 0.125}] $x1 $rail_vdd_y
+    rect metal3 $x $foot_y $x1 [expr {$ycn - $half_gap}]
+    rect metal3 $x [expr {$ycn + $half_gap}] $x1 [expr {$ycp - $half_gap}]
+    rect metal3 $x [expr {$ycp + $half_gap}] $x1 $rail_vdd_y
 
     # gate bars lengthened past the end strips, for the metal1 area of single fingers
     foreach {nfing yb} [list $nnf [expr {$n_top - 0.37}] $nnf [expr {$ycn - $nw / 2.0 - 0.22}] \
